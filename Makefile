@@ -1,0 +1,67 @@
+SHELL := /bin/bash
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+STAGE = tools/stage
+PAIRS = $(shell tclsh tools/cells.tcl pair)
+RINGS = $(shell tclsh tools/cells.tcl ring)
+
+# build/cells.txt stands for every drawn cell
+.PHONY: all cells check unit generated selftest rings signoff test clean
+
+all: cells
+
+cells: build/cells.txt
+
+build/cells.txt: $(wildcard gen/*.tcl)
+	rm -rf build/mag build/gds build/spice build/roles
+	mkdir -p build
+	$(MAGIC) gen/make_cells.tcl </dev/null > build/cells.log 2>&1 || { cat build/cells.log; exit 1; }
+	grep '^make_cells:' build/cells.log > $@
+
+check: unit generated selftest rings
+
+unit:
+	tclsh tests/all.tcl
+
+# committed files that a generator writes must equal a fresh run
+generated:
+	mkdir -p build/generated
+	cp bench/prim/pairs.sp signoff/primitives.toml build/generated/
+	tclsh bench/prim/pairs.tcl
+	tclsh gen/config.tcl
+	status=0; for file in bench/prim/pairs.sp signoff/primitives.toml; do \
+	  cmp -s $$file build/generated/$$(basename $$file) || { echo "$$file is stale: commit the regenerated file"; status=1; }; \
+	done; tools/count generated $$((1 - status)) $$status; exit $$status
+
+# the offset measurement on pairs whose answer is known: +1 mV in series with
+# gate A, then with gate B, on the reference netlist of every pair cell
+selftest: cells
+	mkdir -p build/selftest
+	tclsh bench/prim/pairs.tcl -selftest build/selftest/pairs.sp ../spice
+	cd build/selftest && ngspice -b pairs.sp > pairs.txt 2>&1 || { cat pairs.txt; exit 1; }
+	tclsh bench/selftest/expect.tcl build/selftest/pairs.txt offset_sys_mv 0.002 \
+	  $(foreach cell,$(PAIRS),1 -1) | tee build/selftest/expect.txt; \
+	  status=$${PIPESTATUS[0]}; tools/count selftest $$(grep -c '^PASS' build/selftest/expect.txt) \
+	  $$(grep -c '^FAIL' build/selftest/expect.txt); exit $$status
+
+# lone rings hold no device, so signoff's lvs refuses them; this check stands in
+rings: cells
+	signoff extract signoff/primitives.toml $(RINGS) > build/rings.txt 2>&1 || { cat build/rings.txt; exit 1; }
+	status=0; passed=0; failed=0; \
+	for cell in $(RINGS); do \
+	  if tclsh check/ports.tcl build/extracted/$$cell.spice build/spice/$$cell.spice; \
+	  then passed=$$((passed + 1)); else failed=$$((failed + 1)); status=1; fi; \
+	done; tools/count rings $$passed $$failed; exit $$status
+
+signoff: cells
+	signoff run signoff/primitives.toml | tee build/signoff-primitives.txt; \
+	  status=$${PIPESTATUS[0]}; \
+	  if [ $$status -eq 0 ]; then tools/count signoff 1 0; else tools/count signoff 0 1; fi; exit $$status
+
+test:
+	rm -f build/counts.txt build/stages.txt
+	$(STAGE) cells $(MAKE) cells
+	$(STAGE) check $(MAKE) check
+	$(STAGE) signoff $(MAKE) signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,206 @@
+Design review
+=============
+
+The findings R1 to R10 were raised against the first plan of oshmatch, and
+their fixes are part of the architecture and of the locked files in
+``signoff/``. Each entry gives the case that fails, the fix, and the test or
+run that covers it. Steps are those of the project's order of work.
+
+The present landing is step 1. It contains the drawing library in ``gen/``,
+the ``pair abba`` generator, the p-tap and n-well guard rings, and their 12
+sweep cells, which ``signoff run signoff/primitives.toml`` takes through DRC,
+LVS and extraction. The testbench ``bench/prim/pairs.sp`` gives
+``pair_offset_sys``, and its self-test in ``bench/selftest/`` must read +1 mV
+with a 1 mV source in series with one gate and -1 mV with the source in series
+with the other. ``.ci/run`` prints the minutes of each stage. The PGA, the
+mismatch study, the geometric checker and the ``mirror``, ``resarray`` and
+``caparray`` generators do not exist yet, so most entries name the step that
+will cover them.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - id
+     - severity
+     - case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - The whole 0 dB loop lies inside the extracted cell, so a testbench
+       cannot break it with a series probe, and a probe at the VOUT pin
+       breaks no loop. ``phase_margin`` has no valid figure and the
+       one-third Cc fault cannot be judged.
+     - The string top and the 0 dB switch go to a sense pin VFB, which is
+       joined to VOUT outside the cell. The ``loop`` testbench probes
+       between VOUT and VFB.
+     - Not built yet. In step 10 the ``loop`` self-test on an ideal two-pole
+       loop with the same pins must give the analytic phase margin. In step
+       14 the extracted cell must agree with the schematic within a few
+       degrees, and the one-third Cc fault must fail ``phase_margin``.
+   * - R2
+     - high
+     - A budget of 1.56 mV sigma (1.2 mV pair, 1.0 mV mirror) puts 3 sigma
+       at 4.69 mV against the 5 mV limit. With 40 samples the fixed-seed
+       offset row fails for 25 to 48 % of seed sets, and a layout edit that
+       reorders devices can flip it.
+     - The sizing proc sets the random sigma to at most 1.2 mV and the
+       systematic offset to at most 0.3 mV. The design note prints s with
+       its 95 % upper bound.
+     - Not built yet. In step 14, outside CI, the offset row at ``ss_hot``
+       must pass with three separate 40-seed lists and with 300 samples
+       (``signoff sim ... --samples 300``).
+   * - R3
+     - high
+     - With a PMOS input and VREF = 1.2 V, the THD peak input of 1.326 V at
+       ss, 2.7 V, -40 C drives the tail into triode (VSD of 82 to 116 mV
+       against a VDSAT of 154 mV). The tail current drops 19 % over the
+       swing.
+     - The input type and VREF come from a common-mode study that includes
+       the THD swing. A PMOS pair takes VREF near 0.95 V with its well on
+       its common source, and an NMOS pair is the alternative.
+     - Not built yet. In step 9 a DC sweep of VIN at ``ss_cold`` prints the
+       tail headroom, which must be at least VDSAT + 50 mV at the THD peak.
+       In step 11 the ``thd`` testbench runs at that point.
+   * - R4
+     - high
+     - A dummy rule that allows no terminal on a signal net rejects every
+       healthy pair with shared diffusion, because in D A B B A D the inner
+       diffusion of a dummy is the drain of A or the tail. Neither geometric
+       fault could then be caught.
+     - A dummy has its gate on the dummy net, which holds it off, and its
+       channel joins no two different signal nets. Shared diffusion is
+       allowed.
+     - In part now. The role file ``build/roles/CELL.tcl`` of every pair
+       names the dummy net, and the abba row (D A B B A D) shares diffusion
+       between dummies and signal devices. The checker is step 8, where
+       tcltest cases must pass a healthy abba pair and fail a removed mirror
+       dummy and a dummy gate on a signal net.
+   * - R5
+     - medium
+     - A group with an odd unit count cannot share a centroid with another
+       group in one dimension. The string's two single-unit segments sit at
+       least one pitch apart, and a 1:3 mirror with a one-finger reference
+       has its centroids at 1 and 1.67.
+     - Each string unit is two series half-units, so the segments hold 2, 2,
+       4, 8 and 16 halves about the center. A mirror with an odd group
+       doubles its fingers at half width.
+     - Not built yet. In step 8 the checker runs on a 1:3 mirror cell. In
+       steps 13 and 14 it runs on the string cell, followed by the gain-step
+       rows.
+   * - R6
+     - medium
+     - A constant-gm core in strong inversion gives a current in proportion
+       to 1/(mu R²) while the pair is in weak inversion, so gm1 ranges from
+       0.63 to 1.49 times typical. A typical GBW of 25 MHz falls to
+       15.7 MHz at the slowest point, a 24 dB bandwidth of 0.98 MHz.
+     - The core runs at the current density of the pair (weak inversion) and
+       the typical GBW is at least 28 MHz. The slowest point is ss, high R
+       and C, 2.7 V, -40 C, and p2 is checked at the fastest point.
+     - Not built yet. In steps 9 and 10 the schematic ``ac`` and ``loop``
+       testbenches run at every CI corner before layout, and GBW is
+       tabulated in ``doc/design.rst``.
+   * - R7
+     - high
+     - String resistance at the tap and the input capacitance form a pole in
+       the feedback path. At the 6 dB tap (20 kohm, a 0.76 kohm switch and
+       0.32 pF) it lies at 24 MHz near crossover, which gives 57 degrees
+       against 71 at 0 dB, or 38 to 43 with a larger pair, and the locked row
+       measured the 0 dB code only.
+     - The binding row ``phase_margin_codes`` requires at least 55 degrees at
+       the codes 1 to 4. The unit resistance and the input capacitance are
+       sized together (lower unit resistance, smaller pair or lead
+       compensation).
+     - Not built yet. In step 10 the ``loop`` testbench prints the phase
+       margin of every code at every corner.
+   * - R8
+     - high
+     - The mismatch study alone takes 18 minutes at N = 1000 (one deck of
+       1000 pairs took 89 s and 1.3 GB), and the locked rows asked for 96
+       nominal, 160 Monte Carlo and 42 fault runs. CI came to about 62
+       minutes before any slowdown on 2 cores, over the 60-minute limit.
+     - Decks hold at most 250 pairs, with N = 500 in CI and N = 1000 in
+       ``make mismatch``. CI runs the typical corner and four extremes
+       without an ``at`` sweep and the Monte Carlo at ss, 2.7 V, 125 C. The
+       rest of the grid, the crossings and 3.6 V are in
+       ``pga_crossings.limits.toml``, outside CI.
+     - ``.ci/run`` prints the minutes of each stage. A run held to two cores
+       (``taskset -c 0,1``) must end within 60 minutes.
+   * - R9
+     - medium
+     - A weak-inversion reference rose 1.9 times (5.61 to 10.66 uA) from tt,
+       27 C, 3.3 V to ff, low R, 125 C, 3.6 V. From 200 uA typical that
+       point reaches 380 uA, and 15 uA more for the second stage or the
+       start-up fails ``supply_current``.
+     - The typical current is at most 190 uA with the start-up, or the
+       reference is cascoded. The spread at the fastest point is measured
+       before the second stage is sized.
+     - Not built yet. In step 10 the ``dc`` testbench runs on the schematic
+       at every corner and at 3.6 V, and in step 15 with the crossings.
+   * - R10
+     - medium
+     - The first plan fitted about 17 units of three hours into 7 steps, and
+       the remaining generators alone are five units.
+     - The order of work has 17 steps, each one generator, one testbench
+       group or one layout block, and each ends with CI green.
+     - Every landing must pass CI. ``.ci/run`` prints the minutes of each
+       stage.
+
+The measured minutes of R8 and R10 are recorded in the closing note of each
+issue and in the CI log, not in this document.
+
+Second review
+-------------
+
+The cases below come from a second review of the plan (issue 6), and each of
+them applies to the plan as it stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - id
+     - severity
+     - case
+     - fix
+     - covered by
+   * - C1
+     - high
+     - No testbench powers the PGA up from 0 V, so a constant-gm reference
+       that stays in its zero-current state passes every row.
+     - A transient start-up testbench on the extracted netlist starts with
+       every node at 0 V and ramps VDD fast and slow at every corner. It
+       fails unless the bias current and VOUT settle to the operating point.
+     - Not built yet, because the PGA does not exist. It is carried by the
+       ``pga:spec`` row of ``signoff/pending`` and is to be run with the
+       rows after extraction in step 14.
+   * - C2
+     - medium
+     - VREF drives the bottom of the gain string, so its source resistance
+       adds to the last unit. A source of 0.1 R makes the 18 to 24 dB step
+       0.40 dB short (16.1/2.1 against 16.1/1.1).
+     - The pin table and the datasheet state the largest source resistance
+       of VREF and the current it must source and sink. The ``gain``
+       testbench runs with that resistance in series with VREF.
+     - Not built yet. It is carried by the ``pga:spec`` row, for the
+       ``gain`` testbench in steps 10 and 14 and the datasheet in step 17.
+   * - C3
+     - medium
+     - With extraction of capacitance only, the DC rows of the primitives
+       cannot see wiring resistance. An extra 20 ohm of source wiring on one
+       side at 10 uA gives 0.2 mV, twice the 0.1 mV limit.
+     - Fixed. Every cell is extracted with ``parasitics = "rc"`` in
+       ``signoff/primitives.toml``. The pair also draws its fingers as
+       repeated A B B A units, so that every source strip feeds one A and
+       one B finger and source wiring is common to both sides.
+     - The ``[[fault]]`` ``grouped_fingers`` (``tests/faults/grouped_fingers.patch``)
+       groups the fingers A A B B B B A A, which leaves the outer source
+       strips to A alone. LVS stays clean and ``pair_offset_sys`` must fail
+       (run: ``make signoff``). With capacitance only the same patch passes
+       the row (``doc/design.rst``). A strap on one source strip, as in the
+       case, would load an A and a B finger alike in this row, so no such
+       fault is planted.

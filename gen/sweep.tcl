@@ -1,0 +1,47 @@
+# parameter sets of every generator: the only source of the cell list
+
+namespace eval oshmatch {
+    variable sweep {
+        pair {-type n -w 1 -l 0.5 -fingers 2}
+        pair {-type n -w 4 -l 2 -fingers 4}
+        pair {-type p -w 1 -l 0.5 -fingers 2}
+        pair {-type p -w 4 -l 2 -fingers 4 -body source}
+        ring {-type ptap -w 2 -h 2}
+        ring {-type ptap -w 6 -h 3}
+        ring {-type ptap -w 20 -h 12}
+        ring {-type ptap -w 12 -h 40 -pitch 0.5}
+        ring {-type nwell -w 2 -h 2}
+        ring {-type nwell -w 8 -h 4}
+        ring {-type nwell -w 20 -h 12}
+        ring {-type nwell -w 30 -h 6 -width 0.6}
+    }
+}
+
+proc oshmatch::sweep_name {generator arguments} {
+    switch -- $generator {
+        pair {
+            set o [options pair [pair_defaults] $arguments]
+            return [pair_name $o]
+        }
+        ring {
+            variable ring_width
+            variable ring_pitch
+            set o [options ring [dict create type "" w "" h "" width $ring_width pitch $ring_pitch] $arguments]
+            dict with o {}
+            return [ring_name $type $w $h $width $pitch]
+        }
+    }
+    error "sweep: unknown generator $generator"
+}
+
+# cells of one generator, or of all
+proc oshmatch::sweep_cells {{generator *}} {
+    variable sweep
+    set names {}
+    foreach {kind arguments} $sweep {
+        if {[string match $generator $kind]} {
+            lappend names [sweep_name $kind $arguments]
+        }
+    }
+    return $names
+}

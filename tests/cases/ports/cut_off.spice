@@ -1,0 +1,2 @@
+* cut off
+.subckt ring_ptap_6x3 VSUB

@@ -1,0 +1,3 @@
+* extracted, port label lost
+.subckt ring_ptap_6x3
+.ends ring_ptap_6x3

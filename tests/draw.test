@@ -1,0 +1,131 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+# magic leaves its own flags in argv, so tcltest is configured before it can
+# read them. options still come in through TCLTEST_OPTIONS.
+configure -testdir [file dirname [file normalize [info script]]]
+testConstraint knownBug [expr {"knownBug" in [configure -constraints]}]
+
+set root [file dirname [configure -testdir]]
+if {[catch {
+    cd $root
+    source gen/load.tcl
+    set ::oshmatch::build [file join build test-draw run[pid]]
+    file delete -force $::oshmatch::build
+} message]} {
+    puts stderr "draw.test: setup failed: $message"
+    exit 2
+}
+
+proc files_written {} {
+    set found {}
+    set folders [list $::oshmatch::build]
+    while {[llength $folders]} {
+        set folders [lassign $folders folder]
+        foreach path [glob -nocomplain -directory $folder *] {
+            if {[file isdirectory $path]} {
+                lappend folders $path
+            } else {
+                lappend found $path
+            }
+        }
+    }
+    return [lsort $found]
+}
+
+proc files_of {name} {
+    set found {}
+    foreach path [glob -nocomplain -tails -directory $::oshmatch::build */$name.*] {
+        if {[file size [file join $::oshmatch::build $path]] > 0} {
+            lappend found $path
+        }
+    }
+    return [lsort $found]
+}
+
+proc drc_total {name} {
+    magic::load $name -silent
+    magic::select top cell
+    magic::drc check
+    magic::drc catchup
+    return [magic::drc list count total]
+}
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# refused calls
+foreach {label generator arguments option name} {
+    pair-l       pair {-type n -w 1 -l 0.45 -fingers 2}          -l      pair_abba_n_w1_l0p45_f2
+    pair-fingers pair {-type n -w 1 -l 0.5 -fingers 3}           -fingers pair_abba_n_w1_l0p5_f3
+    pair-type    pair {-type nokit -w 1 -l 0.5 -fingers 2}       -type   pair_abba_nokit_w1_l0p5_f2
+    pair-option  pair {-type n -w 1 -l 0.5 -fingers 2 -bogus 1}  -bogus  pair_abba_n_w1_l0p5_f2
+    ring-width   ring {-type nwell -w 2 -h 2 -width 0.405}       -width  ring_nwell_2x2_t0p405
+    ring-type    ring {-type nokit -w 2 -h 2}                    -type   ring_nokit_2x2
+    ring-option  ring {-type nwell -w 2 -h 2 -bogus 1}           -bogus  ring_nwell_2x2
+} {
+    test refused-$label "$generator $arguments draws and writes nothing" -body {
+        set before [magic::cellname list allcells]
+        set code [catch {oshmatch::$generator {*}$arguments} message]
+        set words [lmap word [split $message] {string trimright $word ,}]
+        list $code [llength [split $message \n]] [expr {$option in $words}] \
+            [magic::cellname list exists $name] \
+            [expr {[magic::cellname list allcells] eq $before}] [files_written]
+    } -result {1 1 1 0 1 {}}
+}
+
+# drawn cells
+test pair-draws {pair writes its four files} -body {
+    set name [oshmatch::pair -type n -w 1 -l 0.5 -fingers 2]
+    list $name [magic::cellname list exists $name] [files_of $name]
+} -result {pair_abba_n_w1_l0p5_f2 pair_abba_n_w1_l0p5_f2 {gds/pair_abba_n_w1_l0p5_f2.gds mag/pair_abba_n_w1_l0p5_f2.mag roles/pair_abba_n_w1_l0p5_f2.tcl spice/pair_abba_n_w1_l0p5_f2.spice}}
+
+test pair-drc {pair_abba_n_w1_l0p5_f2 is clean in magic drc} -body {
+    drc_total pair_abba_n_w1_l0p5_f2
+} -result 0
+
+test pair-spice {the written netlist is the hand-written deck} -body {
+    expr {[read_text [file join $::oshmatch::build spice pair_abba_n_w1_l0p5_f2.spice]] eq
+        [read_text [file join [configure -testdir] cases pair_abba_n_w1_l0p5_f2.spice]]}
+} -result 1
+
+test ring-draws {ring writes its four files} -body {
+    set name [oshmatch::ring -type nwell -w 2 -h 2]
+    list $name [magic::cellname list exists $name] [files_of $name]
+} -result {ring_nwell_2x2 ring_nwell_2x2 {gds/ring_nwell_2x2.gds mag/ring_nwell_2x2.mag roles/ring_nwell_2x2.tcl spice/ring_nwell_2x2.spice}}
+
+test ring-drc {ring_nwell_2x2 is clean in magic drc} -body {
+    drc_total ring_nwell_2x2
+} -result 0
+
+test drc-sees-errors {the drc count is not zero on a metal1 sliver} -body {
+    magic::load drc_probe -silent
+    magic::box values 0 0 10 10
+    magic::paint metal1
+    set total [drc_total drc_probe]
+    magic::load ring_nwell_2x2 -silent
+    magic::cellname delete drc_probe
+    expr {$total > 0}
+} -result 1
+
+# gate centres and ring contact centres land on the 2.5 nm half grid when -l
+# or -width is an odd number of 5 nm steps, so the cuts round unevenly
+test pair-drc-odd-length {pair -l 0.505 is clean in magic drc} -body {
+    drc_total [oshmatch::pair -type n -w 1 -l 0.505 -fingers 2]
+} -result 0
+
+test ring-drc-odd-width {ring -width 0.425 is clean in magic drc} -body {
+    drc_total [oshmatch::ring -type ptap -w 2 -h 2 -width 0.425]
+} -result 0
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+if {$failed} {
+    exit 1
+}
+file delete -force $::oshmatch::build
+quit -noprompt
