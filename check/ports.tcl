@@ -1,7 +1,6 @@
 # tclsh check/ports.tcl EXTRACTED REFERENCE
-# stands in for lvs on a cell that holds no device (a lone guard ring): the
-# extracted subcircuit has the reference's name and ports and no device
-# exit 0 pass, 1 fail, 2 input missing or unreadable
+# stands in for lvs on a lone guard ring, which signoff refuses for holding no
+# device; exit 1 on a mismatch, 2 when an input can't be read
 
 proc subckt {path} {
     if {![file readable $path]} {

@@ -54,16 +54,19 @@ The self-test (``make selftest``) places 1 mV in series with gate A of each
 pair's reference netlist, then in series with gate B, and must read +1 and
 -1 mV within 2 uV.
 
-Results of ``make signoff`` on the extracted netlists with R and C, in mV:
+Results of ``make signoff`` on the extracted netlists with R and C, in mV, read
+from ``build/signoff/primitives/spec/pairs/*/run.log``:
 
-========================= ========= ========= ========= ========= ========= =========
-cell                      tt -40    tt 125    ss_hi -40 ss_hi 125 ff_lo -40 ff_lo 125
-========================= ========= ========= ========= ========= ========= =========
-pair_abba_n_w1_l0p5_f2    0.0091    0.0207    0.0086    0.0151    0.0097    0.0330
-pair_abba_n_w4_l2_f4      0.0001    0.0010    0.0001    0.0007    0.0001    0.0014
-pair_abba_p_w1_l0p5_f2    -0.0341   -0.0381   -0.0309   -0.0348   -0.0377   -0.0425
-pair_abba_p_w4_l2_f4_bs   -0.0004   -0.0005   -0.0009   -0.0011   -0.0004   -0.0005
-========================= ========= ========= ========= ========= ========= =========
+============================ ========= ========= ========= ========= ========= =========
+cell                         tt -40    tt 125    ss_hi -40 ss_hi 125 ff_lo -40 ff_lo 125
+============================ ========= ========= ========= ========= ========= =========
+pair_abba_n_w1_l0p5_f2       0.0091    0.0207    0.0086    0.0151    0.0097    0.0330
+pair_abba_n_w4_l2_f4         0.0001    0.0010    0.0001    0.0007    0.0001    0.0014
+pair_abba_p_w1_l0p5_f2       -0.0341   -0.0381   -0.0309   -0.0348   -0.0377   -0.0425
+pair_abba_p_w4_l2_f4_bs      -0.0004   -0.0005   -0.0009   -0.0011   -0.0004   -0.0005
+pair_abba_n_w0p42_l0p5_f2_d2 0.0290    0.0467    0.0276    0.0398    0.0306    0.0631
+pair_abba_p_w5_l1_f6         -0.0001   -0.0002   -0.0001   -0.0002   -0.0001   -0.0002
+============================ ========= ========= ========= ========= ========= =========
 
 The limit is 0.1 mV. With two fingers a device, the two A fingers sit at the
 row ends with a drain strip each, while both B fingers share one middle drain
@@ -71,20 +74,22 @@ strip. That strip carries 10 uA where each A strip carries 5 uA, and the
 extracted strip (contacts and strap) is about 75 ohm, so the drain of B sits
 about 0.38 mV nearer its source. Divided by the intrinsic gain gm/gds of a
 0.5 um device, this is the 10 to 40 uV above, and it is larger for the pfet,
-whose gm/gds is lower. The sign follows, B being the weaker side in both
-types. With four fingers a device the drain strips of A and B carry equal
-current, and the offset falls to about 1 uV. The rise at 125 C in the small
-nfet pair stays when the wiring resistance is left out (0.020 mV at ff_lo,
-125 C with capacitance only, in the run below), so it is not wiring. The only
-unequal element left is the end dummy, whose drain is DA, and its leakage is
-the likely cause.
+whose gm/gds is lower, and for the 0.42 um nfet, whose strips hold one contact
+each. The sign follows, B being the weaker side in both types. With four or
+six fingers a device the drain strips of A and B carry more nearly equal
+currents, and the offset falls to about 1 uV or less. The rise at 125 C in the small
+nfet pairs stays when the wiring resistance is left out (0.020 mV at ff_lo,
+125 C with capacitance only for ``pair_abba_n_w1_l0p5_f2``, in the run below),
+so it is not wiring. The only unequal element left is the end dummy, whose
+drain is DA, and its leakage is the likely cause.
 
 The planted fault ``tests/faults/grouped_fingers.patch`` draws the fingers as
 A A B B B B A A. LVS stays clean, but the outer source strips then feed A
 alone and reach the tail along the source bus. ``signoff run`` checks that it
-fails ``pair_offset_sys`` (the ``faults`` check). In a run of
-``signoff run signoff/primitives.toml --only spec,lvs`` on a copy with the
-patch applied, the row read -0.113 mV for ``pair_abba_p_w4_l2_f4_bs`` at
-ff_lo, -40 C, and with ``parasitics = "c"`` in the same copy it read at most
+fails ``pair_offset_sys`` (the ``faults`` check), and in ``make signoff`` the
+row read -0.113 mV for ``pair_abba_p_w4_l2_f4_bs`` at ff_lo, -40 C
+(``build/signoff/primitives/faults/grouped_fingers/run/spec/pairs/``). A run of
+``signoff run signoff/primitives.toml --only spec,lvs`` on a copy of the first
+four pairs with the patch applied and ``parasitics = "c"`` read at most
 0.020 mV, which passes. The row therefore sees this fault only with wiring
 resistance.

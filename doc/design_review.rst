@@ -7,7 +7,7 @@ their fixes are part of the architecture and of the locked files in
 run that covers it. Steps are those of the project's order of work.
 
 The present landing is step 1. It contains the drawing library in ``gen/``,
-the ``pair abba`` generator, the p-tap and n-well guard rings, and their 12
+the ``pair abba`` generator, the p-tap and n-well guard rings, and their 14
 sweep cells, which ``signoff run signoff/primitives.toml`` takes through DRC,
 LVS and extraction. The testbench ``bench/prim/pairs.sp`` gives
 ``pair_offset_sys``, and its self-test in ``bench/selftest/`` must read +1 mV

@@ -1,6 +1,8 @@
 # a row of g5v0d10v5 fingers along x with shared diffusion
 
 namespace eval oshmatch {
+    # li over a gate contact grows this far past the cut, clear of li.6's area
+    variable pad_margin 0.04
     variable layers
     array set layers {
         n,diff    mvndiff
@@ -41,6 +43,7 @@ proc oshmatch::gate_head {} {
 }
 
 proc oshmatch::mos_row {type w l gates x0 y0} {
+    variable pad_margin
     set fingers [llength $gates]
     set cut [rule licon.1]
     set half_via [expr {[via1_size] / 2.0}]
@@ -61,7 +64,7 @@ proc oshmatch::mos_row {type w l gates x0 y0} {
         rect poly $left [expr {$y0 - [rule poly.8]}] [expr {$left + $l}] [expr {$pc1 + [rule licon.8a]}]
         rect pc [expr {$centre - $cut / 2}] $pc0 [expr {$centre + $cut / 2}] $pc1
         set reach [expr {$cut / 2 + [rule li.5]}]
-        rect locali [expr {$centre - $reach}] [expr {$pc0 - 0.04}] [expr {$centre + $reach}] [expr {$pc1 + 0.04}]
+        rect locali [expr {$centre - $reach}] [expr {$pc0 - $pad_margin}] [expr {$centre + $reach}] [expr {$pc1 + $pad_margin}]
         rect viali [expr {$centre - $cut / 2}] $pc0 [expr {$centre + $cut / 2}] $pc1
         rect metal1 [expr {$centre - $half_via}] [expr {$pc0 - [rule met1.5]}] [expr {$centre + $half_via}] [expr {$pc1 + [rule met1.5]}]
     }

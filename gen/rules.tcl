@@ -1,5 +1,4 @@
-# sky130A rule values used by the generators, in um, keyed by PDK rule name.
-# Thick-oxide (mv) values are taken where the rule has an mv variant.
+# sky130A rule values in um, under the PDK rule name (mv values where a rule has them)
 
 namespace eval oshmatch {
     variable rules

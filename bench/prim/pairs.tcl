@@ -1,9 +1,4 @@
-# tclsh bench/prim/pairs.tcl                      writes bench/prim/pairs.sp
-# tclsh bench/prim/pairs.tcl -selftest DECK DIR   writes a self-test deck on DIR/*.spice
-#
-# every pair of the sweep at 10 uA a side, drains held at one voltage; the
-# differential gate voltage is swept and the offset is where the drain
-# currents cross: offset_sys_mv = v(GB) - v(GA) at balance
+# tclsh bench/prim/pairs.tcl [-selftest DECK NETLIST_FOLDER]
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root gen load.tcl]
@@ -47,6 +42,7 @@ proc pair_block {index name o {inject {}}} {
     return $text
 }
 
+# offset_sys_mv is v(GB) - v(GA) where the drain currents cross
 proc measure_block {index type} {
     set k $index
     set sense [expr {$type eq "n" ? "" : "-"}]

@@ -1,7 +1,5 @@
 # tclsh bench/selftest/expect.tcl LOG NAME TOLERANCE EXPECTED...
-# every "NAME = value" line of LOG, in order, must lie within TOLERANCE of the
-# expected value at the same place; a count that differs fails
-# exit 0 pass, 1 fail, 2 log missing
+# exit 1 on a value off or missing, 2 when the log can't be read
 
 lassign $argv log name tolerance
 set expected [lrange $argv 3 end]

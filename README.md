@@ -48,6 +48,8 @@ The sweep (`gen/sweep.tcl`) is the only source of the cell list.
 | `pair_abba_n_w4_l2_f4` | nfet pair, W 4 um, L 2 um, 4 fingers a device |
 | `pair_abba_p_w1_l0p5_f2` | pfet pair, well on its own pin VNW |
 | `pair_abba_p_w4_l2_f4_bs` | pfet pair, well tied to the common source |
+| `pair_abba_n_w0p42_l0p5_f2_d2` | smallest nfet pair, two dummies at each end |
+| `pair_abba_p_w5_l1_f6` | pfet pair, three A B B A units |
 | `ring_ptap_*` | p-tap guard ring around a W by H box, four sizes |
 | `ring_nwell_*` | n-well with an n-tap ring, four sizes |
 
@@ -82,9 +84,9 @@ with one line that names it and its range, and nothing is drawn.
 ## Results
 
 From `make signoff` on this tree (`signoff run signoff/primitives.toml`):
-every cell is clean in Magic's and KLayout's DRC, the four pairs pass LVS and
+every cell is clean in Magic's and KLayout's DRC, the six pairs pass LVS and
 extraction with `parasitics = "rc"`, and `pair_offset_sys` lies between -0.043
-and +0.033 mV at every corner and temperature against the limit of 0.1 mV. The
+and +0.063 mV at every corner and temperature against the limit of 0.1 mV. The
 eight rings stay open under `lvs` (a lone ring holds no device, which the
 command refuses), and `make rings` checks their extracted ports instead.
 Details in `doc/design.rst`.
