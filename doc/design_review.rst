@@ -9,7 +9,9 @@ run that covers it. Steps are those of the project's order of work.
 The present landing is step 1. It contains the drawing library in ``gen/``,
 the ``pair abba`` generator, the p-tap and n-well guard rings, and their 14
 sweep cells, which ``signoff run signoff/primitives.toml`` takes through DRC,
-LVS and extraction. The testbench ``bench/prim/pairs.sp`` gives
+LVS and extraction (the eight lone rings stay open under LVS, which refuses a
+cell with no device, and ``make rings`` checks their ports instead). The
+testbench ``bench/prim/pairs.sp`` gives
 ``pair_offset_sys``, and its self-test in ``bench/selftest/`` must read +1 mV
 with a 1 mV source in series with one gate and -1 mV with the source in series
 with the other. ``.ci/run`` prints the minutes of each stage. The PGA, the
