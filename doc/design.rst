@@ -71,9 +71,12 @@ pair_abba_p_w5_l1_f6         -0.0001   -0.0002   -0.0001   -0.0002   -0.0001   -
 The limit is 0.1 mV. With two fingers a device, the two A fingers sit at the
 row ends with a drain strip each, while both B fingers share one middle drain
 strip. That strip carries 10 uA where each A strip carries 5 uA, and the
-extracted strip (contacts and strap) is about 75 ohm, so the drain of B sits
-about 0.38 mV nearer its source. Divided by the intrinsic gain gm/gds of a
-0.5 um device, this is the 10 to 40 uV above, and it is larger for the pfet,
+extracted strip (contacts and strap) is about 75 ohm (``Rw0`` and ``Rw9`` in
+``build/signoff/primitives/netlists/pair_abba_n_w1_l0p5_f2.spice``), so the
+drain of B sits about 0.38 mV nearer its source. Divided by the intrinsic gain
+gm/gds of a 0.5 um device, this accounts for the 10 to 40 uV above. gm/gds was
+not simulated here, so this is an estimate of the cause, not a fit. The offset
+is larger for the pfet,
 whose gm/gds is lower, and for the 0.42 um nfet, whose strips hold one contact
 each. The sign follows, B being the weaker side in both types. With four or
 six fingers a device the drain strips of A and B carry more nearly equal
