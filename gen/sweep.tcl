@@ -8,6 +8,7 @@ namespace eval oshmatch {
         pair {-type p -w 4 -l 2 -fingers 4 -body source}
         pair {-type n -w 0.42 -l 0.5 -fingers 2 -dummies 2}
         pair {-type p -w 5 -l 1 -fingers 6}
+        pair {-type p -w 0.955 -l 3.345 -fingers 2}
         ring {-type ptap -w 2 -h 2}
         ring {-type ptap -w 6 -h 3}
         ring {-type ptap -w 20 -h 12}
