@@ -5,7 +5,7 @@ PAIRS = $(shell tclsh tools/cells.tcl pair)
 RINGS = $(shell tclsh tools/cells.tcl ring)
 
 # build/cells.txt stands for every drawn cell
-.PHONY: all cells check unit generated selftest rings signoff test clean
+.PHONY: all cells stress check unit generated selftest rings signoff test clean
 
 all: cells
 
@@ -16,6 +16,12 @@ build/cells.txt: $(wildcard gen/*.tcl)
 	mkdir -p build
 	$(MAGIC) gen/make_cells.tcl </dev/null > build/cells.log 2>&1 || { cat build/cells.log; exit 1; }
 	grep '^make_cells:' build/cells.log > $@
+
+# rc netlists of the MOS cells with sa and sb of every finger
+stress: cells
+	OSHMATCH_CELLS="$(PAIRS)" $(MAGIC) extract/rc.tcl </dev/null > build/stress.log 2>&1; \
+	  status=$$?; grep '^stress:' build/stress.log; \
+	  tools/count stress $$(grep -c '^stress: .* annotated' build/stress.log) $$status; exit $$status
 
 check: unit generated selftest rings
 
@@ -52,14 +58,14 @@ rings: cells
 	  then passed=$$((passed + 1)); else failed=$$((failed + 1)); status=1; fi; \
 	done; tools/count rings $$passed $$failed; exit $$status
 
-signoff: cells
+signoff: stress
 	signoff run signoff/primitives.toml | tee build/signoff-primitives.txt; \
 	  status=$${PIPESTATUS[0]}; \
 	  if [ $$status -eq 0 ]; then tools/count signoff 1 0; else tools/count signoff 0 1; fi; exit $$status
 
 test:
 	rm -f build/counts.txt build/stages.txt
-	$(STAGE) cells $(MAKE) cells
+	$(STAGE) cells $(MAKE) cells stress
 	$(STAGE) check $(MAKE) check
 	$(STAGE) signoff $(MAKE) signoff
 

@@ -49,15 +49,10 @@ proc oshmatch::via1_size {} {
     return [expr {[rule via.1a] + 2 * [rule via.4a]}]
 }
 
-# metal1 vertical from y0 to the bus at ybus, via at the bus
-proc oshmatch::drop {x y0 ybus} {
+# metal1 vertical from y0 to yend, with a via where it meets the bus at ybus
+proc oshmatch::drop {x y0 ybus yend} {
     set half [expr {[via1_size] / 2.0}]
-    set past [expr {$half + [rule via.5a] - [rule via.4a]}]
-    if {$ybus < $y0} {
-        rect metal1 [expr {$x - $half}] [expr {$ybus - $past}] [expr {$x + $half}] $y0
-    } else {
-        rect metal1 [expr {$x - $half}] $y0 [expr {$x + $half}] [expr {$ybus + $past}]
-    }
+    rect metal1 [expr {$x - $half}] [expr {min($y0, $yend)}] [expr {$x + $half}] [expr {max($y0, $yend)}]
     via1 $x $ybus
 }
 

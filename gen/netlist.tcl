@@ -2,25 +2,25 @@
 
 proc oshmatch::netlist_pair {name o} {
     dict with o {}
-    lassign [pair_plan $o] gates strips
     set model [layer $type model]
     set ring [pair_ring_net $o]
     set body [expr {$type eq "n" ? "VSUB" : $ring}]
     set text "* $name: written by gen/netlist.tcl from the parameters of gen/pair.tcl\n"
     append text ".subckt $name [join [pair_ports $o]]\n"
     set k 0
-    foreach gate $gates {
-        set left [lindex $strips $k]
-        set right [lindex $strips [expr {$k + 1}]]
-        incr k
-        # drain first: the strip that is not a source or the ring
-        if {$left eq "S" || ($left eq $ring && $right ne $ring)} {
-            lassign [list $right $left] drain source
-        } else {
-            lassign [list $left $right] drain source
+    foreach island [pair_plan $o] {
+        lassign $island gates strips
+        foreach gate $gates left [lrange $strips 0 end-1] right [lrange $strips 1 end] {
+            incr k
+            # drain first: the strip that is not a source or the ring
+            if {$left eq "S" || ($left eq $ring && $right ne $ring)} {
+                lassign [list $right $left] drain source
+            } else {
+                lassign [list $left $right] drain source
+            }
+            set kind [expr {$gate eq $ring ? "D" : [string index $gate 1]}]
+            append text "X$kind$k $drain $gate $source $body $model w=[fmt $w] l=[fmt $l] nf=1\n"
         }
-        set kind [expr {$gate eq $ring ? "D" : [string index $gate 1]}]
-        append text "X$kind$k $drain $gate $source $body $model w=[fmt $w] l=[fmt $l] nf=1\n"
     }
     append text ".ends $name\n"
     return $text

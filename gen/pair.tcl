@@ -1,4 +1,4 @@
-# differential pair: abba is one row D ABBA..ABBA D with shared diffusion
+# differential pair: abba is one row of diffusion islands, D AB BA .. AB BA D
 
 namespace eval oshmatch {
     variable bus_width 0.4
@@ -53,26 +53,20 @@ proc oshmatch::pair_ports {o} {
     return $ports
 }
 
-# gate net of every finger and net of every strip, left to right: abba units
-# side by side, so that every source strip feeds one A and one B finger
+# diffusion islands left to right, each {gate nets} {strip nets}: a dummy
+# island at each end, and between them units of two islands, DA A S B DB and
+# its mirror, so that every finger of A and B sits at the same distances from
+# the ends of its diffusion
 proc oshmatch::pair_plan {o} {
     dict with o {}
     set ring [pair_ring_net $o]
-    set devices [concat {*}[lrepeat [expr {$fingers / 2}] {A B B A}]]
-    set gates [concat [lrepeat $dummies $ring] [lmap d $devices {string cat G $d}] [lrepeat $dummies $ring]]
-    set strips {}
-    set last [expr {2 * $fingers}]
-    for {set j 0} {$j <= [llength $gates]} {incr j} {
-        set r [expr {$j - $dummies}]
-        if {$r < 0 || $r > $last} {
-            lappend strips $ring
-        } elseif {$r % 2} {
-            lappend strips S
-        } else {
-            lappend strips D[lindex $devices [expr {$r < $last ? $r : $r - 1}]]
-        }
+    set end [list [lrepeat $dummies $ring] [lrepeat [expr {$dummies + 1}] $ring]]
+    set islands [list $end]
+    for {set unit 0} {$unit < $fingers / 2} {incr unit} {
+        lappend islands {{GA GB} {DA S DB}} {{GB GA} {DB S DA}}
     }
-    return [list $gates $strips]
+    lappend islands $end
+    return $islands
 }
 
 proc oshmatch::pair {args} {
@@ -85,17 +79,31 @@ proc oshmatch::pair {args} {
     dict with o {}
     set name [pair_name $o]
     set ring [pair_ring_net $o]
-    lassign [pair_plan $o] gates strips
 
     cell_open $name
-    set row [mos_row $type $w $l $gates 0 0]
-    lassign [dict get $row box] x0 y0 x1 y1
+    set x 0
+    set strip_x {}
+    set strip_nets {}
+    set gate_x {}
+    set gate_nets {}
+    foreach island [pair_plan $o] {
+        lassign $island gates strips
+        set row [mos_row $type $w $l $gates $x 0]
+        lappend strip_x {*}[dict get $row strips]
+        lappend strip_nets {*}$strips
+        lappend gate_x {*}[dict get $row gates]
+        lappend gate_nets {*}$gates
+        set x [expr {[lindex [dict get $row box] 2] + [rule difftap.15a]}]
+    }
+    set x0 0
+    set x1 [expr {$x - [rule difftap.15a]}]
+    lassign [dict get $row box] - y0 - y1
 
-    # buses: sources and drains below the row, gates above
+    # buses: drains and source below the row with S between DA and DB, gates above
     set pitch [expr {$bus_width + $bus_space}]
     set low [expr {$y0 - $bus_space - $bus_width / 2.0}]
     set high [expr {[dict get $row top] + $bus_space + $bus_width / 2.0}]
-    set bus_y [dict create S $low DA [expr {$low - $pitch}] DB [expr {$low - 2 * $pitch}] \
+    set bus_y [dict create DA $low S [expr {$low - $pitch}] DB [expr {$low - 2 * $pitch}] \
         GA $high GB [expr {$high + $pitch}]]
 
     # ring around the row and its buses
@@ -109,22 +117,27 @@ proc oshmatch::pair {args} {
         rect metal2 $X0 [expr {$y - $bus_width / 2.0}] $X1 [expr {$y + $bus_width / 2.0}]
     }
 
+    # every drop runs to the far edge of the outer bus of its side, so that DA
+    # and DB (and GA and GB) have drops of one length and the same crossings
+    set bottom [expr {[dict get $bus_y DB] - $bus_width / 2.0}]
+    set top [expr {[dict get $bus_y GB] + $bus_width / 2.0}]
+
     # strips down to their bus, dummy strips to the ring
-    foreach x [dict get $row strips] net $strips {
+    foreach x $strip_x net $strip_nets {
         if {$net eq $ring && $net ne "S"} {
             rect metal1 [expr {$x - [via1_size] / 2.0}] $iy0 [expr {$x + [via1_size] / 2.0}] $y0
         } else {
-            drop $x $y1 [dict get $bus_y $net]
+            drop $x $y1 [dict get $bus_y $net] $bottom
         }
     }
 
     # gates up to their bus, dummy gates to the ring
     set pad [lindex [dict get $row pads] 0]
-    foreach x [dict get $row gates] net $gates {
+    foreach x $gate_x net $gate_nets {
         if {$net eq $ring} {
             rect metal1 [expr {$x - [via1_size] / 2.0}] $pad [expr {$x + [via1_size] / 2.0}] $iy1
         } else {
-            drop $x $pad [dict get $bus_y $net]
+            drop $x $pad [dict get $bus_y $net] $top
         }
     }
 

@@ -210,8 +210,7 @@ test pair-name-fingers-spelling {an accepted finger count is named by its value}
         if {[catch {oshmatch::pair_check pair $o}]} {
             continue
         }
-        lassign [oshmatch::pair_plan $o] gates
-        set count [expr {([llength $gates] - 2) / 2}]
+        set count [expr {[llength [oshmatch::pair_plan $o]] - 2}]
         if {[oshmatch::pair_name $o] ne "pair_abba_n_w1_l0p5_f$count"} {
             lappend wrong [list $spelling [oshmatch::pair_name $o]]
         }
@@ -224,52 +223,59 @@ proc plan {args} {
     return [oshmatch::pair_plan [oshmatch::options pair [oshmatch::pair_defaults] $args]]
 }
 
-test plan-fingers-2 {two fingers per device: D A B B A D} -body {
+test plan-fingers-2 {two fingers per device: dummy island, DA A S B DB, its mirror, dummy island} -body {
     plan -type n -w 1 -l 0.5 -fingers 2
-} -result {{VSUB GA GB GB GA VSUB} {VSUB DA S DB S DA VSUB}}
+} -result {{VSUB {VSUB VSUB}} {{GA GB} {DA S DB}} {{GB GA} {DB S DA}} {VSUB {VSUB VSUB}}}
 
-test plan-fingers-4 {four fingers per device: D ABBA ABBA D, every source strip between A and B} -body {
+test plan-fingers-4 {four fingers per device: the island pair repeated} -body {
     plan -type n -w 1 -l 0.5 -fingers 4
-} -result {{VSUB GA GB GB GA GA GB GB GA VSUB} {VSUB DA S DB S DA S DB S DA VSUB}}
+} -result {{VSUB {VSUB VSUB}} {{GA GB} {DA S DB}} {{GB GA} {DB S DA}} {{GA GB} {DA S DB}} {{GB GA} {DB S DA}} {VSUB {VSUB VSUB}}}
 
-test plan-dummies-2 {two dummies at each end} -body {
+test plan-dummies-2 {two dummies on each end island} -body {
     plan -type n -w 1 -l 0.5 -fingers 2 -dummies 2
-} -result {{VSUB VSUB GA GB GB GA VSUB VSUB} {VSUB VSUB DA S DB S DA VSUB VSUB}}
+} -result {{{VSUB VSUB} {VSUB VSUB VSUB}} {{GA GB} {DA S DB}} {{GB GA} {DB S DA}} {{VSUB VSUB} {VSUB VSUB VSUB}}}
 
 test plan-body-source {dummies of a p pair tied to its source} -body {
     plan -type p -w 1 -l 0.5 -fingers 2 -body source
-} -result {{S GA GB GB GA S} {S DA S DB S DA S}}
+} -result {{S {S S}} {{GA GB} {DA S DB}} {{GB GA} {DB S DA}} {S {S S}}}
 
 test plan-body-ring-p {dummies of a p pair tied to the well} -body {
     plan -type p -w 1 -l 0.5 -fingers 2
-} -result {{VNW GA GB GB GA VNW} {VNW DA S DB S DA VNW}}
+} -result {{VNW {VNW VNW}} {{GA GB} {DA S DB}} {{GB GA} {DB S DA}} {VNW {VNW VNW}}}
 
-test plan-every-finger {every finger sits between S and its own drain, dummies at the ends} -body {
+test plan-every-finger {every island holds one A and one B about one source, A and B share a centroid} -body {
     set wrong {}
     foreach fingers {2 4 6 8} {
         foreach dummies {1 2 3} {
-            lassign [plan -type n -w 1 -l 0.5 -fingers $fingers -dummies $dummies] gates strips
+            set islands [plan -type n -w 1 -l 0.5 -fingers $fingers -dummies $dummies]
             set case "f$fingers d$dummies"
-            if {[llength $gates] != 2 * ($fingers + $dummies) || [llength $strips] != [llength $gates] + 1} {
-                lappend wrong "$case: [llength $gates] gates, [llength $strips] strips"
+            if {[llength $islands] != $fingers + 2} {
+                lappend wrong "$case: [llength $islands] islands"
                 continue
             }
-            foreach device {A B} {
-                if {[llength [lsearch -all -exact $gates G$device]] != $fingers} {
-                    lappend wrong "$case: G$device count"
+            foreach end [list [lindex $islands 0] [lindex $islands end]] {
+                lassign $end gates strips
+                if {[llength $gates] != $dummies || [lsort -unique [concat $gates $strips]] ne "VSUB"} {
+                    lappend wrong "$case: end island $end"
                 }
             }
-            set ends [concat [lrange $gates 0 $dummies-1] [lrange $gates end-[expr {$dummies - 1}] end] \
-                [lrange $strips 0 $dummies-1] [lrange $strips end-[expr {$dummies - 1}] end]]
-            if {[lsort -unique $ends] ne "VSUB"} {
-                lappend wrong "$case: ends $ends"
-            }
-            for {set k $dummies} {$k < [llength $gates] - $dummies} {incr k} {
-                set device [string index [lindex $gates $k] 1]
-                set sides [lsort [lrange $strips $k $k+1]]
-                if {$sides ne [lsort [list D$device S]]} {
-                    lappend wrong "$case: finger $k G$device between $sides"
+            set row {}
+            foreach island [lrange $islands 1 end-1] {
+                lassign $island gates strips
+                lappend row {*}$gates
+                if {[lsort $gates] ne {GA GB} || [lindex $strips 1] ne "S"
+                    || [lindex $strips 0] ne "D[string index [lindex $gates 0] 1]"
+                    || [lindex $strips 2] ne "D[string index [lindex $gates 1] 1]"} {
+                    lappend wrong "$case: island $island"
                 }
+            }
+            set centre {}
+            foreach device {GA GB} {
+                set places [lsearch -all -exact $row $device]
+                lappend centre [expr {[tcl::mathop::+ {*}$places] / double([llength $places])}]
+            }
+            if {[lindex $centre 0] != [lindex $centre 1]} {
+                lappend wrong "$case: centroids $centre"
             }
         }
     }
@@ -290,7 +296,7 @@ test netlist-pair-devices {one device line per finger, the right model and size}
     set wrong {}
     foreach {type body model} {n ring nfet p ring pfet p source pfet} {
         set o [oshmatch::options pair [oshmatch::pair_defaults] [list -type $type -w 4 -l 2 -fingers 4 -body $body]]
-        lassign [oshmatch::pair_plan $o] gates
+        set gates [concat {*}[lmap island [oshmatch::pair_plan $o] {lindex $island 0}]]
         set lines [lsearch -all -inline [split [oshmatch::netlist_pair cell $o] \n] X*]
         if {[llength $lines] != [llength $gates]} {
             lappend wrong "$type $body: [llength $lines] devices"

@@ -1,0 +1,230 @@
+# tclsh tests/stress.test: extract/stress.tcl on hand-made inputs, then on
+# drawn cells through magic and ngspice
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases stress]
+source [file join $root extract stress.tcl]
+set work [file join $root build test-stress run[pid]]
+file delete -force $work
+file mkdir $work
+
+proc annotate {spice {ext row.res.ext} {mag row.mag} {reference ""}} {
+    set paths [lmap name [list $spice $ext $mag] {file join $::cases $name}]
+    if {$reference ne ""} {
+        set reference [file join $::cases $reference]
+    }
+    lassign [stress::annotate {*}$paths 0.005 $reference] text
+    return $text
+}
+
+proc distances {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^(X\S+) .* sa=(\S+) sb=(\S+)$} $line - name sa sb]} {
+            lappend found $name $sa $sb
+        }
+    }
+    return $found
+}
+
+# row.mag, in 5 nm units: an n island from 0 to 300 with gates at 50-100
+# and 200-260, so X0 has 50 and 200 units and X1 200 and 40; a p island
+# 0 to 300 high with its gate at 100-160, so X2 has 100 and 140
+test stress-row {sa and sb of every finger, on the near and the far side} -body {
+    distances [annotate row.spice]
+} -result {X0 0.25 1 X1 1 0.2 X2 0.5 0.7}
+
+test stress-row-lines {only device lines change; continuations are joined} -body {
+    set lines [split [annotate row.spice row.res.ext row.mag reference.spice] \n]
+    list [llength $lines] [lindex $lines 4] [lrange $lines end-3 end]
+} -result {10 {X1 D2.t0 G2.t0 S.t1 VSUB.t1 sky130_fd_pr__nfet_g5v0d10v5 ad=0.2 pd=2.4 as=0.5 ps=3 w=1 l=0.3 sa=1 sb=0.2} {{R0 D1 D1.t0 10.5} {C0 D1 VSUB 0.5f} .ends {}}}
+
+test stress-width-inside {a width off by less than half a grid step passes} -body {
+    distances [annotate inside_width.spice]
+} -result {X0 0.25 1 X1 1 0.2 X2 0.5 0.7}
+
+test stress-width-past {a width off by more than half a grid step fails} -body {
+    annotate past_width.spice
+} -returnCodes error -match glob -result {stress: *past_width.spice:4: device X0 at (0.25, 0) has w=1.003 in the netlist and 1 in the layout}
+
+test stress-missing-netlist {a missing netlist fails} -body {
+    annotate nothing.spice
+} -returnCodes error -match glob -result {stress: cannot read the netlist *nothing.spice}
+
+test stress-missing-layout {a missing layout fails} -body {
+    annotate row.spice row.res.ext nothing.mag
+} -returnCodes error -match glob -result {stress: cannot read the layout *nothing.mag}
+
+test stress-missing-records {missing extraction records fail} -body {
+    annotate row.spice nothing.res.ext
+} -returnCodes error -match glob -result {stress: cannot read the extraction record *nothing.res.ext}
+
+test stress-garbled-device {a device line short of a node fails} -body {
+    annotate garbled.spice
+} -returnCodes error -match glob -result {stress: *garbled.spice:5: garbled device line 'X1 D2.t0 G2.t0 S.t1 sky130_fd_pr__nfet_g5v0d10v5 *'}
+
+test stress-garbled-value {a size that is not a number fails} -body {
+    annotate bad_value.spice
+} -returnCodes error -match glob -result {stress: *bad_value.spice:4: garbled device line *}
+
+test stress-garbled-record {a garbled extraction record fails} -body {
+    annotate row.spice garbled.res.ext
+} -returnCodes error -match glob -result {stress: *garbled.res.ext:4: garbled device record}
+
+test stress-garbled-layout {a garbled rectangle fails} -body {
+    annotate row.spice row.res.ext garbled.mag
+} -returnCodes error -match glob -result {stress: *garbled.mag:16: garbled rectangle 'rect 10 20 40'}
+
+test stress-unmatched {a device with no extraction record fails} -body {
+    annotate unmatched.spice
+} -returnCodes error -match glob -result {stress: *unmatched.spice:5: device X1 (D2.t0 G2.t9 S.t1 VSUB.t1) matches 0 extraction records, one expected}
+
+test stress-off-gate {a record that lies on no gate fails} -body {
+    annotate row.spice off_gate.res.ext
+} -returnCodes error -match glob -result {stress: *row.spice:5: device X1 at (0.75, 0) lies on no gate of the layout}
+
+test stress-lost-device {a layout device missing from the netlist fails} -body {
+    annotate lost_device.spice
+} -returnCodes error -match glob -result {stress: *lost_device.spice has 2 MOS device lines, the extraction records 3}
+
+test stress-annotated {a device that already has sa fails} -body {
+    annotate annotated.spice
+} -returnCodes error -match glob -result {stress: *annotated.spice:4: device X0 already has sa or sb}
+
+test stress-notch {a diffusion that is not a rectangle fails} -body {
+    annotate row.spice row.res.ext notch.mag
+} -returnCodes error -match glob -result {stress: *row.spice:4: device X0 at (0.25, 0): the diffusion of the gate is not a rectangle}
+
+test stress-subcell {a layout with subcells fails} -body {
+    annotate row.spice row.res.ext subcell.mag
+} -returnCodes error -match glob -result {stress: *subcell.mag:14: the layout has subcells, flatten it first}
+
+test stress-ports {ports in another order than the reference fail} -body {
+    annotate row.spice row.res.ext row.mag swapped_ports.spice
+} -returnCodes error -match glob -result {stress: *row.spice:3: ports D1 D2 D3 G1 G2 G3 S S3 VSUB VNW, the reference has D2 D1 D3 *}
+
+# drawn cells: magic draws and extracts into a folder of the test's own
+set magic [list magic -dnull -noconsole -rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]]
+
+proc draw_and_extract {tree build cells} {
+    set ::env(OSHMATCH_BUILD) $build
+    set ::env(OSHMATCH_CELLS) $cells
+    set status [catch {
+        exec {*}$::magic [file join $tree gen make_cells.tcl] << {} 2>@1
+        exec {*}$::magic [file join $tree extract rc.tcl] << {} 2>@1
+    } output]
+    unset ::env(OSHMATCH_BUILD) ::env(OSHMATCH_CELLS)
+    if {$status} {
+        error $output
+    }
+    return $output
+}
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# {gate-net {sa sb}} of every device of an annotated netlist
+proc fingers {path} {
+    set found {}
+    foreach line [split [read_text $path] \n] {
+        if {[regexp {^X\S+ \S+ (\S+) .* sa=(\S+) sb=(\S+)$} $line - gate sa sb]} {
+            regsub {[.].*} $gate {} gate
+            lappend found [list $gate [lsort -real [list $sa $sb]]]
+        }
+    }
+    return $found
+}
+
+source [file join $root gen load.tcl]
+set drawn [file join $work drawn]
+set small pair_abba_n_w1_l0p5_f2
+test stress-drawn-small "the annotation of $small equals its drawing" -setup {
+    draw_and_extract $root $drawn $small
+} -body {
+    # an end strip is licon.5c + licon.1 + licon.11 and an inner strip
+    # licon.1 + 2 licon.11, so a dummy has 0.285 on both sides and a
+    # finger of an island 0.285 on one side and 0.28 + 0.5 + 0.285 on the other
+    set end [expr {[oshmatch::rule licon.5c] + [oshmatch::rule licon.1] + [oshmatch::rule licon.11]}]
+    set inner [expr {[oshmatch::rule licon.1] + 2 * [oshmatch::rule licon.11]}]
+    set far [stress::um [expr {$inner + 0.5 + $end}]]
+    set end [stress::um $end]
+    set expected [lsort [list [list VSUB [list $end $end]] [list VSUB [list $end $end]] \
+        [list GA [list $end $far]] [list GA [list $end $far]] [list GB [list $end $far]] [list GB [list $end $far]]]]
+    list $far [expr {[lsort [fingers [file join $drawn stress $small.spice]]] eq $expected}]
+} -result {1.065 1}
+
+test stress-drawn-sweep {every finger of A has the {sa, sb} of every finger of B, for every pair of the sweep} -setup {
+    set cells [oshmatch::sweep_cells pair]
+    draw_and_extract $root $drawn $cells
+} -body {
+    set wrong {}
+    foreach cell $cells {
+        set sides [lsort -unique [lmap finger [fingers [file join $drawn stress $cell.spice]] {
+            expr {[lindex $finger 0] in {GA GB} ? [lindex $finger 1] : [continue]}
+        }]]
+        if {[llength $sides] != 1} {
+            lappend wrong "$cell: $sides"
+        }
+    }
+    set wrong
+} -result {}
+
+test stress-drawn-no-layout {a cell with no layout fails with one line} -body {
+    set ::env(OSHMATCH_BUILD) [file join $work empty]
+    set ::env(OSHMATCH_CELLS) $small
+    set status [catch {exec {*}$magic [file join $root extract rc.tcl] << {} 2>@1} output]
+    unset ::env(OSHMATCH_BUILD) ::env(OSHMATCH_CELLS)
+    list $status [lsearch -inline -all [split $output \n] stress:*]
+} -match glob -result {1 {{stress: cannot read the layout *empty/gds/pair_abba_n_w1_l0p5_f2.gds}}}
+
+# second simulation: the old single diffusion (the shared_diffusion patch on
+# a copy) against a deck of the same row with sa and sb typed by hand
+proc offset {deck} {
+    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    set text [string map [list {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice} $lib] [read_text $deck]]
+    set copy [file join $::work [file tail $deck]]
+    set channel [open $copy w]
+    puts $channel $text
+    close $channel
+    set output [exec ngspice -b $copy 2>@1]
+    if {![regexp {offset_sys_mv = (\S+)} $output - value]} {
+        error "no offset in the output of $deck:\n$output"
+    }
+    return $value
+}
+
+if {[catch {offset [file join $cases abba_row_n_w1_l0p5_f2.sp]} hand]} {
+    set hand "hand deck failed: $hand"
+}
+test stress-hand-deck {the hand deck of the old row reads about -1.42 mV} -body {
+    expr {abs($hand + 1.42) < 0.05 ? "ok" : $hand}
+} -result ok
+
+test stress-shared-diffusion {the annotated old row agrees with the hand deck within 10 %} -setup {
+    set tree [file join $work tree]
+    file mkdir $tree
+    foreach folder {gen extract tests} {
+        file copy [file join $root $folder] $tree
+    }
+    exec patch -s -d $tree -p1 < [file join $root tests faults shared_diffusion.patch]
+    draw_and_extract $tree [file join $tree build] $small
+    set deck [file join $work extracted_row.sp]
+    set text [read_text [file join $cases abba_row_n_w1_l0p5_f2.sp]]
+    regsub {\nxd1 .*xd2 [^\n]*\n} $text "\n.include \"[file join $tree build stress $small.spice]\"\nx1 da db ga gb s 0 $small\n" text
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+} -body {
+    set drawn [offset $deck]
+    set sas [lsort -unique [lmap finger [fingers [file join $tree build stress $small.spice]] {lindex $finger 1}]]
+    list $sas [expr {abs($drawn / $hand - 1) < 0.1 ? "within 10 %" : "$drawn against $hand"}]
+} -result {{{0.285 4.185} {1.065 3.405} {1.845 2.625}} {within 10 %}}
+
+file delete -force $work
+cleanupTests
