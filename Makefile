@@ -5,7 +5,7 @@ PAIRS = $(shell tclsh tools/cells.tcl pair)
 RINGS = $(shell tclsh tools/cells.tcl ring)
 
 # build/cells.txt stands for every drawn cell
-.PHONY: all cells check unit generated selftest rings signoff test clean
+.PHONY: all cells check unit generated selftest rings signoff nets test clean
 
 all: cells
 
@@ -56,6 +56,19 @@ signoff: cells
 	signoff run signoff/primitives.toml | tee build/signoff-primitives.txt; \
 	  status=$${PIPESTATUS[0]}; \
 	  if [ $$status -eq 0 ]; then tools/count signoff 1 0; else tools/count signoff 0 1; fi; exit $$status
+
+# junction area and wiring of DA, DB, GA and GB in every pair cell, as an rst
+# table; kept out of check and test while the pairs are redrawn
+nets: cells
+	signoff extract signoff/primitives.toml $(PAIRS) > build/nets-extract.txt 2>&1 || { cat build/nets-extract.txt; exit 1; }
+	rm -rf build/nets
+	mkdir -p build/nets
+	for cell in $(PAIRS); do \
+	  tclsh tools/nets.tcl build/extracted/$$cell.spice build/spice/$$cell.spice build/mag/$$cell.mag \
+	    > build/nets/$$cell.txt || { cat build/nets/$$cell.txt; exit 1; }; \
+	done
+	tclsh tools/nets_table.tcl $(foreach cell,$(PAIRS),build/nets/$(cell).txt) > build/nets.rst
+	cat build/nets.rst
 
 test:
 	rm -f build/counts.txt build/stages.txt

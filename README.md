@@ -25,7 +25,9 @@ calls `make test` with an empty HOME, prints `signoff/pending` and the minutes
 of each stage, and ends with a line `N passed, N failed`.
 
 Other targets: `make cells`, `make check` (unit tests, generated files,
-self-tests, ring ports) and `make signoff`.
+self-tests, ring ports) and `make signoff`. `make nets` extracts every pair
+cell and writes `build/nets.rst`, the junction area and wiring capacitance of
+DA, DB, GA and GB with the cell and gate areas, and is not part of `make test`.
 
 ## Sign-off
 
