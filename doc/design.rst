@@ -27,20 +27,83 @@ extends difftap.19 (0.33 um) past the tap and fills the inside.
 The abba pair
 -------------
 
-The pair is one row: end dummies, then ``fingers / 2`` units of A B B A, then
-end dummies. Every source strip lies between an A finger and a B finger, so a
-resistance anywhere in the source wiring is shared by both sides and gives no
-offset. The drain strips hold one device each. Dummy gates and the dummies'
-outer strips run on metal1 to the ring, which is the dummy net (VSUB for an
-nfet pair, the well for a pfet pair).
+The pair is one row of diffusion islands. Each device island holds one finger
+of A and one of B about a shared source strip (DA A S B DB), and the next
+island is its mirror (DB B S A DA). A unit is two such islands, and a pair of
+``-fingers`` fingers a device has ``fingers / 2`` units between two dummy
+islands, each of ``-dummies`` gates with every gate and strip on the ring. The
+letter map of ``pair_abba_n_w1_l0p5_f2``, one character a strip or gate and a
+space between islands::
 
-Sources and drains drop on metal1 to three metal2 buses below the row (S
-nearest, then DA and DB), and gates rise to two buses above it (GA, then GB).
-Each bus carries a via only where its own net crosses it, and runs over the
-ring to both cell edges, so that a block above can connect from either side.
+    D:D  DA A S B DB  DB B S A DA  D:D
+
+A and B share a centroid in x, and each device has one finger with current to
+the left for every finger with current to the right. Every source strip feeds
+one A and one B finger, so a resistance anywhere in the source wiring is shared
+by both sides. The drain strips are end strips, one a finger, so DA and DB
+have equal junctions.
+
+Islands are 0.30 um apart (difftap.15a, the thick-oxide diffusion spacing).
+Sources and drains drop on metal1 to three metal2 buses below the row (DA
+nearest, then S, then DB), and gates rise to two buses above it (GA, then GB).
+Every drop runs to the far edge of the outer bus of its side and carries a via
+only on its own bus, so that the drops of DA and DB, and of GA and GB, have one
+length and cross the same buses. Each bus runs over the ring to the outer edge
+of its tap. Dummy gates and strips run on metal1 to the ring, which is the
+dummy net (VSUB for an nfet pair, the well for a pfet pair).
 
 ``-body source`` ties the well of a pfet pair to S through vias where the S bus
 crosses the ring. An nfet pair always has its body on the p-tap ring.
+
+Diffusion-edge stress
+---------------------
+
+The kit's g5v0d10v5 models carry the stress of the diffusion edges (BSIM4 LOD:
+``kvth0`` 1.1e-8 for the nfet and 3.5e-8 for the pfet, with ``ku0`` and
+``saref`` = ``sbref`` near 3 um). The shift of VT and mobility depends on
+1/(sa + L/2) + 1/(sb + L/2), where sa and sb are the distances from the gate
+to the two ends of its diffusion, so it is symmetric in sa and sb. With sa
+and sb left at 0 the terms are off, and Magic's extraction writes neither.
+
+On the old single diffusion D A B B A D the fingers of A sit nearer the ends
+than those of B. For ``pair_abba_n_w1_l0p5_f2`` the drawing gives A 1.065 and
+3.405 um, B 1.845 and 2.625 um (end strip 0.285 um, finger and inner strip
+0.78 um, row 4.97 um), and a deck with these distances typed by hand
+(``tests/cases/stress/abba_row_n_w1_l0p5_f2.sp``, tt, 27 C, gates at VDD/2)
+reads -1.416 mV, fourteen times the limit of the offset row. In an island
+every finger sits 0.285 um from one end and L + 0.565 um from the other, for A
+and B alike, so the stress shifts both sides by the same amount.
+
+The pair cells are signed off on a netlist of the project's own that carries
+these distances (the ``extracted`` key of each pair in
+``signoff/primitives.toml``). ``make stress`` runs ``extract/rc.tcl`` in
+Magic on each MOS cell: it reads the cell's GDS, saves the flat layout as
+Magic read it, extracts it with resistance (``extresist``) and capacitance,
+and writes the netlist with ``ext2spice``. ``extract/stress.tcl`` then reads
+the saved layout, forms the gates (``mvnmos``, ``mvpmos``) and the diffusion
+islands (the device's diffusion, contact and gate layers, and any tap that
+abuts them), and finds the gate of each device line through the terminal
+names of Magic's device record and the record's position. It adds ``sa`` and
+``sb`` from the gate edges to the island ends along the channel, and checks the
+gate's W and L against the line. It refuses, with one line, a device with no
+record or no gate, a diffusion that is not a rectangle, a gate that does not
+cross its diffusion, a garbled line or rectangle, a layout with subcells, and
+ports in another order than the reference netlist. The capacitance of this
+netlist equals that of ``signoff extract`` (19.12 fF in 29 capacitors for
+``pair_abba_n_w1_l0p5_f2``, both read from ``build/``).
+
+``tests/stress.test`` holds the checks of this step. Hand-made inputs in
+``tests/cases/stress/`` give two n fingers on one island, at 0.25 and 1 um and
+at 1 and 0.2 um from its ends, and a p finger with its channel along y, and
+each refusal above. On the drawn ``pair_abba_n_w1_l0p5_f2`` the dummies read
+0.285 um on both sides and every finger 0.285 and 1.065 um, the values that
+follow from licon.5c + licon.1 + licon.11 and licon.1 + 2 licon.11. Every pair
+of the sweep has one {sa, sb} for all fingers of A and B. For the second
+simulation the test applies ``tests/faults/shared_diffusion.patch`` to a copy
+of the tree, draws and annotates the old row, and simulates it with the bias
+of the hand deck. The annotation reads 0.285 and 4.185, 1.065 and 3.405, 1.845
+and 2.625 um, the distances typed by hand, and the offset agrees with the hand
+deck within 10 %.
 
 Systematic offset
 -----------------

@@ -6,7 +6,7 @@ if {![info exists ::env(PDK_ROOT)]} {
     exit 2
 }
 
-# options such as -constraints knownBug reach both suites through the environment
+# options such as -constraints knownBug reach every suite through the environment
 if {[llength $argv]} {
     set ::env(TCLTEST_OPTIONS) $argv
 }
@@ -18,6 +18,7 @@ set suites [list \
     gen.test [list [info nameofexecutable] tests/gen.test] \
     checks.test [list [info nameofexecutable] tests/checks.test] \
     stress.test [list [info nameofexecutable] tests/stress.test] \
+    nets.test [list [info nameofexecutable] tests/nets.test] \
     draw.test [list $magic -dnull -noconsole -rcfile $rcfile tests/draw.tcl]]
 
 set summary {}
