@@ -47,12 +47,24 @@ Systematic offset
 
 ``bench/prim/pairs.sp`` holds every pair of the sweep at 10 uA a side (an
 ideal 20 uA tail) with both drains on one source, 0.8 VDD for nfets and 0.2 VDD
-for pfets, and both gates near VDD/2. A DC sweep of the gate difference
-V(GB) - V(GA) from -10 to +10 mV in 0.1 mV steps gives the drain-current
-difference, and ``offset_sys_mv`` is the sweep value where it crosses zero.
+for pfets. A DC sweep of the gate difference V(GB) - V(GA) from -10 to +10 mV
+in 0.1 mV steps gives the drain-current difference, and ``offset_sys_mv`` is
+the sweep value where it crosses zero.
 The self-test (``make selftest``) places 1 mV in series with gate A of each
 pair's reference netlist, then in series with gate B, and must read +1 and
 -1 mV within 2 uV.
+
+Before the sweep, ten ``op`` passes in the control script move the common gate
+voltage of each pair with ``alter`` until its tail has 0.5 V across it (V(S) at
+0.5 V for an nfet pair and at VDD - 0.5 V for a pfet pair), at whatever corner
+and temperature the deck is run. A thick-oxide tail of W/L 10/1 at 20 uA has a
+VDSAT of 0.12 to 0.20 V (nfet) and 0.21 to 0.32 V (pfet) at the signed-off
+corners and temperatures, so the target keeps it in saturation with at least
+0.18 V to spare, and the allowed range of 0.4 to 0.6 V across the tail still
+leaves VDSAT + 50 mV. When the tail voltage at the crossing is outside that
+range, the deck prints ``bias out of range`` with the cell, V(S) and the range
+in volts, and ngspice exits with status 1, which signoff reports as a run
+without a value, so the row fails.
 
 Results of ``make signoff`` on the extracted netlists with R and C, in mV, read
 from ``build/signoff/primitives/spec/pairs/*/run.log``:

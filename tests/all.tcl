@@ -17,6 +17,7 @@ set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 set suites [list \
     gen.test [list [info nameofexecutable] tests/gen.test] \
     checks.test [list [info nameofexecutable] tests/checks.test] \
+    bench.test [list [info nameofexecutable] tests/bench.test] \
     draw.test [list $magic -dnull -noconsole -rcfile $rcfile tests/draw.tcl]]
 
 set summary {}

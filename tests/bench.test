@@ -1,0 +1,142 @@
+# tclsh tests/bench.test: bias search and range check of bench/prim/pairs.sp
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+if {[catch {exec make -s cells 2>@1} message]} {
+    puts stderr "bench.test: make cells failed: $message"
+    exit 2
+}
+source gen/load.tcl
+
+set folder [file join build test-bench]
+file delete -force $folder
+file mkdir $folder
+
+# the committed deck on the reference netlists at tt
+proc reference_deck {} {
+    set channel [open bench/prim/pairs.sp]
+    set text [read $channel]
+    close $channel
+    set models ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
+    foreach name [oshmatch::sweep_cells pair] {
+        append models ".include \"[file normalize build/spice/$name.spice]\"\n"
+    }
+    regsub {\n} $text "\n$models" text
+    return $text
+}
+
+proc index_of {name} {
+    return [expr {[lsearch -exact [oshmatch::sweep_cells pair] $name] + 1}]
+}
+
+# the search of one pair aims at another headroom
+proc retarget {text name headroom} {
+    set k [index_of $name]
+    regsub -line "^(alter vga$k dc = .*)\\(headroom " $text "\\1($headroom " text
+    return $text
+}
+
+# decks run side by side, one thread each
+proc start {name text} {
+    set path [file join $::folder $name.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return [open |[list ngspice -b $path 2>@1] r]
+}
+
+proc finish {channel} {
+    set log [read $channel]
+    set status 0
+    if {[catch {close $channel} message options]} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+    }
+    return [list $status $log]
+}
+
+proc values {log name} {
+    set found {}
+    foreach line [split $log \n] {
+        if {[regexp "^$name = (\\S+)$" $line - value]} {
+            lappend found $value
+        }
+    }
+    return $found
+}
+
+proc out_of_range {log} {
+    return [regexp -all -inline -line {^bias out of range: .*$} $log]
+}
+
+set n_cell pair_abba_n_w1_l0p5_f2
+set p_cell pair_abba_p_w0p955_l3p345_f2
+set n_other pair_abba_n_w4_l2_f4
+set p_other pair_abba_p_w5_l1_f6
+
+# the range is 0.4 to 0.6 V of headroom, and each case lands 1 mV from one limit
+set cases [list $n_cell 0.401 0.399 $n_other 0.599 0.601 $p_cell 0.401 0.399 $p_other 0.599 0.601]
+set inside [reference_deck]
+set past $inside
+set targets [lrepeat [llength [oshmatch::sweep_cells pair]] 0.5]
+foreach {name near beyond} $cases {
+    set inside [retarget $inside $name $near]
+    set past [retarget $past $name $beyond]
+    lset targets [index_of $name]-1 $near
+}
+
+# the held-out pfet set keeps its gate at vdd/2, so its common source rises past the well
+set forced [reference_deck]
+regsub -line "^alter vga[index_of $p_cell] .*\n" $forced {} forced
+
+set runs {}
+foreach name {inside past forced} {
+    dict set runs $name [start $name [set $name]]
+}
+dict for {name channel} $runs {
+    dict set runs $name [finish $channel]
+}
+
+test search-lands {every search lands within 0.1 mV of its target} -body {
+    lassign [dict get $runs inside] status log
+    set off {}
+    foreach value [values $log tail_headroom_v] target $targets {
+        if {abs($value - $target) > 1e-4} {
+            lappend off "$value against $target"
+        }
+    }
+    list $status [llength [values $log tail_headroom_v]] $off
+} -result [list 0 [llength $targets] {}]
+
+test range-inside {headroom 1 mV inside either limit passes} -body {
+    lassign [dict get $runs inside] status log
+    list $status [out_of_range $log] [llength [values $log offset_sys_mv]]
+} -result [list 0 {} [llength $targets]]
+
+test range-past {headroom 1 mV past either limit fails, naming exactly those pairs} -body {
+    lassign [dict get $runs past] status log
+    set named [lmap line [out_of_range $log] {lindex $line 4}]
+    list $status [lsort $named]
+} -result [list 1 [lsort [list $n_cell $n_other $p_cell $p_other]]]
+
+test range-past-line {the line names the cell and gives V(S) and the range in volts} -body {
+    lassign [dict get $runs past] status log
+    set lines [out_of_range $log]
+    list [lsearch -inline -glob $lines "*: $n_cell *"] [lsearch -inline -glob $lines "*: $p_other *"]
+} -match glob -result [list "bias out of range: $n_cell has V(S) = 0.399* V, allowed 0.4 to 0.6 V" \
+    "bias out of range: $p_other has V(S) = 2.699* V, allowed 2.7 to 2.9 V"]
+
+test range-forced {the pfet pair with its gate at vdd/2 fails alone} -body {
+    lassign [dict get $runs forced] status log
+    list $status [out_of_range $log]
+} -match glob -result "1 {{bias out of range: $p_cell has V(S) = 3.5* V, allowed 2.7 to 2.9 V}}"
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+if {$failed} {
+    exit 1
+}
+file delete -force $folder
