@@ -19,6 +19,7 @@ set suites [list \
     checks.test [list [info nameofexecutable] tests/checks.test] \
     stress.test [list [info nameofexecutable] tests/stress.test] \
     nets.test [list [info nameofexecutable] tests/nets.test] \
+    bench.test [list [info nameofexecutable] tests/bench.test] \
     draw.test [list $magic -dnull -noconsole -rcfile $rcfile tests/draw.tcl]]
 
 set summary {}
