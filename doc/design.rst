@@ -125,52 +125,125 @@ VDSAT of sqrt(2 I / (k' W/L)), about 0.18 V for the nfet (k' = u0 Cox, with
 u0 = 0.042 m²/Vs and Cox = 3.0 fF/um² for the 11.6 nm oxide, gives
 125 uA/V²) and about 0.25 V for the pfet (u0 = 0.021 m²/Vs, k' near
 62 uA/V²), both read from the nominal model cards and before mobility
-degradation, which raises them somewhat. The target
-keeps either in saturation with margin, and the allowed range of 0.4 to
-0.6 V across the tail still leaves VDSAT + 50 mV. When the tail voltage at the crossing is outside that
-range, the deck prints ``bias out of range`` with the cell, V(S) and the range
+degradation, which raises them somewhat. The target keeps
+either in saturation with margin, and the allowed range of 0.4 to 0.6 V across
+the tail still leaves VDSAT + 50 mV. When the tail voltage at the crossing is
+outside that range, the deck prints ``bias out of range`` with the cell, V(S) and the range
 in volts, and ngspice exits with status 1, which signoff reports as a run
 without a value, so the row fails.
 
-Results of ``make signoff`` on the extracted netlists with R and C, in mV, read
-from ``build/signoff/primitives/spec/pairs/*/run.log``:
+Results of ``make signoff`` on the annotated netlists of ``make stress`` (R, C,
+``sa`` and ``sb``), in uV, read from
+``build/signoff/primitives/spec/pairs/*/run.log``. Every tail sat at 0.5 V
+within 0.1 mV.
 
 ============================ ========= ========= ========= ========= ========= =========
 cell                         tt -40    tt 125    ss_hi -40 ss_hi 125 ff_lo -40 ff_lo 125
 ============================ ========= ========= ========= ========= ========= =========
-pair_abba_n_w1_l0p5_f2       0.0091    0.0207    0.0086    0.0151    0.0097    0.0330
-pair_abba_n_w4_l2_f4         0.0001    0.0010    0.0001    0.0007    0.0001    0.0014
-pair_abba_p_w1_l0p5_f2       -0.0341   -0.0381   -0.0309   -0.0348   -0.0377   -0.0425
-pair_abba_p_w4_l2_f4_bs      -0.0004   -0.0005   -0.0009   -0.0011   -0.0004   -0.0005
-pair_abba_n_w0p42_l0p5_f2_d2 0.0290    0.0467    0.0276    0.0398    0.0306    0.0631
-pair_abba_p_w5_l1_f6         -0.0001   -0.0002   -0.0001   -0.0002   -0.0001   -0.0002
+pair_abba_n_w1_l0p5_f2       0.022     0.028     0.021     0.026     0.023     0.029
+pair_abba_n_w4_l2_f4         0.004     0.006     0.004     0.006     0.004     0.006
+pair_abba_p_w1_l0p5_f2       -0.031    -0.033    -0.028    -0.031    -0.034    -0.036
+pair_abba_p_w4_l2_f4_bs      -0.025    -0.026    -0.033    -0.049    -0.025    -0.026
+pair_abba_n_w0p42_l0p5_f2_d2 0.027     0.034     0.026     0.033     0.027     0.034
+pair_abba_p_w5_l1_f6         0.001     0.001     0.001     0.001     0.001     0.001
+pair_abba_p_w0p955_l3p345_f2 0.175     0.126     0.320     0.159     0.112     0.113
 ============================ ========= ========= ========= ========= ========= =========
 
-The limit is 0.1 mV. With two fingers a device, the two A fingers sit at the
-row ends with a drain strip each, while both B fingers share one middle drain
-strip. That strip carries 10 uA where each A strip carries 5 uA, and the
-extracted strip (contacts and strap) is about 75 ohm (``Rw0`` and ``Rw9`` in
-``build/signoff/primitives/netlists/pair_abba_n_w1_l0p5_f2.spice``), so the
-drain of B sits about 0.38 mV nearer its source. Divided by the intrinsic gain
-gm/gds of a 0.5 um device, this accounts for the 10 to 40 uV above. gm/gds was
-not simulated here, so this is an estimate of the cause, not a fit. The offset
-is larger for the pfet,
-whose gm/gds is lower, and for the 0.42 um nfet, whose strips hold one contact
-each. The sign follows, B being the weaker side in both types. With four or
-six fingers a device the drain strips of A and B carry more nearly equal
-currents, and the offset falls to about 1 uV or less. The rise at 125 C in the small
-nfet pairs stays when the wiring resistance is left out (0.020 mV at ff_lo,
-125 C with capacitance only for ``pair_abba_n_w1_l0p5_f2``, in the run below),
-so it is not wiring. The only unequal element left is the end dummy, whose
-drain is DA, and its leakage is the likely cause.
+The limit is 100 uV. The island pair is mirror-symmetric about its centre, DA
+and DB have one end strip a finger each, and every source strip carries the
+current of one A and one B finger, so what is left is at most 0.32 uV, some
+three hundred times below the limit. The long pfet set
+``pair_abba_p_w0p955_l3p345_f2`` is the largest. These residues were not traced
+to an element.
 
-The planted fault ``tests/faults/grouped_fingers.patch`` draws the fingers as
-A A B B B B A A. LVS stays clean, but the outer source strips then feed A
-alone and reach the tail along the source bus. ``signoff run`` checks that it
-fails ``pair_offset_sys`` (the ``faults`` check), and in ``make signoff`` the
-row read -0.113 mV for ``pair_abba_p_w4_l2_f4_bs`` at ff_lo, -40 C
-(``build/signoff/primitives/faults/grouped_fingers/run/spec/pairs/``). A run of
-``signoff run signoff/primitives.toml --only spec,lvs`` on a copy of the first
-four pairs with the patch applied and ``parasitics = "c"`` read at most
-0.020 mV, which passes. The row therefore sees this fault only with wiring
-resistance.
+What the row cannot see
+-----------------------
+
+The models of the kit carry no spatial gradient and no mismatch in this row,
+so a centroid error alone gives no offset here. The common centroid of every
+pair is a property of the drawing (``tests/gen.test``, ``plan-every-finger``)
+and waits for the geometric checker. The row is a DC measurement at equal drain
+voltages, so unequal capacitance of DA and DB (table below) changes nothing in
+it, and an AC imbalance (CMRR, PSRR and the settling of each side) is not
+measured. Stress from structures outside the cell (wells, other diffusion) is
+not modelled beyond the cell's own diffusion ends.
+
+Planted faults
+--------------
+
+``tests/faults/shared_diffusion.patch`` draws the old single diffusion
+D A B B A D. LVS stays clean, and with ``sa`` and ``sb`` in the extraction the
+row reads, in mV (``make signoff``, from
+``build/signoff/primitives/faults/shared_diffusion/run/spec/pairs/``):
+
+============================ ========= ========= ========= ========= ========= =========
+cell                         tt -40    tt 125    ss_hi -40 ss_hi 125 ff_lo -40 ff_lo 125
+============================ ========= ========= ========= ========= ========= =========
+pair_abba_n_w1_l0p5_f2       -1.399    -1.413    -1.401    -1.417    -1.397    -1.402
+pair_abba_n_w4_l2_f4         -0.413    -0.419    -0.413    -0.419    -0.413    -0.418
+pair_abba_p_w1_l0p5_f2       -4.610    -4.632    -4.607    -4.625    -4.614    -4.641
+pair_abba_p_w4_l2_f4_bs      -1.382    -1.389    -1.382    -1.389    -1.382    -1.390
+pair_abba_n_w0p42_l0p5_f2_d2 -0.336    -0.325    -0.339    -0.331    -0.334    -0.309
+pair_abba_p_w5_l1_f6         -1.667    -1.648    -1.665    -1.646    -1.669    -1.649
+pair_abba_p_w0p955_l3p345_f2 -1.279    -1.302    -1.311    -1.311    -1.263    -1.296
+============================ ========= ========= ========= ========= ========= =========
+
+Every cell fails the row by three to 46 times the limit. The fingers of A at
+the row ends have the shortest ``sa``, and the sign shows that the stress terms
+make A the weaker side in both types, so B needs less gate voltage.
+
+``tests/faults/grouped_fingers.patch`` groups the fingers A A B B B B A A two
+to an island, so that from four fingers a device on the outer islands feed A
+alone and reach the tail along the source bus. With two fingers a device the
+patch draws A B B A, as the generator does. In the same run the row read, in
+mV:
+
+============================ ========= ========= ========= ========= ========= =========
+cell                         tt -40    tt 125    ss_hi -40 ss_hi 125 ff_lo -40 ff_lo 125
+============================ ========= ========= ========= ========= ========= =========
+pair_abba_n_w1_l0p5_f2       0.0000    0.0000    0.0000    0.0000    0.0000    0.0000
+pair_abba_n_w4_l2_f4         -0.0106   -0.0107   -0.0106   -0.0107   -0.0106   -0.0107
+pair_abba_p_w1_l0p5_f2       -0.0000   -0.0000   -0.0000   -0.0000   -0.0000   -0.0000
+pair_abba_p_w4_l2_f4_bs      0.0108    0.0108    0.0115    0.0114    0.0108    0.0108
+pair_abba_n_w0p42_l0p5_f2_d2 0.0000    0.0000    0.0000    0.0000    0.0000    0.0000
+pair_abba_p_w5_l1_f6         0.0084    0.0084    0.0084    0.0084    0.0084    0.0084
+pair_abba_p_w0p955_l3p345_f2 0.0002    0.0001    0.0003    0.0002    0.0001    0.0001
+============================ ========= ========= ========= ========= ========= =========
+
+At most 11.5 uV, so the row no longer catches this fault on the island pair.
+On the first drawing it was caught on one cell, 13 % over the limit. The fault
+stays listed in ``signoff/pending`` as ``primitives:faults:grouped_fingers``.
+
+Extracted nets
+--------------
+
+``make nets`` prints, from the annotated netlists, the junction area of the
+devices on DA, DB, GA and GB, the wiring capacitance of each net (every
+capacitor between a piece of the net and another net), the gate area of A and
+B together, and the cell area (the box of the cell's paint). On this tree
+(``build/nets.rst``):
+
+============================  ========  ========  ========  ========  ======  ======  ======  ======  =====  ======  ======
+cell                          DA        DB        GA        GB        DA      DB      GA      GB      gate   cell    cell /
+                              junction  junction  junction  junction  wiring  wiring  wiring  wiring  area   area    gate
+                              (um2)     (um2)     (um2)     (um2)     (fF)    (fF)    (fF)    (fF)    (um2)  (um2)
+============================  ========  ========  ========  ========  ======  ======  ======  ======  =====  ======  ======
+pair_abba_n_w1_l0p5_f2        0.570     0.570     0.000     0.000     4.969   4.228   4.266   4.034   2.00   56.48   28.2
+pair_abba_n_w4_l2_f4          4.560     4.560     0.000     0.000     14.500  12.781  15.779  16.161  64.00  270.62  4.2
+pair_abba_p_w1_l0p5_f2        0.570     0.570     0.000     0.000     6.276   5.034   5.297   4.994   2.00   66.89   33.4
+pair_abba_p_w4_l2_f4_bs       4.560     4.560     0.000     0.000     17.963  15.122  18.926  19.559  64.00  295.74  4.6
+pair_abba_n_w0p42_l0p5_f2_d2  0.239     0.239     0.000     0.000     5.074   4.363   4.677   4.323   0.84   61.38   73.1
+pair_abba_p_w5_l1_f6          8.550     8.550     0.000     0.000     22.893  19.578  20.500  20.937  60.00  281.58  4.7
+pair_abba_p_w0p955_l3p345_f2  0.544     0.544     0.000     0.000     10.796  9.513   12.416  12.524  12.78  193.14  15.1
+============================  ========  ========  ========  ========  ======  ======  ======  ======  =====  ======  ======
+
+The islands make the junctions of DA and DB equal in every cell, and the
+coupling of each drain to S is nearly equal (1.34 against 1.31 fF in
+``pair_abba_n_w1_l0p5_f2``). DA still has 0.7 to 3.3 fF more wiring capacitance
+than DB, in ``pair_abba_n_w1_l0p5_f2`` 0.50 of its 0.74 fF to VSUB. Two scratch runs on ``pair_abba_n_w1_l0p5_f2``
+and ``pair_abba_n_w4_l2_f4`` (not committed) looked for its source: with DB
+nearest the row and DA outermost, DA led DB by 0.42 and 0.97 fF, and with the
+gap to the dummy islands widened to 1.5 um by 0.62 and 1.39 fF, against 0.74
+and 1.72 fF as drawn. Neither removes it, and its source was not isolated. The
+cell area is four to 73 times the gate area, so the small pairs are set by the
+ring and the buses, not by their devices.

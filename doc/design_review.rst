@@ -6,12 +6,14 @@ their fixes are part of the architecture and of the locked files in
 ``signoff/``. Each entry gives the case that fails, the fix, and the test or
 run that covers it. Steps are those of the project's order of work.
 
-The present landing is step 1. It contains the drawing library in ``gen/``,
-the ``pair abba`` generator, the p-tap and n-well guard rings, and their 14
-sweep cells, which ``signoff run signoff/primitives.toml`` takes through DRC,
-LVS and extraction (the eight lone rings stay open under LVS, which refuses a
-cell with no device, and ``make rings`` checks their ports instead). The
-testbench ``bench/prim/pairs.sp`` gives
+The present landing is step 1 with its repair. It contains the drawing
+library in ``gen/``, the ``pair abba`` generator drawn as diffusion islands,
+the p-tap and n-well guard rings, and their 15 sweep cells, which ``signoff
+run signoff/primitives.toml`` takes through DRC, LVS and extraction (the eight
+lone rings stay open under LVS, which refuses a cell with no device, and
+``make rings`` checks their ports instead). The pairs are signed off on the
+netlists of ``make stress``, Magic's rc extraction with ``sa`` and ``sb`` of
+every finger. The testbench ``bench/prim/pairs.sp`` gives
 ``pair_offset_sys``, and its self-test in ``bench/selftest/`` must read +1 mV
 with a 1 mV source in series with one gate and -1 mV with the source in series
 with the other. ``.ci/run`` prints the minutes of each stage. The PGA, the
@@ -200,9 +202,96 @@ them applies to the plan as it stood.
        repeated A B B A units, so that every source strip feeds one A and
        one B finger and source wiring is common to both sides.
      - The ``[[fault]]`` ``grouped_fingers`` (``tests/faults/grouped_fingers.patch``)
-       groups the fingers A A B B B B A A, which leaves the outer source
-       strips to A alone. LVS stays clean and ``pair_offset_sys`` must fail
-       (run: ``make signoff``). With capacitance only the same patch passes
-       the row (``doc/design.rst``). A strap on one source strip, as in the
-       case, would load an A and a B finger alike in this row, so no such
-       fault is planted.
+       groups the fingers A A B B B B A A, two to an island, which leaves the
+       outer source strips to A alone from four fingers a device on. On the
+       first drawing the row caught it on one cell only, 13 % over the
+       limit. On the island pair it reads at most 0.0115 mV
+       (``make signoff``), so it is no longer caught, and it stays in
+       ``signoff/pending`` as ``primitives:faults:grouped_fingers``. A
+       strap on one source strip, as in the case, would load an A and a B
+       finger alike in this row, so no such fault is planted.
+
+Review of the first cells
+-------------------------
+
+The findings F1 to F5 were raised against the first ``abba`` cells, and F1,
+F2 and F4 were reproduced with simulations. The run named in each entry is
+``make signoff`` on the present tree unless the entry names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - id
+     - severity
+     - case
+     - fix
+     - covered by
+   * - F1
+     - high
+     - The models carry diffusion-edge stress through each finger's ``sa``
+       and ``sb``, which neither the reference netlist nor Magic's
+       extraction wrote. On one diffusion D A B B A D the fingers of A sit
+       nearer the ends: -1.42 mV at tt for ``pair_abba_n_w1_l0p5_f2`` and
+       -4.58 mV for ``pair_abba_p_w1_l0p5_f2``, against the limit of
+       0.1 mV, while the bench read 0.0001 mV.
+     - Fixed. The pair is drawn as diffusion islands DA A S B DB and their
+       mirror, placed AB BA between dummy islands, so every finger of A and
+       B has the same {sa, sb}. Every pair is signed off on the netlist of
+       ``make stress`` (``extract/rc.tcl`` and ``extract/stress.tcl``),
+       with ``sa`` and ``sb`` measured on the flat layout, through the
+       ``extracted`` key.
+     - ``pair_offset_sys`` on the annotated netlists, at most 0.32 uV in magnitude at every corner and temperature.
+       The ``[[fault]]`` ``shared_diffusion`` draws the old single diffusion
+       and must fail the row (-0.31 to -4.64 mV). ``tests/stress.test``: the
+       annotation of ``pair_abba_n_w1_l0p5_f2`` equals the distances that
+       follow from the rule values, every sweep pair has one {sa, sb} for
+       A and B, and the annotated old row agrees with a hand-written deck
+       (-1.416 mV) within 10 %.
+   * - F2
+     - high
+     - ``pair_abba_p_w0p955_l3p345_f2`` read -0.78 mV at ss_hi, -40 C,
+       because every gate sat at VDD/2 and the common source rose to
+       3.565 V at tt, above the n-well.
+     - Fixed. The control script moves the gates of each pair until its
+       tail has 0.5 V across it, at every corner and temperature, and the
+       run fails with ``bias out of range`` when the tail voltage at the
+       crossing leaves 0.4 to 0.6 V. The set is in the sweep.
+     - ``tests/bench.test``: the search lands on its target, tail voltages
+       1 mV inside each limit pass and 1 mV past it fail, and the set held
+       at VDD/2 fails with the line. ``pair_offset_sys`` for the set,
+       at most 0.32 uV (ss_hi, -40 C).
+   * - F3
+     - medium
+     - The row saw little as drawn. The planted ``grouped_fingers`` patch
+       was caught only by ``pair_abba_p_w4_l2_f4_bs``, 5 to 13 % over the
+       limit.
+     - Fixed in part. With stress in the extraction the single-diffusion
+       fault gives more than ten times the limit. ``doc/design.rst`` states
+       what the row cannot see (gradients, AC imbalance).
+     - The faults check of ``make signoff``: ``shared_diffusion`` is
+       caught. ``grouped_fingers`` is no longer caught on the island pair
+       (see C3) and is listed in ``signoff/pending``.
+   * - F4
+     - medium
+     - DA was the heavier node in ``pair_abba_n_w1_l0p5_f2``: junction
+       0.56 against 0.28 um², and 0.94 against 0.33 fF to S. The DB and GB
+       drops were longer and crossed the DA and GA buses.
+     - Fixed for the junctions, the drops and the coupling to S. The
+       islands give DA and DB one end strip a finger, and every drop runs
+       to the far edge of the outer bus of its side, with a via on its own
+       bus only.
+     - ``make nets`` (table in ``doc/design.rst``): DA and DB junctions are
+       equal in every cell, and the coupling to S is 1.34 against 1.31 fF.
+       The total wiring capacitance of DA is still 0.7 to 3.3 fF above DB,
+       most of it to VSUB, and its source was not isolated.
+   * - F5
+     - low
+     - ``-w`` is the finger width, while the README called
+       ``pair_abba_n_w4_l2_f4`` a "W 4 um" pair (it is 16 um a side). The
+       metal2 buses stop inside the cell box, while the README said they
+       ran to both edges.
+     - Fixed. The README's cell table gives finger width, L, fingers, W and
+       W·L a side, says where the buses end and why, and gives the port
+       order of each pin set.
+     - Read in the README.

@@ -24,7 +24,8 @@ Both run on a fresh machine with the tools below. `.ci/run` is what CI runs: it
 calls `make test` with an empty HOME, prints `signoff/pending` and the minutes
 of each stage, and ends with a line `N passed, N failed`.
 
-Other targets: `make cells`, `make check` (unit tests, generated files,
+Other targets: `make cells`, `make stress` (the annotated rc netlists of the
+pairs in `build/stress/`), `make check` (unit tests, generated files,
 self-tests, ring ports) and `make signoff`. `make nets` extracts every pair
 cell and writes `build/nets.rst`, the junction area and wiring capacitance of
 DA, DB, GA and GB with the cell and gate areas, and is not part of `make test`.
@@ -112,13 +113,18 @@ with one line that names it and its range, and nothing is drawn.
 
 ## Results
 
-From `make signoff` on this tree (`signoff run signoff/primitives.toml`):
-every cell is clean in Magic's and KLayout's DRC, the six pairs pass LVS and
-extraction with `parasitics = "rc"`, and `pair_offset_sys` lies between -0.043
-and +0.063 mV at every corner and temperature against the limit of 0.1 mV. The
-eight rings stay open under `lvs` (a lone ring holds no device, which the
-command refuses), and `make rings` checks their extracted ports instead.
-Details in `doc/design.rst`.
+From `make signoff` on this tree (`signoff run signoff/primitives.toml`,
+verdict SIGNOFF OPEN): every cell is clean in Magic's and KLayout's DRC, and
+the seven pairs pass LVS and extraction with `parasitics = "rc"`. The pairs are
+signed off on the netlists of `make stress`, Magic's rc extraction with `sa`
+and `sb` of every finger measured from the layout, where `pair_offset_sys`
+lies within 0.32 uV of zero at every corner and temperature against the limit
+of 0.1 mV. The planted `shared_diffusion` fault (the old single diffusion)
+reads -0.31 to -4.64 mV and is caught. The planted `grouped_fingers` fault
+reads at most 0.0115 mV on the island pair, is no longer caught, and stays on
+`signoff/pending`. The eight rings stay open under `lvs` (a lone ring holds no
+device, which the command refuses), and `make rings` checks their extracted
+ports instead. Details in `doc/design.rst`.
 
 ## Tools
 
