@@ -18,10 +18,13 @@ build/cells.txt: $(wildcard gen/*.tcl)
 	grep '^make_cells:' build/cells.log > $@
 
 # rc netlists of the MOS cells with sa and sb of every finger
-stress: cells
+stress: build/stress.txt
+
+build/stress.txt: build/cells.txt $(wildcard extract/*.tcl)
 	OSHMATCH_CELLS="$(PAIRS)" $(MAGIC) extract/rc.tcl </dev/null > build/stress.log 2>&1; \
-	  status=$$?; grep '^stress:' build/stress.log; \
-	  tools/count stress $$(grep -c '^stress: .* annotated' build/stress.log) $$status; exit $$status
+	  status=$$?; grep '^stress:' build/stress.log | tee $@.new; \
+	  tools/count stress $$(grep -c '^stress: .* annotated' build/stress.log) $$status; \
+	  if [ $$status -eq 0 ]; then mv $@.new $@; else rm -f $@.new; fi; exit $$status
 
 check: unit generated selftest rings
 

@@ -229,6 +229,14 @@ test nets-real-ngspice {the wiring figures of a real cell agree with an ac curre
     set off
 } -result {}
 
+# each drain of the island pair is one end strip a finger: two fingers of
+# W 1 um and licon.5c + licon.1 + licon.11 = 0.285 um give 0.57 um2
+test nets-real-junction {the drain junctions of a real cell are the hand value} -body {
+    lassign [real_cell] build extracted
+    set output [lindex [nets $extracted [file join $build spice $cell.spice]] 1]
+    lmap net {da db} {figure $output ${net}_junction_um2}
+} -result {0.57 0.57}
+
 test nets-real-box {the cell area of a real cell is magic's own box} -body {
     lassign [real_cell] build
     set mag [file join $build mag $cell.mag]

@@ -10,7 +10,7 @@ set work [file join $root build test-stress run[pid]]
 file delete -force $work
 file mkdir $work
 
-proc annotate {spice {ext row.res.ext} {mag row.mag} {reference ""}} {
+proc annotate {spice {ext row.records} {mag row.mag} {reference ""}} {
     set paths [lmap name [list $spice $ext $mag] {file join $::cases $name}]
     if {$reference ne ""} {
         set reference [file join $::cases $reference]
@@ -37,7 +37,7 @@ test stress-row {sa and sb of every finger, on the near and the far side} -body 
 } -result {X0 0.25 1 X1 1 0.2 X2 0.5 0.7}
 
 test stress-row-lines {only device lines change; continuations are joined} -body {
-    set lines [split [annotate row.spice row.res.ext row.mag reference.spice] \n]
+    set lines [split [annotate row.spice row.records row.mag reference.spice] \n]
     list [llength $lines] [lindex $lines 4] [lrange $lines end-3 end]
 } -result {10 {X1 D2.t0 G2.t0 S.t1 VSUB.t1 sky130_fd_pr__nfet_g5v0d10v5 ad=0.2 pd=2.4 as=0.5 ps=3 w=1 l=0.3 sa=1 sb=0.2} {{R0 D1 D1.t0 10.5} {C0 D1 VSUB 0.5f} .ends {}}}
 
@@ -54,12 +54,12 @@ test stress-missing-netlist {a missing netlist fails} -body {
 } -returnCodes error -match glob -result {stress: cannot read the netlist *nothing.spice}
 
 test stress-missing-layout {a missing layout fails} -body {
-    annotate row.spice row.res.ext nothing.mag
+    annotate row.spice row.records nothing.mag
 } -returnCodes error -match glob -result {stress: cannot read the layout *nothing.mag}
 
 test stress-missing-records {missing extraction records fail} -body {
-    annotate row.spice nothing.res.ext
-} -returnCodes error -match glob -result {stress: cannot read the extraction record *nothing.res.ext}
+    annotate row.spice nothing.records
+} -returnCodes error -match glob -result {stress: cannot read the extraction record *nothing.records}
 
 test stress-garbled-device {a device line short of a node fails} -body {
     annotate garbled.spice
@@ -70,11 +70,11 @@ test stress-garbled-value {a size that is not a number fails} -body {
 } -returnCodes error -match glob -result {stress: *bad_value.spice:4: garbled device line *}
 
 test stress-garbled-record {a garbled extraction record fails} -body {
-    annotate row.spice garbled.res.ext
-} -returnCodes error -match glob -result {stress: *garbled.res.ext:4: garbled device record}
+    annotate row.spice garbled.records
+} -returnCodes error -match glob -result {stress: *garbled.records:4: garbled device record}
 
 test stress-garbled-layout {a garbled rectangle fails} -body {
-    annotate row.spice row.res.ext garbled.mag
+    annotate row.spice row.records garbled.mag
 } -returnCodes error -match glob -result {stress: *garbled.mag:16: garbled rectangle 'rect 10 20 40'}
 
 test stress-unmatched {a device with no extraction record fails} -body {
@@ -82,7 +82,7 @@ test stress-unmatched {a device with no extraction record fails} -body {
 } -returnCodes error -match glob -result {stress: *unmatched.spice:5: device X1 (D2.t0 G2.t9 S.t1 VSUB.t1) matches 0 extraction records, one expected}
 
 test stress-off-gate {a record that lies on no gate fails} -body {
-    annotate row.spice off_gate.res.ext
+    annotate row.spice off_gate.records
 } -returnCodes error -match glob -result {stress: *row.spice:5: device X1 at (0.75, 0) lies on no gate of the layout}
 
 test stress-lost-device {a layout device missing from the netlist fails} -body {
@@ -94,15 +94,15 @@ test stress-annotated {a device that already has sa fails} -body {
 } -returnCodes error -match glob -result {stress: *annotated.spice:4: device X0 already has sa or sb}
 
 test stress-notch {a diffusion that is not a rectangle fails} -body {
-    annotate row.spice row.res.ext notch.mag
+    annotate row.spice row.records notch.mag
 } -returnCodes error -match glob -result {stress: *row.spice:4: device X0 at (0.25, 0): the diffusion of the gate is not a rectangle}
 
 test stress-subcell {a layout with subcells fails} -body {
-    annotate row.spice row.res.ext subcell.mag
+    annotate row.spice row.records subcell.mag
 } -returnCodes error -match glob -result {stress: *subcell.mag:14: the layout has subcells, flatten it first}
 
 test stress-ports {ports in another order than the reference fail} -body {
-    annotate row.spice row.res.ext row.mag swapped_ports.spice
+    annotate row.spice row.records row.mag swapped_ports.spice
 } -returnCodes error -match glob -result {stress: *row.spice:3: ports D1 D2 D3 G1 G2 G3 S S3 VSUB VNW, the reference has D2 D1 D3 *}
 
 # drawn cells: magic draws and extracts into a folder of the test's own
