@@ -60,9 +60,10 @@ Diffusion-edge stress
 
 The kit's g5v0d10v5 models carry the stress of the diffusion edges (BSIM4 LOD:
 ``kvth0`` 1.1e-8 for the nfet and 3.5e-8 for the pfet, with ``ku0`` and
-``saref`` = ``sbref`` near 3 um). The shift of VT and mobility depends on
-1/(sa + L/2) + 1/(sb + L/2), where sa and sb are the distances from the gate
-to the two ends of its diffusion, so it is symmetric in sa and sb. With sa
+``saref`` = ``sbref`` of 2.4 to 3 um in the bins). The shift of VT and
+mobility depends on 1/(sa + L/2) + 1/(sb + L/2), where sa and sb are the
+distances from the gate to the two ends of its diffusion, so it is symmetric
+in sa and sb. With sa
 and sb left at 0 the terms are off, and Magic's extraction writes neither.
 
 On the old single diffusion D A B B A D the fingers of A sit nearer the ends

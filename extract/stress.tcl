@@ -248,7 +248,8 @@ proc stress::annotate {spice_path ext_path mag_path scale {reference ""}} {
 
     set ports ""
     if {$reference ne ""} {
-        foreach {- line} [join [spice_lines [read_text $reference "reference netlist"]]] {
+        foreach entry [spice_lines [read_text $reference "reference netlist"]] {
+            set line [lindex $entry 1]
             if {[string match -nocase ".subckt *" $line]} {
                 set ports [lrange $line 2 end]
                 break
@@ -274,13 +275,13 @@ proc stress::annotate {spice_path ext_path mag_path scale {reference ""}} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
-        set at [lsearch -regexp $fields {^sky130_fd_pr__\w*fet\w*$}]
-        if {$at < 0} {
+        set field [lsearch -regexp $fields {^sky130_fd_pr__\w*fet\w*$}]
+        if {$field < 0} {
             lappend out $line
             continue
         }
-        set model [lindex $fields $at]
-        if {$at != 5} {
+        set model [lindex $fields $field]
+        if {$field != 5} {
             fail "$where: garbled device line '$line'"
         }
         if {![dict exists $models $model]} {
@@ -289,8 +290,8 @@ proc stress::annotate {spice_path ext_path mag_path scale {reference ""}} {
         set name [lindex $fields 0]
         set nodes [lrange $fields 1 4]
         set size [dict create]
-        foreach field [lrange $fields 6 end] {
-            if {![regexp {^(\w+)=(.*)$} $field - key value] || ![number $value]} {
+        foreach setting [lrange $fields 6 end] {
+            if {![regexp {^(\w+)=(.*)$} $setting - key value] || ![number $value]} {
                 fail "$where: garbled device line '$line'"
             }
             dict set size $key $value

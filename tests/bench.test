@@ -88,7 +88,7 @@ foreach {name near beyond} $cases {
     lset targets [index_of $name]-1 $near
 }
 
-# the held-out pfet set keeps its gate at vdd/2, so its common source rises past the well
+# the pfet set of review F2 keeps its gate at vdd/2, so its common source rises past the well
 set forced [reference_deck]
 regsub -line "^alter vga[index_of $p_cell] .*\n" $forced {} forced
 

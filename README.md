@@ -26,9 +26,9 @@ of each stage, and ends with a line `N passed, N failed`.
 
 Other targets: `make cells`, `make stress` (the annotated rc netlists of the
 pairs in `build/stress/`), `make check` (unit tests, generated files,
-self-tests, ring ports) and `make signoff`. `make nets` extracts every pair
-cell and writes `build/nets.rst`, the junction area and wiring capacitance of
-DA, DB, GA and GB with the cell and gate areas, and is not part of `make test`.
+self-tests, ring ports) and `make signoff`. `make nets` writes `build/nets.rst`
+from the netlists of `make stress`: the junction area and wiring capacitance of
+DA, DB, GA and GB with the cell and gate areas. It is not part of `make test`.
 
 ## Sign-off
 
