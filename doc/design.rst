@@ -32,10 +32,10 @@ of A and one of B about a shared source strip (DA A S B DB), and the next
 island is its mirror (DB B S A DA). A unit is two such islands, and a pair of
 ``-fingers`` fingers a device has ``fingers / 2`` units between two dummy
 islands, each of ``-dummies`` gates with every gate and strip on the ring. The
-letter map of ``pair_abba_n_w1_l0p5_f2``, one character a strip or gate and a
-space between islands::
+letter map of ``pair_abba_n_w1_l0p5_f2``, one name a strip or gate and a gap
+between islands, where R is a strip on the ring and D a dummy gate::
 
-    D:D  DA A S B DB  DB B S A DA  D:D
+    R D R   DA A S B DB   DB B S A DA   R D R
 
 A and B share a centroid in x, and each device has one finger with current to
 the left for every finger with current to the right. Every source strip feeds
@@ -63,8 +63,8 @@ The kit's g5v0d10v5 models carry the stress of the diffusion edges (BSIM4 LOD:
 ``saref`` = ``sbref`` of 2.4 to 3 um in the bins). The shift of VT and
 mobility depends on 1/(sa + L/2) + 1/(sb + L/2), where sa and sb are the
 distances from the gate to the two ends of its diffusion, so it is symmetric
-in sa and sb. With sa
-and sb left at 0 the terms are off, and Magic's extraction writes neither.
+in sa and sb. With sa and sb left at 0 the terms are off, and Magic's
+extraction writes neither.
 
 On the old single diffusion D A B B A D the fingers of A sit nearer the ends
 than those of B. For ``pair_abba_n_w1_l0p5_f2`` the drawing gives A 1.065 and
@@ -90,8 +90,10 @@ gate's W and L against the line. It refuses, with one line, a device with no
 record or no gate, a diffusion that is not a rectangle, a gate that does not
 cross its diffusion, a garbled line or rectangle, a layout with subcells, and
 ports in another order than the reference netlist. The capacitance of this
-netlist equals that of ``signoff extract`` (19.12 fF in 29 capacitors for
-``pair_abba_n_w1_l0p5_f2``, both read from ``build/``).
+netlist equals that of ``signoff extract``: 19.12 fF in 29 capacitors for
+``pair_abba_n_w1_l0p5_f2`` in both, summed from ``build/stress/`` after
+``make stress`` and from ``build/extracted/`` after ``signoff extract
+signoff/primitives.toml pair_abba_n_w1_l0p5_f2`` on this tree.
 
 ``tests/stress.test`` holds the checks of this step. Hand-made inputs in
 ``tests/cases/stress/`` give two n fingers on one island, at 0.25 and 1 um and
@@ -126,17 +128,18 @@ VDSAT of sqrt(2 I / (k' W/L)), about 0.18 V for the nfet (k' = u0 Cox, with
 u0 = 0.042 m²/Vs and Cox = 3.0 fF/um² for the 11.6 nm oxide, gives
 125 uA/V²) and about 0.25 V for the pfet (u0 = 0.021 m²/Vs, k' near
 62 uA/V²), both read from the nominal model cards and before mobility
-degradation, which raises them somewhat. The target keeps
-either in saturation with margin, and the allowed range of 0.4 to 0.6 V across
-the tail still leaves VDSAT + 50 mV. When the tail voltage at the crossing is
-outside that range, the deck prints ``bias out of range`` with the cell, V(S) and the range
-in volts, and ngspice exits with status 1, which signoff reports as a run
-without a value, so the row fails.
+degradation, which raises them somewhat. The target keeps either in
+saturation with margin, and the allowed range of 0.4 to 0.6 V across the tail
+still leaves VDSAT + 50 mV. When the tail voltage at the crossing is outside
+that range, the deck prints ``bias out of range`` with the cell, V(S) and the
+range in volts, and ngspice exits with status 1, which signoff reports as a
+run without a value, so the row fails.
 
 Results of ``make signoff`` on the annotated netlists of ``make stress`` (R, C,
 ``sa`` and ``sb``), in uV, read from
 ``build/signoff/primitives/spec/pairs/*/run.log``. Every tail sat at 0.5 V
-within 0.1 mV.
+within 0.1 mV. The tables of this note were read from that run and read the
+same in the run of ``.ci/run`` on a fresh clone.
 
 ============================ ========= ========= ========= ========= ========= =========
 cell                         tt -40    tt 125    ss_hi -40 ss_hi 125 ff_lo -40 ff_lo 125
@@ -189,8 +192,8 @@ pair_abba_p_w5_l1_f6         -1.667    -1.648    -1.665    -1.646    -1.669    -
 pair_abba_p_w0p955_l3p345_f2 -1.279    -1.302    -1.311    -1.311    -1.263    -1.296
 ============================ ========= ========= ========= ========= ========= =========
 
-Every cell fails the row by three to 46 times the limit. The fingers of A at
-the row ends have the shortest ``sa``, and the sign shows that the stress terms
+Every cell fails the row by three to 46 times the limit. The fingers of A
+nearest the row ends have the shortest ``sa``, and the sign shows that the stress terms
 make A the weaker side in both types, so B needs less gate voltage.
 
 ``tests/faults/grouped_fingers.patch`` groups the fingers A A B B B B A A two
@@ -212,7 +215,9 @@ pair_abba_p_w0p955_l3p345_f2 0.0002    0.0001    0.0003    0.0002    0.0001    0
 ============================ ========= ========= ========= ========= ========= =========
 
 At most 11.5 uV, so the row no longer catches this fault on the island pair.
-On the first drawing it was caught on one cell, 13 % over the limit. The fault
+On the first drawing it was caught on one cell, 13 % over the limit
+(-0.113 mV for ``pair_abba_p_w4_l2_f4_bs`` in ``make signoff`` of the
+previous landing). The fault
 stays listed in ``signoff/pending`` as ``primitives:faults:grouped_fingers``.
 
 Extracted nets
@@ -238,11 +243,14 @@ pair_abba_p_w5_l1_f6          8.550     8.550     0.000     0.000     22.893  19
 pair_abba_p_w0p955_l3p345_f2  0.544     0.544     0.000     0.000     10.796  9.513   12.416  12.524  12.78  193.14  15.1
 ============================  ========  ========  ========  ========  ======  ======  ======  ======  =====  ======  ======
 
-The islands make the junctions of DA and DB equal in every cell, and the
-coupling of each drain to S is nearly equal (1.34 against 1.31 fF in
-``pair_abba_n_w1_l0p5_f2``). DA still has 0.7 to 3.3 fF more wiring capacitance
-than DB, in ``pair_abba_n_w1_l0p5_f2`` 0.50 of its 0.74 fF to VSUB. Two scratch runs on ``pair_abba_n_w1_l0p5_f2``
-and ``pair_abba_n_w4_l2_f4`` (not committed) looked for its source: with DB
+The islands make the junctions of DA and DB equal in every cell. In
+``pair_abba_n_w1_l0p5_f2`` the coupling of each drain to S is nearly equal,
+1.34 against 1.31 fF (sums of the capacitors between the two nets in
+``build/stress/pair_abba_n_w1_l0p5_f2.spice``). DA still has 0.7 to 3.3 fF
+more wiring capacitance than DB, and in the same sums 0.50 of the 0.74 fF of
+``pair_abba_n_w1_l0p5_f2`` goes to VSUB. Two scratch runs on
+``pair_abba_n_w1_l0p5_f2`` and ``pair_abba_n_w4_l2_f4`` (not committed)
+looked for its source: with DB
 nearest the row and DA outermost, DA led DB by 0.42 and 0.97 fF, and with the
 gap to the dummy islands widened to 1.5 um by 0.62 and 1.39 fF, against 0.74
 and 1.72 fF as drawn. Neither removes it, and its source was not isolated. The

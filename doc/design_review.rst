@@ -214,8 +214,8 @@ them applies to the plan as it stood.
 Review of the first cells
 -------------------------
 
-The findings F1 to F5 were raised against the first ``abba`` cells, and F1,
-F2 and F4 were reproduced with simulations. The run named in each entry is
+The findings F1 to F5 were raised against the first ``abba`` cells, and the
+review reproduced F1 and F2 with simulations and F4 from the extraction. The run named in each entry is
 ``make signoff`` on the present tree unless the entry names another.
 
 .. list-table::
@@ -241,8 +241,8 @@ F2 and F4 were reproduced with simulations. The run named in each entry is
        ``make stress`` (``extract/rc.tcl`` and ``extract/stress.tcl``),
        with ``sa`` and ``sb`` measured on the flat layout, through the
        ``extracted`` key.
-     - ``pair_offset_sys`` on the annotated netlists, at most 0.32 uV in magnitude at every corner and temperature.
-       The ``[[fault]]`` ``shared_diffusion`` draws the old single diffusion
+     - ``pair_offset_sys`` on the annotated netlists, at most 0.32 uV in
+       magnitude at every corner and temperature. The ``[[fault]]`` ``shared_diffusion`` draws the old single diffusion
        and must fail the row (-0.31 to -4.64 mV). ``tests/stress.test``: the
        annotation of ``pair_abba_n_w1_l0p5_f2`` equals the distances that
        follow from the rule values, every sweep pair has one {sa, sb} for
@@ -282,9 +282,11 @@ F2 and F4 were reproduced with simulations. The run named in each entry is
        to the far edge of the outer bus of its side, with a via on its own
        bus only.
      - ``make nets`` (table in ``doc/design.rst``): DA and DB junctions are
-       equal in every cell, and the coupling to S is 1.34 against 1.31 fF.
-       The total wiring capacitance of DA is still 0.7 to 3.3 fF above DB,
-       most of it to VSUB, and its source was not isolated.
+       equal in every cell. The capacitors from DA and DB to S in
+       ``build/stress/pair_abba_n_w1_l0p5_f2.spice`` sum to 1.34 and
+       1.31 fF. The total wiring capacitance of DA is still 0.7 to 3.3 fF
+       above DB (in that cell mostly to VSUB), and its source was not
+       isolated.
    * - F5
      - low
      - ``-w`` is the finger width, while the README called

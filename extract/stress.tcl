@@ -1,6 +1,7 @@
 # sa and sb of every MOS finger, measured on the flat layout, added to
 # Magic's rc netlist. Pure Tcl: magic sources it in extract/rc.tcl, and the
 # tests run it in tclsh.
+source [file join [file dirname [file dirname [file normalize [info script]]]] gen load.tcl]
 
 namespace eval stress {
     # gate layer of each model, and the layers that make up its diffusion
@@ -67,7 +68,7 @@ proc stress::touch {a b} {
     return [expr {($x > 0 && $y >= 0) || ($x >= 0 && $y > 0)}]
 }
 
-# connected groups of rectangles, each {box area}
+# connected groups of rectangles, each {box area members}
 proc stress::groups {rects} {
     set count [llength $rects]
     set parent {}
@@ -107,7 +108,7 @@ proc stress::groups {rects} {
             set y1 [expr {max($y1, $b1)}]
             incr area [expr {($a1 - $a0) * ($b1 - $b0)}]
         }
-        lappend result [list [list $x0 $y0 $x1 $y1] $area]
+        lappend result [list [list $x0 $y0 $x1 $y1] $area $members]
     }
     return $result
 }
@@ -169,18 +170,7 @@ proc stress::spice_lines {text} {
     return $lines
 }
 
-proc stress::number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-}
-
-proc stress::um {value} {
-    set text [format %.4f $value]
-    regsub {0+$} $text {} text
-    regsub {\.$} $text {} text
-    return $text
-}
-
-# every gate of the layout with its diffusion island and distances, in units
+# every gate of the layout with the diffusion island it lies on, in layout units
 proc stress::gates {rects model} {
     variable models
     lassign [dict get $models $model] gate_layer layers
@@ -199,9 +189,9 @@ proc stress::gates {rects model} {
     foreach gate [groups $gate_rects] {
         lassign $gate box
         lassign $box x0 y0 x1 y1
-        set island ""
+        # the gate layer is part of the islands, so one of them holds it
         foreach candidate $islands {
-            if {[inside $x0 $y0 [lindex $candidate 0]]} {
+            if {[lsearch -exact [lindex $candidate 2] [lindex $gate 2 0]] >= 0} {
                 set island $candidate
                 break
             }
@@ -215,9 +205,6 @@ proc stress::gates {rects model} {
 proc stress::distances {entry where} {
     set gate [dict get $entry gate]
     set island [dict get $entry island]
-    if {$island eq ""} {
-        fail "$where: no diffusion found under the gate"
-    }
     if {![is_rectangle $gate]} {
         fail "$where: the gate is not a rectangle"
     }
@@ -291,7 +278,7 @@ proc stress::annotate {spice_path ext_path mag_path scale {reference ""}} {
         set nodes [lrange $fields 1 4]
         set size [dict create]
         foreach setting [lrange $fields 6 end] {
-            if {![regexp {^(\w+)=(.*)$} $setting - key value] || ![number $value]} {
+            if {![regexp {^(\w+)=(.*)$} $setting - key value] || ![oshmatch::number $value]} {
                 fail "$where: garbled device line '$line'"
             }
             dict set size $key $value
@@ -317,7 +304,7 @@ proc stress::annotate {spice_path ext_path mag_path scale {reference ""}} {
         set record [lindex $found 0]
         set x [dict get $record x]
         set y [dict get $record y]
-        set at "device $name at ([um [expr {$x * $scale}]], [um [expr {$y * $scale}]])"
+        set at "device $name at ([oshmatch::fmt [expr {$x * $scale}]], [oshmatch::fmt [expr {$y * $scale}]])"
         set hit {}
         foreach gate [dict get $gates $model] {
             if {[inside $x $y [dict get $gate box]]} {
@@ -335,10 +322,10 @@ proc stress::annotate {spice_path ext_path mag_path scale {reference ""}} {
         lassign [distances [lindex $hit 0] "$where: $at"] sa sb l w
         foreach {drawn given what} [list $w [dict get $size w] w $l [dict get $size l] l] {
             if {abs($drawn * $scale - $given) > $scale / 2} {
-                fail "$where: $at has $what=$given in the netlist and [um [expr {$drawn * $scale}]] in the layout"
+                fail "$where: $at has $what=$given in the netlist and [oshmatch::fmt [expr {$drawn * $scale}]] in the layout"
             }
         }
-        lappend out "$line sa=[um [expr {$sa * $scale}]] sb=[um [expr {$sb * $scale}]]"
+        lappend out "$line sa=[oshmatch::fmt [expr {$sa * $scale}]] sb=[oshmatch::fmt [expr {$sb * $scale}]]"
         incr devices
     }
     if {!$subckt} {

@@ -85,6 +85,10 @@ test stress-off-gate {a record that lies on no gate fails} -body {
     annotate row.spice off_gate.records
 } -returnCodes error -match glob -result {stress: *row.spice:5: device X1 at (0.75, 0) lies on no gate of the layout}
 
+test stress-shared-gate {two devices on one gate fail} -body {
+    annotate row.spice shared_gate.records
+} -returnCodes error -match glob -result {stress: *row.spice:5: device X1 at (0.3, 0) shares its gate with another device}
+
 test stress-lost-device {a layout device missing from the netlist fails} -body {
     annotate lost_device.spice
 } -returnCodes error -match glob -result {stress: *lost_device.spice has 2 MOS device lines, the extraction records 3}
@@ -152,8 +156,8 @@ test stress-drawn-small "the annotation of $small equals its drawing" -setup {
     # finger of an island 0.285 on one side and 0.28 + 0.5 + 0.285 on the other
     set end [expr {[oshmatch::rule licon.5c] + [oshmatch::rule licon.1] + [oshmatch::rule licon.11]}]
     set inner [expr {[oshmatch::rule licon.1] + 2 * [oshmatch::rule licon.11]}]
-    set far [stress::um [expr {$inner + 0.5 + $end}]]
-    set end [stress::um $end]
+    set far [oshmatch::fmt [expr {$inner + 0.5 + $end}]]
+    set end [oshmatch::fmt $end]
     set expected [lsort [list [list VSUB [list $end $end]] [list VSUB [list $end $end]] \
         [list GA [list $end $far]] [list GA [list $end $far]] [list GB [list $end $far]] [list GB [list $end $far]]]]
     list $far [expr {[lsort [fingers [file join $drawn stress $small.spice]]] eq $expected}]

@@ -3,8 +3,8 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root gen load.tcl]
 
-# volts across each tail, for a 10/1 thick-oxide tail at 20 uA whose VDSAT is
-# at most 0.32 V. a run that ends outside min to max fails
+# volts across each tail, room for a 10/1 thick-oxide tail at 20 uA (a hand
+# VDSAT of 0.18 V n, 0.25 V p). a run that ends outside min to max fails
 set headroom {target 0.5 min 0.4 max 0.6}
 
 proc bias {type} {
