@@ -3,9 +3,13 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 STAGE = tools/stage
 PAIRS = $(shell tclsh tools/cells.tcl pair)
 RINGS = $(shell tclsh tools/cells.tcl ring)
+PYTHON = build/venv/bin/python
+JOBS ?= $(shell nproc)
+MODELS = $(PDK_ROOT)/sky130A/libs.tech/combined/continuous
 
 # build/cells.txt stands for every drawn cell
-.PHONY: all cells stress check unit generated selftest rings signoff nets test clean
+.PHONY: all cells stress check unit pytest generated selftest rings signoff nets \
+	mismatch mismatch-check venv test clean
 
 all: cells
 
@@ -26,10 +30,58 @@ build/stress.txt: build/cells.txt $(wildcard extract/*.tcl)
 	  tools/count stress $$(grep -c '^stress: .* annotated' build/stress.log) $$status; \
 	  if [ $$status -eq 0 ]; then mv $@.new $@; else rm -f $@.new; fi; exit $$status
 
-check: unit generated selftest rings
+check: unit pytest generated selftest rings
 
 unit:
 	tclsh tests/all.tcl
+
+venv:
+	@test -x $(PYTHON) || { echo "no $(PYTHON): python3 -m venv build/venv && build/venv/bin/pip install -r mismatch/requirements.txt"; exit 1; }
+
+pytest: venv
+	mkdir -p build/pytest
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/mismatch > build/pytest/summary.txt 2>&1; \
+	  status=$$?; cat build/pytest/summary.txt; \
+	  tail -n 1 build/pytest/summary.txt | awk -v s=$$status '{ for (i = 2; i <= NF; i++) { \
+	    if ($$i ~ /^passed/) p = $$(i - 1); if ($$i ~ /^(failed|errors?)/) f += $$(i - 1) } } \
+	    END { if (s != 0 && f == 0) f = 1; print p + 0, f + 0 }' | xargs tools/count pytest; exit $$status
+
+# N pairs a geometry into FOLDER: $(call mismatch_run,N,FOLDER). five one-pair
+# decks in the same run give the speed of one ngspice process a sample
+define mismatch_run
+	rm -rf $(2)
+	tclsh mismatch/decks.tcl steep $(2)
+	mismatch/run $(2)/steep.tsv $(JOBS)
+	cat $(2)/steep/n/ngspice.txt $(2)/steep/p/ngspice.txt > $(2)/steep.txt
+	tclsh mismatch/decks.tcl pairs $(1) $(2) $(2)/steep.txt 5
+	mismatch/run $(2)/decks.tsv $(JOBS)
+	for role in fit held_out; do \
+	  awk -F'\t' -v role=$$role '$$2 == role { print $$1 "/ngspice.txt" }' $(2)/decks.tsv \
+	    | xargs cat | grep '^sample ' > $(2)/$$role.txt || exit 1; \
+	done
+	awk -F'\t' '{ file = $$1 "/seconds.txt"; if ((getline seconds < file) <= 0) { print "no " file; exit 1 } \
+	  close(file); if ($$2 == "single") { one += $$6; one_s += seconds } else { many += $$6; many_s += seconds; decks++ } } \
+	  END { printf "speed: one pair a process %.3f samples/s (%d processes), %d decks of up to 250 pairs %.2f samples/s, one ngspice thread each, $(JOBS) at a time\n", \
+	    one / one_s, one, decks, many / many_s }' $(2)/decks.tsv | tee $(2)/speed.txt
+endef
+
+# the committed tables, N = 1000
+mismatch: venv
+	$(call mismatch_run,1000,build/mismatch/n1000)
+	$(PYTHON) mismatch/fit.py --fit build/mismatch/n1000/fit.txt --held-out build/mismatch/n1000/held_out.txt \
+	  --pairs 1000 --models $(MODELS) --constants mismatch/constants.tsv --residuals mismatch/residuals.tsv \
+	  --command "make mismatch" | tee build/mismatch/n1000/report.txt; exit $${PIPESTATUS[0]}
+
+# the CI form, N = 500, against the committed tables
+mismatch-check: venv
+	$(call mismatch_run,500,build/mismatch/n500)
+	$(PYTHON) mismatch/fit.py --fit build/mismatch/n500/fit.txt --held-out build/mismatch/n500/held_out.txt \
+	  --pairs 500 --models $(MODELS) --constants build/mismatch/n500/constants.tsv \
+	  --residuals build/mismatch/n500/residuals.tsv --command "make mismatch-check" \
+	  --committed mismatch/constants.tsv > build/mismatch/n500/report.txt; \
+	  status=$$?; cat build/mismatch/n500/report.txt; \
+	  tools/count mismatch $$(grep -c '^PASS' build/mismatch/n500/report.txt) $$(grep -c '^FAIL' build/mismatch/n500/report.txt); \
+	  exit $$status
 
 # committed files that a generator writes must equal a fresh run
 generated:
@@ -82,6 +134,7 @@ test:
 	rm -f build/counts.txt build/stages.txt
 	$(STAGE) cells $(MAKE) cells stress
 	$(STAGE) check $(MAKE) check
+	$(STAGE) mismatch $(MAKE) mismatch-check
 	$(STAGE) signoff $(MAKE) signoff
 
 clean:

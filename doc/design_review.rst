@@ -16,10 +16,11 @@ netlists of ``make stress``, Magic's rc extraction with ``sa`` and ``sb`` of
 every finger. The testbench ``bench/prim/pairs.sp`` gives
 ``pair_offset_sys``, and its self-test in ``bench/selftest/`` must read +1 mV
 with a 1 mV source in series with one gate and -1 mV with the source in series
-with the other. ``.ci/run`` prints the minutes of each stage. The PGA, the
-mismatch study, the geometric checker and the ``mirror``, ``resarray`` and
-``caparray`` generators do not exist yet, so most entries name the step that
-will cover them.
+with the other. ``.ci/run`` prints the minutes of each stage. Step 2, the
+mismatch constants of the two MOS types, is in ``mismatch/`` with
+``doc/mismatch.rst``. The resistor constant, the sizing proc, the PGA, the
+geometric checker and the ``mirror``, ``resarray`` and ``caparray`` generators
+do not exist yet, so most entries name the step that will cover them.
 
 Findings
 --------
@@ -132,7 +133,9 @@ Findings
        without an ``at`` sweep and the Monte Carlo at ss, 2.7 V, 125 C. The
        rest of the grid, the crossings and 3.6 V are in
        ``pga_crossings.limits.toml``, outside CI.
-     - ``.ci/run`` prints the minutes of each stage. A run held to two cores
+     - ``.ci/run`` prints the minutes of each stage, with the MOS mismatch
+       study as the stage ``mismatch`` (``make mismatch-check``, 28 decks of
+       250 pairs and five one-pair decks). A run held to two cores
        (``taskset -c 0,1``) must end within 60 minutes.
    * - R9
      - medium

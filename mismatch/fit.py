@@ -1,0 +1,363 @@
+"""Pelgrom fit of the pair samples written by the mismatch decks."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import curve_fit
+
+TYPES = ("n", "p")
+HELD_OUT_TOLERANCE = 0.15
+REFERENCE_SE = 3.0
+COMMITTED_SE = 3.0
+FIELDS = ("dvt", "dbeta", "drawn", "vt", "beta")
+PARAMETERS = {
+    "dvt": ("A_VT", "mV*um", "mV"),
+    "dbeta": ("A_beta", "%*um", "%"),
+}
+
+
+class FitError(Exception):
+    pass
+
+
+def read_samples(path):
+    """Samples of every geometry in a file of 'sample' lines."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"no sample file {path}")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != 11 or words[0] != "sample" or words[1] not in TYPES:
+            raise FitError(f"{path}:{number}: garbled sample line: {line}")
+        try:
+            w, l = float(words[2]), float(words[3])
+            values = [float(word) for word in words[6:]]
+        except ValueError:
+            raise FitError(f"{path}:{number}: garbled sample line: {line}") from None
+        if not all(math.isfinite(value) for value in values) or w <= 0 or l <= 0:
+            raise FitError(f"{path}:{number}: value out of range: {line}")
+        key = (words[1], words[2], words[3])
+        found.setdefault(key, []).append(values)
+    if not found:
+        raise FitError(f"{path} holds no samples")
+    return {key: dict(zip(FIELDS, np.array(rows).T)) for key, rows in found.items()}
+
+
+def check_counts(samples, pairs, path):
+    for (kind, w, l), columns in sorted(samples.items()):
+        count = len(columns["dvt"])
+        if count != pairs:
+            raise FitError(f"{path}: {kind} w={w} l={l} has {count} samples, not {pairs}")
+
+
+def geometry_stats(samples):
+    """sigma of each parameter and its standard error from N, per geometry."""
+    stats = []
+    for (kind, w, l), columns in sorted(samples.items(), key=lambda item: (item[0][0], float(item[0][1]) * float(item[0][2]))):
+        count = len(columns["dvt"])
+        if count < 2:
+            raise FitError(f"{kind} w={w} l={l} has fewer than 2 samples")
+        row = {"type": kind, "w": w, "l": l, "wl": float(w) * float(l), "pairs": count}
+        for parameter in PARAMETERS:
+            sigma = float(np.std(columns[parameter], ddof=1))
+            row[parameter] = sigma
+            row[parameter + "_se"] = sigma / math.sqrt(2 * (count - 1))
+        drawn = columns["drawn"]
+        if np.ptp(drawn) > 0:
+            row["gain"] = float(np.polyfit(drawn, columns["dvt"], 1)[0])
+        else:
+            row["gain"] = float("nan")
+        stats.append(row)
+    return stats
+
+
+def fit_origin(wl, sigma, pairs):
+    """A, its standard error and chi^2 a degree of freedom from sigma^2 = A^2 / WL.
+
+    The variance of each sigma^2 is taken from the fitted line and not from the
+    sample, because weights from each sample's own sigma favour the low ones.
+    """
+    x = 1.0 / np.asarray(wl, float)
+    y = np.asarray(sigma, float) ** 2
+    n = np.asarray(pairs, float)
+    if len(x) < 2:
+        raise FitError("the fit needs at least two geometries")
+    if np.any(n < 2):
+        raise FitError("every geometry needs at least two samples")
+    guess = y
+    for _ in range(3):
+        spread = guess * np.sqrt(2.0 / (n - 1))
+        if np.any(spread <= 0):
+            raise FitError("a geometry has a sigma of zero")
+        (slope,), covariance = curve_fit(lambda u, a: a * u, x, y, p0=[np.mean(y / x)],
+                                         sigma=spread, absolute_sigma=True)
+        guess = slope * x
+    if slope <= 0:
+        raise FitError("the fitted A^2 is not positive")
+    area_constant = math.sqrt(slope)
+    spread = slope * x * np.sqrt(2.0 / (n - 1))
+    chi2 = float(np.sum(((y - slope * x) / spread) ** 2)) / (len(x) - 1)
+    return area_constant, math.sqrt(covariance[0][0]) / (2 * area_constant), chi2
+
+
+def fit_intercept(wl, sigma, pairs, area_constant):
+    """A, intercept and their standard errors from sigma^2 = A^2 / WL + c."""
+    x = 1.0 / np.asarray(wl, float)
+    y = np.asarray(sigma, float) ** 2
+    n = np.asarray(pairs, float)
+    if len(x) < 3:
+        raise FitError("the fit with an intercept needs at least three geometries")
+    spread = area_constant ** 2 * x * np.sqrt(2.0 / (n - 1))
+    (slope, intercept), covariance = curve_fit(lambda u, a, c: a * u + c, x, y,
+                                               p0=[area_constant ** 2, 0.0],
+                                               sigma=spread, absolute_sigma=True)
+    slope_se = math.sqrt(covariance[0][0])
+    root = math.sqrt(abs(slope))
+    return (math.copysign(root, slope), slope_se / (2 * root) if root > 0 else float("inf"),
+            float(intercept), math.sqrt(covariance[1][1]))
+
+
+def residuals(stats, parameter, area_constant):
+    rows = []
+    for row in stats:
+        predicted = area_constant / math.sqrt(row["wl"])
+        measured = row[parameter]
+        rows.append({
+            **row,
+            "parameter": parameter,
+            "sigma": measured,
+            "se": row[parameter + "_se"],
+            "predicted": predicted,
+            "residual": measured / predicted - 1.0,
+            "z": (measured - predicted) / row[parameter + "_se"],
+        })
+    return rows
+
+
+def worst(rows):
+    """Row of the largest residual in standard errors; the first of a tie."""
+    if not rows:
+        raise FitError("no residuals to rank")
+    return max(rows, key=lambda row: abs(row["z"]))
+
+
+def reference_vt(models, kind):
+    """sqrt(2) times the single-device sw_mm_vth0 of the model files, in mV*um."""
+    models = Path(models)
+    if not models.is_file():
+        raise FitError(f"no model file {models}")
+    name = f"sw_mm_vth0_sky130_fd_pr__{kind}fet_g5v0d10v5"
+    pattern = re.compile(r"^\+?\s*" + re.escape(name) + r"\s*=\s*(\S+?)\s*(;.*)?$")
+    values = []
+    for line in models.read_text().splitlines():
+        match = pattern.match(line)
+        if match:
+            try:
+                values.append(float(match.group(1)))
+            except ValueError:
+                raise FitError(f"{models}: garbled value of {name}: {line}") from None
+    if len(values) != 1:
+        raise FitError(f"{models} holds {len(values)} values of {name}, not one")
+    return math.sqrt(2) * 1000 * values[0]
+
+
+def model_terms(models, kind):
+    """Names that draw an AGAUSS in the device subcircuit of the model files."""
+    models = Path(models)
+    if not models.is_file():
+        raise FitError(f"no model file {models}")
+    name = f"sky130_fd_pr__{kind}fet_g5v0d10v5"
+    inside = False
+    seen = False
+    terms = []
+    for line in models.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            inside = seen = True
+            continue
+        if inside and words and words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside or line.lstrip().startswith("*") or "agauss" not in line.lower():
+            continue
+        match = re.match(r"^\+?\s*(\w+)\s*=", line)
+        if not match:
+            raise FitError(f"{models}: unparsed random term in {name}: {line}")
+        terms.append(match.group(1))
+    if not seen:
+        raise FitError(f"{models} holds no subcircuit {name}")
+    return terms
+
+
+def check_terms(kind, terms):
+    ok = terms == ["delvto"]
+    word = "PASS" if ok else "FAIL"
+    listed = ", ".join(terms) if terms else "none"
+    return ok, f"{word} model {kind}: random terms of the device: {listed} (the study assumes delvto alone)"
+
+
+def check_reference(kind, area_constant, se, reference):
+    ok = abs(area_constant - reference) <= REFERENCE_SE * se
+    word = "PASS" if ok else "FAIL"
+    return ok, (f"{word} fit_vt {kind}: A_VT {area_constant:.3f} +- {se:.3f} mV*um against "
+                f"sqrt(2) sw_mm_vth0 = {reference:.3f} mV*um "
+                f"({(area_constant - reference) / se:+.2f} standard errors, limit {REFERENCE_SE:g})")
+
+
+def check_held_out(row, area_constant):
+    predicted = area_constant / math.sqrt(row["wl"])
+    ratio = row["dvt"] / predicted - 1.0
+    ok = abs(ratio) <= HELD_OUT_TOLERANCE
+    word = "PASS" if ok else "FAIL"
+    return ok, (f"{word} held_out {row['type']} w={row['w']} l={row['l']}: sigma(dVT) "
+                f"{row['dvt']:.3f} mV against A_VT/sqrt(WL) = {predicted:.3f} mV "
+                f"({100 * ratio:+.1f} %, limit {100 * HELD_OUT_TOLERANCE:g} %)")
+
+
+def read_constants(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"no constants file {path}")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# generated by"):
+        raise FitError(f"{path}: the first line does not say how it was generated")
+    rows = [line.split("\t") for line in lines[1:] if line.strip()]
+    if not rows or rows[0][:5] != ["type", "constant", "unit", "value", "se"]:
+        raise FitError(f"{path}: no header row")
+    found = {}
+    for row in rows[1:]:
+        try:
+            found[(row[0], row[1])] = (float(row[3]), float(row[4]))
+        except (IndexError, ValueError):
+            raise FitError(f"{path}: garbled row: {' '.join(row)}") from None
+    return found
+
+
+def check_committed(committed, fitted):
+    """Each committed constant within COMMITTED_SE combined standard errors of this run."""
+    lines = []
+    ok = True
+    for key, (value, se) in sorted(fitted.items()):
+        if key not in committed:
+            lines.append(f"FAIL committed {key[0]} {key[1]}: missing from the committed table")
+            ok = False
+            continue
+        old_value, old_se = committed[key]
+        bound = COMMITTED_SE * math.hypot(se, old_se)
+        good = abs(value - old_value) <= bound
+        ok &= good
+        lines.append(f"{'PASS' if good else 'FAIL'} committed {key[0]} {key[1]}: {old_value:.4g} "
+                     f"committed, {value:.4g} in this run (bound {bound:.3g})")
+    return ok, lines
+
+
+def table(header, rows, first_line):
+    text = first_line + "\n" + "\t".join(header) + "\n"
+    for row in rows:
+        text += "\t".join(row) + "\n"
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--fit", required=True, help="sample lines of the fit geometries")
+    parser.add_argument("--held-out", required=True, help="sample lines of the held-out geometries")
+    parser.add_argument("--pairs", required=True, type=int, help="pairs a geometry")
+    parser.add_argument("--models", required=True, help="folder of models_global.spice and models_fet.spice")
+    parser.add_argument("--constants", required=True, help="constants table to write")
+    parser.add_argument("--residuals", required=True, help="residual table to write")
+    parser.add_argument("--command", required=True, help="command named on the first line")
+    parser.add_argument("--committed", help="committed constants table to compare with")
+    args = parser.parse_args(argv)
+
+    try:
+        fit_samples = read_samples(args.fit)
+        check_counts(fit_samples, args.pairs, args.fit)
+        stats = geometry_stats(fit_samples)
+        first = f"# generated by `{args.command}` (mismatch/fit.py, {args.pairs} pairs a geometry); do not edit"
+        ok = True
+        report = []
+        constant_rows = []
+        residual_rows = []
+        fitted = {}
+        constants = {}
+        for kind in TYPES:
+            rows = [row for row in stats if row["type"] == kind]
+            if len(rows) < 5:
+                raise FitError(f"{args.fit} holds {len(rows)} {kind} geometries, the fit wants five")
+            wl = [row["wl"] for row in rows]
+            pairs = [row["pairs"] for row in rows]
+            for parameter, (name, unit, sigma_unit) in PARAMETERS.items():
+                sigma = [row[parameter] for row in rows]
+                value, se, chi2 = fit_origin(wl, sigma, pairs)
+                free, free_se, intercept, intercept_se = fit_intercept(wl, sigma, pairs, value)
+                constants[(kind, parameter)] = value
+                fitted[(kind, name)] = (value, se)
+                report.append(f"{kind} {name}: {value:.4f} +- {se:.4f} {unit} through the origin "
+                              f"(chi^2 {chi2:.2f} a degree of freedom); "
+                              f"with an intercept {free:.4f} +- {free_se:.4f} {unit} and "
+                              f"{intercept:+.4g} +- {intercept_se:.3g} {sigma_unit}^2")
+                constant_rows.append([kind, name, unit, f"{value:.4f}", f"{se:.4f}", f"{free:.4f}",
+                                      f"{free_se:.4f}", f"{intercept:.4g}", f"{intercept_se:.3g}",
+                                      f"{sigma_unit}^2", f"{chi2:.2f}", str(len(rows)), str(args.pairs)])
+                ranked = residuals(rows, parameter, value)
+                top = worst(ranked)
+                report.append(f"{kind} {name}: worst residual w={top['w']} l={top['l']} "
+                              f"{100 * top['residual']:+.2f} % ({top['z']:+.2f} standard errors)")
+                residual_rows += [("fit", row) for row in ranked]
+            good, line = check_terms(kind, model_terms(Path(args.models) / "models_fet.spice", kind))
+            ok &= good
+            report.append(line)
+            reference = reference_vt(Path(args.models) / "models_global.spice", kind)
+            good, line = check_reference(kind, *fitted[(kind, "A_VT")], reference)
+            ok &= good
+            report.append(line)
+
+        # the held-out samples are read only once the constants are fixed
+        held_samples = read_samples(args.held_out)
+        check_counts(held_samples, args.pairs, args.held_out)
+        held_stats = geometry_stats(held_samples)
+        for kind in TYPES:
+            rows = [row for row in held_stats if row["type"] == kind]
+            if not rows:
+                raise FitError(f"{args.held_out} holds no {kind} geometry")
+            for row in rows:
+                good, line = check_held_out(row, constants[(kind, "dvt")])
+                ok &= good
+                report.append(line)
+            for parameter in PARAMETERS:
+                residual_rows += [("held_out", row) for row in residuals(rows, parameter, constants[(kind, parameter)])]
+
+        if args.committed:
+            good, lines = check_committed(read_constants(args.committed), fitted)
+            ok &= good
+            report += lines
+    except FitError as error:
+        print(f"FAIL fit: {error}")
+        return 1
+
+    header = ["type", "constant", "unit", "value", "se", "free_value", "free_se",
+              "intercept", "intercept_se", "intercept_unit", "chi2_dof", "geometries", "pairs"]
+    Path(args.constants).write_text(table(header, constant_rows, first))
+    header = ["type", "role", "w", "l", "wl", "pairs", "parameter", "sigma", "se",
+              "predicted", "residual_pct", "z", "gain"]
+    rows = []
+    for role, row in residual_rows:
+        rows.append([row["type"], role, row["w"], row["l"], f"{row['wl']:.4g}", str(row["pairs"]),
+                     row["parameter"], f"{row['sigma']:.4f}", f"{row['se']:.4f}",
+                     f"{row['predicted']:.4f}", f"{100 * row['residual']:+.2f}", f"{row['z']:+.2f}",
+                     f"{row['gain']:.4f}" if row["parameter"] == "dvt" else ""])
+    Path(args.residuals).write_text(table(header, rows, first))
+    print("\n".join(report))
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
