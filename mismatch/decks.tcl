@@ -44,25 +44,22 @@ proc steep_deck {type} {
     set text [deck_head "steepest point of sqrt(id), $type type" tt]
     append text "vg g 0 0\n"
     append text "vd d 0 $s$drain\n"
+    set measures ""
     set index 0
     foreach {t w l role} $geometries {
         if {$t ne $type} continue
         incr index
         append text "vd$index d d$index 0\n"
         append text "x$index d$index g 0 0 $device w=$w l=$l\n"
+        append measures "let slope = abs(deriv(sqrt(abs(i(vd$index)))))\n"
+        append measures "meas dc at$index max_at slope\n"
+        append measures "let at = abs(at$index)\n"
+        append measures "echo steep $type $w $l \$&at\n"
     }
     append text ".control\n"
     append text "set num_threads=1\n"
     append text "dc vg ${s}0.5 ${s}2.0 ${s}0.005\n"
-    set index 0
-    foreach {t w l role} $geometries {
-        if {$t ne $type} continue
-        incr index
-        append text "let slope = abs(deriv(sqrt(abs(i(vd$index)))))\n"
-        append text "meas dc at$index max_at slope\n"
-        append text "let at = abs(at$index)\n"
-        append text "echo steep $type $w $l \$&at\n"
-    }
+    append text $measures
     append text "quit 0\n.endc\n.end\n"
     return $text
 }
@@ -142,6 +139,13 @@ proc read_steep {path} {
     return $found
 }
 
+# gate points on either side of the steepest point of one geometry
+proc gate_points {steep type w l} {
+    global gate_offset
+    set at [dict get $steep "$type $w $l"]
+    return [list [format %.3f [expr {$at - $gate_offset}]] [format %.3f [expr {$at + $gate_offset}]]]
+}
+
 proc write_list {path lines} {
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -185,9 +189,7 @@ set lines {}
 set index 0
 foreach {type w l role} $geometries {
     incr index
-    set at [dict get $steep "$type $w $l"]
-    set vg1 [format %.3f [expr {$at - $gate_offset}]]
-    set vg2 [format %.3f [expr {$at + $gate_offset}]]
+    lassign [gate_points $steep $type $w $l] vg1 vg2
     set decks [expr {($pairs + $deck_pairs - 1) / $deck_pairs}]
     set left $pairs
     for {set k 1} {$k <= $decks} {incr k} {
@@ -203,9 +205,7 @@ foreach {type w l role} $geometries {
 
 # single-pair decks for the speed figure, one ngspice process each
 lassign [lrange $geometries 0 2] type w l
-set at [dict get $steep "$type $w $l"]
-set vg1 [format %.3f [expr {$at - $gate_offset}]]
-set vg2 [format %.3f [expr {$at + $gate_offset}]]
+lassign [gate_points $steep $type $w $l] vg1 vg2
 for {set k 1} {$k <= $single} {incr k} {
     set seed [expr {900000 + $k}]
     set folder [file join $out single one_$k]
