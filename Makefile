@@ -6,6 +6,10 @@ RINGS = $(shell tclsh tools/cells.tcl ring)
 PYTHON = build/venv/bin/python
 JOBS ?= $(shell nproc)
 MODELS = $(PDK_ROOT)/sky130A/libs.tech/combined/continuous
+# 3-sigma budgets of the pairs that the sizing procs size for the end-to-end
+# check: offset in mV of the MOS pairs, dR/R in % of the resistor pair
+SIZED_BUDGET = 5
+SIZED_RATIO = 1
 
 # build/cells.txt stands for every drawn cell
 .PHONY: all cells stress check unit pytest generated selftest rings signoff nets \
@@ -50,18 +54,18 @@ pytest: venv
 # decks in the same run give the speed of one ngspice process a sample
 define mismatch_run
 	rm -rf $(2)
-	tclsh mismatch/decks.tcl steep $(2)
+	tclsh mismatch/decks.tcl steep $(2) $(SIZED_BUDGET)
 	mismatch/run $(2)/steep.tsv $(JOBS)
 	cat $(2)/steep/n/ngspice.txt $(2)/steep/p/ngspice.txt > $(2)/steep.txt
-	tclsh mismatch/decks.tcl pairs $(1) $(2) $(2)/steep.txt 5
+	tclsh mismatch/decks.tcl pairs $(1) $(2) $(2)/steep.txt 5 $(SIZED_BUDGET) $(SIZED_RATIO)
 	mismatch/run $(2)/decks.tsv $(JOBS)
-	for role in fit held_out; do \
+	for role in fit held_out sized; do \
 	  awk -F'\t' -v role=$$role '$$2 == role { print $$1 "/ngspice.txt" }' $(2)/decks.tsv \
 	    | xargs cat | grep '^sample ' > $(2)/$$role.txt || exit 1; \
 	done
 	awk -F'\t' '{ file = $$1 "/seconds.txt"; if ((getline seconds < file) <= 0) { print "no " file; exit 1 } \
-	  close(file); if ($$2 == "single") { one += $$6; one_s += seconds } else { many += $$6; many_s += seconds; decks++ } } \
-	  END { printf "speed: one pair a process %.3f samples/s (%d processes), %d decks of up to 250 pairs %.2f samples/s, one ngspice thread each, $(JOBS) at a time\n", \
+	  close(file); if ($$2 == "single") { one += $$6; one_s += seconds } else if ($$3 != "r") { many += $$6; many_s += seconds; decks++ } } \
+	  END { printf "speed: one pair a process %.3f samples/s (%d processes), %d MOS decks of up to 250 pairs %.2f samples/s, one ngspice thread each, $(JOBS) at a time\n", \
 	    one / one_s, one, decks, many / many_s }' $(2)/decks.tsv | tee $(2)/speed.txt
 endef
 
@@ -69,14 +73,14 @@ endef
 mismatch: venv
 	$(call mismatch_run,1000,build/mismatch/n1000)
 	$(PYTHON) mismatch/fit.py --fit build/mismatch/n1000/fit.txt --held-out build/mismatch/n1000/held_out.txt \
-	  --pairs 1000 --models $(MODELS) --constants mismatch/constants.tsv --residuals mismatch/residuals.tsv \
+	  --sized build/mismatch/n1000/sized.txt --budget $(SIZED_BUDGET) --ratio $(SIZED_RATIO) --pairs 1000 --models $(MODELS) --constants mismatch/constants.tsv --residuals mismatch/residuals.tsv \
 	  --command "make mismatch" | tee build/mismatch/n1000/report.txt; exit $${PIPESTATUS[0]}
 
 # the CI form, N = 500, against the committed tables
 mismatch-check: venv
 	$(call mismatch_run,500,build/mismatch/n500)
 	$(PYTHON) mismatch/fit.py --fit build/mismatch/n500/fit.txt --held-out build/mismatch/n500/held_out.txt \
-	  --pairs 500 --models $(MODELS) --constants build/mismatch/n500/constants.tsv \
+	  --sized build/mismatch/n500/sized.txt --budget $(SIZED_BUDGET) --ratio $(SIZED_RATIO) --pairs 500 --models $(MODELS) --constants build/mismatch/n500/constants.tsv \
 	  --residuals build/mismatch/n500/residuals.tsv --command "make mismatch-check" \
 	  --committed mismatch/constants.tsv > build/mismatch/n500/report.txt; \
 	  status=$$?; cat build/mismatch/n500/report.txt; \

@@ -16,9 +16,9 @@ netlists of ``make stress``, Magic's rc extraction with ``sa`` and ``sb`` of
 every finger. The testbench ``bench/prim/pairs.sp`` gives
 ``pair_offset_sys``, and its self-test in ``bench/selftest/`` must read +1 mV
 with a 1 mV source in series with one gate and -1 mV with the source in series
-with the other. ``.ci/run`` prints the minutes of each stage. Step 2, the
-mismatch constants of the two MOS types, is in ``mismatch/`` with
-``doc/mismatch.rst``. The resistor constant, the sizing proc, the PGA, the
+with the other. ``.ci/run`` prints the minutes of each stage. Steps 2 and 3,
+the mismatch constants of the two MOS types and of ``res_high_po`` with the
+sizing procs, are in ``mismatch/`` with ``doc/mismatch.rst``. The PGA, the
 geometric checker and the ``mirror``, ``resarray`` and ``caparray`` generators
 do not exist yet, so most entries name the step that will cover them.
 
@@ -56,9 +56,12 @@ Findings
      - The sizing proc sets the random sigma to at most 1.2 mV and the
        systematic offset to at most 0.3 mV. The design note prints s with
        its 95 % upper bound.
-     - Not built yet. In step 14, outside CI, the offset row at ``ss_hot``
-       must pass with three separate 40-seed lists and with 300 samples
-       (``signoff sim ... --samples 300``).
+     - The sizing proc exists (``mismatch/size.tcl``, step 3), and its
+       end-to-end check in ``make mismatch-check`` sizes one pair of each
+       MOS type for 5 mV at 3 sigma and reads 4.94 and 5.04 mV from 500
+       simulated pairs. The PGA is not built yet. In step 14, outside CI,
+       the offset row at ``ss_hot`` must pass with three separate 40-seed
+       lists and with 300 samples (``signoff sim ... --samples 300``).
    * - R3
      - high
      - With a PMOS input and VREF = 1.2 V, the THD peak input of 1.326 V at
@@ -133,9 +136,9 @@ Findings
        without an ``at`` sweep and the Monte Carlo at ss, 2.7 V, 125 C. The
        rest of the grid, the crossings and 3.6 V are in
        ``pga_crossings.limits.toml``, outside CI.
-     - ``.ci/run`` prints the minutes of each stage, with the MOS mismatch
-       study as the stage ``mismatch`` (``make mismatch-check``, 28 decks of
-       250 pairs and five one-pair decks). A run held to two cores
+     - ``.ci/run`` prints the minutes of each stage, with the mismatch study
+       as the stage ``mismatch`` (``make mismatch-check``, 54 decks of up to 250
+       pairs and five one-pair decks). A run held to two cores
        (``taskset -c 0,1``) must end within 60 minutes.
    * - R9
      - medium

@@ -1,8 +1,9 @@
-# tclsh mismatch/decks.tcl steep FOLDER
-# tclsh mismatch/decks.tcl pairs N FOLDER STEEP_OUTPUT [SINGLE]
+# tclsh mismatch/decks.tcl steep FOLDER BUDGET_MV
+# tclsh mismatch/decks.tcl pairs N FOLDER STEEP_OUTPUT SINGLE BUDGET_MV RATIO_PCT
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root mismatch geometries.tcl]
+source [file join $root mismatch size.tcl]
 
 proc fail {message} {
     puts stderr "decks: $message"
@@ -10,6 +11,9 @@ proc fail {message} {
 }
 
 proc device_name {type} {
+    if {$type eq "r"} {
+        return sky130_fd_pr__res_high_po
+    }
     return "sky130_fd_pr__${type}fet_g5v0d10v5"
 }
 
@@ -110,7 +114,34 @@ proc pairs_deck {type w l vg1 vg2 count seed title} {
     return $text
 }
 
-# steep lines of the ngspice output, one for each geometry
+# dR/R of COUNT resistor pairs from the current at a fixed voltage
+proc resistor_deck {w l count seed title} {
+    global across
+    set device [device_name r]
+    set text [deck_head $title tt_mm]
+    append text ".option seed=$seed\n"
+    append text "vr top 0 $across\n"
+    for {set k 1} {$k <= $count} {incr k} {
+        append text "vra$k top ta$k 0\n"
+        append text "vrb$k top tb$k 0\n"
+        append text "xa$k ta$k 0 0 $device w=$w l=$l\n"
+        append text "xb$k tb$k 0 0 $device w=$w l=$l\n"
+    }
+    append text ".control\n"
+    append text "set num_threads=1\n"
+    append text "op\n"
+    for {set k 1} {$k <= $count} {incr k} {
+        append text "let ra = $across / abs(i(vra$k))\n"
+        append text "let rb = $across / abs(i(vrb$k))\n"
+        append text "let dr = 200 * (ra - rb) / (ra + rb)\n"
+        append text "let r = (ra + rb) / 2\n"
+        append text "echo sample r $w $l $seed $k \$&dr \$&r\n"
+    }
+    append text "quit 0\n.endc\n.end\n"
+    return $text
+}
+
+# steep lines of the ngspice output, one for each MOS geometry
 proc read_steep {path} {
     global geometries
     if {![file readable $path]} {
@@ -128,6 +159,7 @@ proc read_steep {path} {
     }
     close $channel
     foreach {type w l role} $geometries {
+        if {$type eq "r"} continue
         if {![dict exists $found "$type $w $l"]} {
             fail "$path holds no steepest point for $type w=$w l=$l"
         }
@@ -153,9 +185,40 @@ proc write_list {path lines} {
     close $channel
 }
 
+proc need_budget {name value} {
+    if {![oshmatch::number $value] || $value <= 0} {
+        fail "$name wants a number above 0, got '$value'"
+    }
+}
+
+proc on_grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+# the sized pairs join the list, with W (MOS) or L (resistor) on the 5 nm grid
+proc add_sized {budget {ratio ""}} {
+    global geometries sized_length sized_width
+    need_budget BUDGET_MV $budget
+    foreach type {n p} {
+        if {[catch {oshmatch::size_offset -type $type -budget3s [expr {$budget / 1000.0}] -l $sized_length} w]} {
+            fail $w
+        }
+        lappend geometries $type [on_grid $w] $sized_length sized
+    }
+    if {$ratio eq ""} {
+        return
+    }
+    need_budget RATIO_PCT $ratio
+    if {[catch {oshmatch::size_ratio -res -width $sized_width -budget3s [expr {$ratio / 100.0}]} l]} {
+        fail $l
+    }
+    lappend geometries r $sized_width [on_grid $l] sized
+}
+
 set command [lindex $argv 0]
-if {$command eq "steep" && [llength $argv] == 2} {
-    set out [lindex $argv 1]
+if {$command eq "steep" && [llength $argv] == 3} {
+    lassign $argv - out budget
+    add_sized $budget
     set lines {}
     foreach type {n p} {
         set folder [file join $out steep $type]
@@ -166,13 +229,11 @@ if {$command eq "steep" && [llength $argv] == 2} {
     puts "decks: [llength $lines] steepest-point decks in $out"
     exit 0
 }
-if {$command ne "pairs" || [llength $argv] ni {4 5}} {
-    fail "usage: decks.tcl steep FOLDER | decks.tcl pairs N FOLDER STEEP_OUTPUT \[SINGLE\]"
+if {$command ne "pairs" || [llength $argv] != 7} {
+    fail "usage: decks.tcl steep FOLDER BUDGET_MV | decks.tcl pairs N FOLDER STEEP_OUTPUT SINGLE BUDGET_MV RATIO_PCT"
 }
-lassign $argv - pairs out steep_output single
-if {$single eq ""} {
-    set single 0
-}
+lassign $argv - pairs out steep_output single budget ratio
+add_sized $budget $ratio
 foreach {name value} [list N $pairs SINGLE $single] {
     if {![string is integer -strict $value] || $value < 0} {
         fail "$name wants a count, got '$value'"
@@ -189,7 +250,11 @@ set lines {}
 set index 0
 foreach {type w l role} $geometries {
     incr index
-    lassign [gate_points $steep $type $w $l] vg1 vg2
+    if {$type eq "r"} {
+        lassign {- -} vg1 vg2
+    } else {
+        lassign [gate_points $steep $type $w $l] vg1 vg2
+    }
     set decks [expr {($pairs + $deck_pairs - 1) / $deck_pairs}]
     set left $pairs
     for {set k 1} {$k <= $decks} {incr k} {
@@ -198,7 +263,12 @@ foreach {type w l role} $geometries {
         set seed [expr {1000 * $index + $k}]
         set name [name_of $type $w $l]_$k
         set folder [file join $out $role $name]
-        write_deck $folder [pairs_deck $type $w $l $vg1 $vg2 $count $seed "mismatch pairs $name, seed $seed"]
+        set title "mismatch pairs $name, seed $seed"
+        if {$type eq "r"} {
+            write_deck $folder [resistor_deck $w $l $count $seed $title]
+        } else {
+            write_deck $folder [pairs_deck $type $w $l $vg1 $vg2 $count $seed $title]
+        }
         lappend lines [join [list $folder $role $type $w $l $count $seed $vg1 $vg2] \t]
     }
 }

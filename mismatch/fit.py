@@ -9,15 +9,30 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import curve_fit
 
-TYPES = ("n", "p")
+MOS_TYPES = ("n", "p")
+TYPES = MOS_TYPES + ("r",)
 HELD_OUT_TOLERANCE = 0.15
 REFERENCE_SE = 3.0
 COMMITTED_SE = 3.0
-FIELDS = ("dvt", "dbeta", "drawn", "vt", "beta")
-PARAMETERS = {
-    "dvt": ("A_VT", "mV*um", "mV"),
-    "dbeta": ("A_beta", "%*um", "%"),
+FIELDS = {
+    "n": ("dvt", "dbeta", "drawn", "vt", "beta"),
+    "p": ("dvt", "dbeta", "drawn", "vt", "beta"),
+    "r": ("dr", "r"),
 }
+PARAMETERS = {
+    "n": {"dvt": ("A_VT", "mV*um", "mV"), "dbeta": ("A_beta", "%*um", "%")},
+    "p": {"dvt": ("A_VT", "mV*um", "mV"), "dbeta": ("A_beta", "%*um", "%")},
+    "r": {"dr": ("A_R", "%*um", "%")},
+}
+HELD_PARAMETER = {"n": "dvt", "p": "dvt", "r": "dr"}
+HELD_NAME = {"dvt": "sigma(dVT)", "dr": "sigma(dR/R)"}
+HELD_UNIT = {"dvt": "mV", "dr": "%"}
+
+# res_high_po as models_resistors.spice draws it: one head element of
+# rhead_ps / (weff + 0.1558) and a body of rsh (l + 0.247) / weff, weff = w - 0.001
+HEAD_WIDTH = 0.1558
+BODY_LENGTH = 0.247
+WIDTH_BIAS = -0.001
 
 
 class FitError(Exception):
@@ -34,7 +49,8 @@ def read_samples(path):
         if not line.strip():
             continue
         words = line.split()
-        if len(words) != 11 or words[0] != "sample" or words[1] not in TYPES:
+        if len(words) < 2 or words[0] != "sample" or words[1] not in TYPES \
+                or len(words) != 6 + len(FIELDS[words[1]]):
             raise FitError(f"{path}:{number}: garbled sample line: {line}")
         try:
             w, l = float(words[2]), float(words[3])
@@ -47,12 +63,12 @@ def read_samples(path):
         found.setdefault(key, []).append(values)
     if not found:
         raise FitError(f"{path} holds no samples")
-    return {key: dict(zip(FIELDS, np.array(rows).T)) for key, rows in found.items()}
+    return {key: dict(zip(FIELDS[key[0]], np.array(rows).T)) for key, rows in found.items()}
 
 
 def check_counts(samples, pairs, path):
     for (kind, w, l), columns in sorted(samples.items()):
-        count = len(columns["dvt"])
+        count = len(columns[FIELDS[kind][0]])
         if count != pairs:
             raise FitError(f"{path}: {kind} w={w} l={l} has {count} samples, not {pairs}")
 
@@ -61,19 +77,17 @@ def geometry_stats(samples):
     """sigma of each parameter and its standard error from N, per geometry."""
     stats = []
     for (kind, w, l), columns in sorted(samples.items(), key=lambda item: (item[0][0], float(item[0][1]) * float(item[0][2]))):
-        count = len(columns["dvt"])
+        count = len(columns[FIELDS[kind][0]])
         if count < 2:
             raise FitError(f"{kind} w={w} l={l} has fewer than 2 samples")
         row = {"type": kind, "w": w, "l": l, "wl": float(w) * float(l), "pairs": count}
-        for parameter in PARAMETERS:
+        for parameter in PARAMETERS[kind]:
             sigma = float(np.std(columns[parameter], ddof=1))
             row[parameter] = sigma
             row[parameter + "_se"] = sigma / math.sqrt(2 * (count - 1))
-        drawn = columns["drawn"]
-        if np.ptp(drawn) > 0:
-            row["gain"] = float(np.polyfit(drawn, columns["dvt"], 1)[0])
-        else:
-            row["gain"] = float("nan")
+        row["gain"] = float("nan")
+        if "drawn" in columns and np.ptp(columns["drawn"]) > 0:
+            row["gain"] = float(np.polyfit(columns["drawn"], columns["dvt"], 1)[0])
         stats.append(row)
     return stats
 
@@ -148,24 +162,103 @@ def worst(rows):
     return max(rows, key=lambda row: abs(row["z"]))
 
 
-def reference_vt(models, kind):
-    """sqrt(2) times the single-device sw_mm_vth0 of the model files, in mV*um."""
+def model_value(models, name):
+    """The one value of NAME in a model file: a number, or the leading number
+    of a braced expression such as {325.0+corner_factor*0.0}."""
     models = Path(models)
     if not models.is_file():
         raise FitError(f"no model file {models}")
-    name = f"sw_mm_vth0_sky130_fd_pr__{kind}fet_g5v0d10v5"
-    pattern = re.compile(r"^\+?\s*" + re.escape(name) + r"\s*=\s*(\S+?)\s*(;.*)?$")
+    pattern = re.compile(r"^(?:\+|\.param)?\s*" + re.escape(name) + r"\s*=\s*(\S+)")
     values = []
     for line in models.read_text().splitlines():
         match = pattern.match(line)
         if match:
+            text = match.group(1)
+            if text.startswith("{"):
+                text = re.match(r"\{([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)", text)
+                text = text.group(1) if text else "?"
             try:
-                values.append(float(match.group(1)))
+                values.append(float(text))
             except ValueError:
                 raise FitError(f"{models}: garbled value of {name}: {line}") from None
     if len(values) != 1:
         raise FitError(f"{models} holds {len(values)} values of {name}, not one")
-    return math.sqrt(2) * 1000 * values[0]
+    return values[0]
+
+
+def reference_vt(models, kind):
+    """sqrt(2) times the single-device sw_mm_vth0 of the model files, in mV*um."""
+    return math.sqrt(2) * 1000 * model_value(models, f"sw_mm_vth0_sky130_fd_pr__{kind}fet_g5v0d10v5")
+
+
+def resistor_terms(folder):
+    """Body and head coefficients of res_high_po read from the model files."""
+    folder = Path(folder)
+    return {
+        "body": model_value(folder / "models_global.spice", "sw_mm_sky130_fd_pr__res_high_po"),
+        "head": model_value(folder / "models_global.spice", "sw_mm_sky130_fd_pr__res_generic_po_head"),
+        "head_sheet": model_value(folder / "models_resistors.spice", "rhead_ps"),
+        "body_sheet": model_value(folder / "parameters_res_nom.spice", "sw_sky130_fd_pr__res_high_po_rs"),
+    }
+
+
+def resistor_parts(w, l, terms):
+    """Head and body shares of the resistance of one res_high_po."""
+    width = w + WIDTH_BIAS
+    head = terms["head_sheet"] / (width + HEAD_WIDTH)
+    body = terms["body_sheet"] * (l + BODY_LENGTH) / width
+    return head / (head + body), body / (head + body)
+
+
+def resistor_variances(w, l, terms):
+    """Head and body variances of dR/R of one res_high_po, as fractions squared."""
+    head, body = resistor_parts(w, l, terms)
+    return head ** 2 * terms["head"] ** 2 / w, body ** 2 * terms["body"] ** 2 / (w * l)
+
+
+def resistor_hand(w, l, terms):
+    """sigma(dR/R) of a pair in %, from the body and head terms by hand."""
+    return 100 * math.sqrt(2 * sum(resistor_variances(w, l, terms)))
+
+
+def fit_resistor_terms(rows, terms):
+    """Pair constants of the body (%*um) and of the head (%*um^0.5), with their
+    standard errors, from sigma^2 = A_body^2 b^2 / (WL) + A_head^2 h^2 / W, where
+    b and h are the body and head shares of the resistance."""
+    if len(rows) < 3:
+        raise FitError("the body and head fit needs at least three resistor geometries")
+    shares = [resistor_parts(float(row["w"]), float(row["l"]), terms) for row in rows]
+    body = np.array([b ** 2 / (float(row["w"]) * float(row["l"])) for row, (h, b) in zip(rows, shares)])
+    head = np.array([h ** 2 / float(row["w"]) for row, (h, b) in zip(rows, shares)])
+    y = np.array([row["dr"] for row in rows]) ** 2
+    n = np.array([row["pairs"] for row in rows], float)
+    guess = y
+    for _ in range(3):
+        spread = guess * np.sqrt(2.0 / (n - 1))
+        (a, c), covariance = curve_fit(lambda x, a, c: a * x[0] + c * x[1], (body, head), y,
+                                       p0=[np.mean(y / body) / 2, np.mean(y / head) / 2],
+                                       sigma=spread, absolute_sigma=True)
+        guess = a * body + c * head
+    if a <= 0 or c <= 0:
+        raise FitError("the body and head fit gives a term that is not positive")
+    body_constant, head_constant = math.sqrt(a), math.sqrt(c)
+    return (body_constant, math.sqrt(covariance[0][0]) / (2 * body_constant),
+            head_constant, math.sqrt(covariance[1][1]) / (2 * head_constant))
+
+
+def check_hand(rows, terms):
+    """The mean of measured over hand sigma across the resistor geometries, within 3 standard errors of 1."""
+    if not rows:
+        raise FitError("no resistor geometry to compare with the hand value")
+    ratios = [row["dr"] / resistor_hand(float(row["w"]), float(row["l"]), terms) for row in rows]
+    errors = [row["dr_se"] / row["dr"] * ratio for row, ratio in zip(rows, ratios)]
+    mean = sum(ratios) / len(ratios)
+    se = math.sqrt(sum(error ** 2 for error in errors)) / len(ratios)
+    ok = abs(mean - 1) <= REFERENCE_SE * se
+    word = "PASS" if ok else "FAIL"
+    return ok, (f"{word} hand_r: sigma(dR/R) is {mean:.4f} +- {se:.4f} of the hand value of the body "
+                f"and head terms over {len(rows)} geometries ({(mean - 1) / se:+.2f} standard errors, "
+                f"limit {REFERENCE_SE:g})")
 
 
 def model_terms(models, kind):
@@ -203,22 +296,38 @@ def check_terms(kind, terms):
     return ok, f"{word} model {kind}: random terms of the device: {listed} (the study assumes delvto alone)"
 
 
-def check_reference(kind, area_constant, se, reference):
-    ok = abs(area_constant - reference) <= REFERENCE_SE * se
+def check_reference(label, value, se, reference, source, unit):
+    """A fitted constant within REFERENCE_SE standard errors of its value from the model files."""
+    ok = abs(value - reference) <= REFERENCE_SE * se
     word = "PASS" if ok else "FAIL"
-    return ok, (f"{word} fit_vt {kind}: A_VT {area_constant:.3f} +- {se:.3f} mV*um against "
-                f"sqrt(2) sw_mm_vth0 = {reference:.3f} mV*um "
-                f"({(area_constant - reference) / se:+.2f} standard errors, limit {REFERENCE_SE:g})")
+    return ok, (f"{word} {label}: {value:.3f} +- {se:.3f} {unit} against {source} = {reference:.3f} {unit} "
+                f"({(value - reference) / se:+.2f} standard errors, limit {REFERENCE_SE:g})")
 
 
 def check_held_out(row, area_constant):
+    parameter = HELD_PARAMETER[row["type"]]
+    name = PARAMETERS[row["type"]][parameter][0]
+    unit = HELD_UNIT[parameter]
     predicted = area_constant / math.sqrt(row["wl"])
-    ratio = row["dvt"] / predicted - 1.0
+    ratio = row[parameter] / predicted - 1.0
     ok = abs(ratio) <= HELD_OUT_TOLERANCE
     word = "PASS" if ok else "FAIL"
-    return ok, (f"{word} held_out {row['type']} w={row['w']} l={row['l']}: sigma(dVT) "
-                f"{row['dvt']:.3f} mV against A_VT/sqrt(WL) = {predicted:.3f} mV "
+    return ok, (f"{word} held_out {row['type']} w={row['w']} l={row['l']}: {HELD_NAME[parameter]} "
+                f"{row[parameter]:.3f} {unit} against {name}/sqrt(WL) = {predicted:.3f} {unit} "
                 f"({100 * ratio:+.1f} %, limit {100 * HELD_OUT_TOLERANCE:g} %)")
+
+
+def check_sized(row, budget):
+    """3 sigma of a pair sized for BUDGET at 3 sigma (mV of dVT, % of dR/R), within
+    HELD_OUT_TOLERANCE of it."""
+    parameter = HELD_PARAMETER[row["type"]]
+    unit = HELD_UNIT[parameter]
+    three = 3 * row[parameter]
+    ratio = three / budget - 1.0
+    ok = abs(ratio) <= HELD_OUT_TOLERANCE
+    word = "PASS" if ok else "FAIL"
+    return ok, (f"{word} sized {row['type']} w={row['w']} l={row['l']}: 3 {HELD_NAME[parameter]} {three:.3f} {unit} "
+                f"against the budget of {budget:g} {unit} ({100 * ratio:+.1f} %, limit {100 * HELD_OUT_TOLERANCE:g} %)")
 
 
 def read_constants(path):
@@ -269,6 +378,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--fit", required=True, help="sample lines of the fit geometries")
     parser.add_argument("--held-out", required=True, help="sample lines of the held-out geometries")
+    parser.add_argument("--sized", required=True, help="sample lines of the pairs sized by size_offset")
+    parser.add_argument("--budget", required=True, type=float, help="3-sigma offset budget of the sized MOS pairs, mV")
+    parser.add_argument("--ratio", required=True, type=float, help="3-sigma dR/R budget of the sized resistor pair, %%")
     parser.add_argument("--pairs", required=True, type=int, help="pairs a geometry")
     parser.add_argument("--models", required=True, help="folder of models_global.spice and models_fet.spice")
     parser.add_argument("--constants", required=True, help="constants table to write")
@@ -288,13 +400,16 @@ def main(argv=None):
         residual_rows = []
         fitted = {}
         constants = {}
+        models = Path(args.models)
+        references = {kind: reference_vt(models / "models_global.spice", kind) for kind in MOS_TYPES}
+        terms = resistor_terms(models)
         for kind in TYPES:
             rows = [row for row in stats if row["type"] == kind]
             if len(rows) < 5:
                 raise FitError(f"{args.fit} holds {len(rows)} {kind} geometries, the fit wants five")
             wl = [row["wl"] for row in rows]
             pairs = [row["pairs"] for row in rows]
-            for parameter, (name, unit, sigma_unit) in PARAMETERS.items():
+            for parameter, (name, unit, sigma_unit) in PARAMETERS[kind].items():
                 sigma = [row[parameter] for row in rows]
                 value, se, chi2 = fit_origin(wl, sigma, pairs)
                 free, free_se, intercept, intercept_se = fit_intercept(wl, sigma, pairs, value)
@@ -312,11 +427,33 @@ def main(argv=None):
                 report.append(f"{kind} {name}: worst residual w={top['w']} l={top['l']} "
                               f"{100 * top['residual']:+.2f} % ({top['z']:+.2f} standard errors)")
                 residual_rows += [("fit", row) for row in ranked]
-            good, line = check_terms(kind, model_terms(Path(args.models) / "models_fet.spice", kind))
-            ok &= good
-            report.append(line)
-            reference = reference_vt(Path(args.models) / "models_global.spice", kind)
-            good, line = check_reference(kind, *fitted[(kind, "A_VT")], reference)
+            if kind in MOS_TYPES:
+                good, line = check_terms(kind, model_terms(models / "models_fet.spice", kind))
+                ok &= good
+                report.append(line)
+                good, line = check_reference(f"fit_vt {kind}: A_VT", *fitted[(kind, "A_VT")], references[kind],
+                                             "sqrt(2) sw_mm_vth0", "mV*um")
+            else:
+                good, line = check_hand(rows, terms)
+                ok &= good
+                report.append(line)
+                body, body_se, head, head_se = fit_resistor_terms(rows, terms)
+                fitted[(kind, "A_R_body")] = (body, body_se)
+                fitted[(kind, "A_R_head")] = (head, head_se)
+                constants[(kind, "body")] = body
+                constants[(kind, "head")] = head
+                # the sizing proc splits a resistance into head and body with these
+                for name, value, se, unit in (("A_R_body", body, body_se, "%*um"), ("A_R_head", head, head_se, "%*um^0.5"),
+                                              ("head_sheet", terms["head_sheet"], 0, "ohm*um"),
+                                              ("body_sheet", terms["body_sheet"], 0, "ohm")):
+                    constant_rows.append([kind, name, unit, f"{value:.4f}", f"{se:.4f}"] + ["-"] * 6 +
+                                         [str(len(rows)), str(args.pairs)])
+                good, line = check_reference("terms_r A_R_body", body, body_se, 100 * math.sqrt(2) * terms["body"],
+                                             "sqrt(2) sw_mm_sky130_fd_pr__res_high_po", "%*um")
+                ok &= good
+                report.append(line)
+                good, line = check_reference("terms_r A_R_head", head, head_se, 100 * math.sqrt(2) * terms["head"],
+                                             "sqrt(2) sw_mm_sky130_fd_pr__res_generic_po_head", "%*um^0.5")
             ok &= good
             report.append(line)
 
@@ -329,11 +466,24 @@ def main(argv=None):
             if not rows:
                 raise FitError(f"{args.held_out} holds no {kind} geometry")
             for row in rows:
-                good, line = check_held_out(row, constants[(kind, "dvt")])
+                good, line = check_held_out(row, constants[(kind, HELD_PARAMETER[kind])])
                 ok &= good
                 report.append(line)
-            for parameter in PARAMETERS:
+            for parameter in PARAMETERS[kind]:
                 residual_rows += [("held_out", row) for row in residuals(rows, parameter, constants[(kind, parameter)])]
+
+        sized_samples = read_samples(args.sized)
+        check_counts(sized_samples, args.pairs, args.sized)
+        sized_stats = geometry_stats(sized_samples)
+        for kind in TYPES:
+            rows = [row for row in sized_stats if row["type"] == kind]
+            if len(rows) != 1:
+                raise FitError(f"{args.sized} holds {len(rows)} sized {kind} pairs, not one")
+            good, line = check_sized(rows[0], args.budget if kind in MOS_TYPES else args.ratio)
+            ok &= good
+            report.append(line)
+            for parameter in PARAMETERS[kind]:
+                residual_rows += [("sized", row) for row in residuals(rows, parameter, constants[(kind, parameter)])]
 
         if args.committed:
             good, lines = check_committed(read_constants(args.committed), fitted)
@@ -347,13 +497,21 @@ def main(argv=None):
               "intercept", "intercept_se", "intercept_unit", "chi2_dof", "geometries", "pairs"]
     Path(args.constants).write_text(table(header, constant_rows, first))
     header = ["type", "role", "w", "l", "wl", "pairs", "parameter", "sigma", "se",
-              "predicted", "residual_pct", "z", "gain"]
+              "predicted", "residual_pct", "z", "hand", "gain", "head_pct"]
     rows = []
     for role, row in residual_rows:
+        hand = head_part = ""
+        if row["parameter"] == "dvt":
+            hand = f"{references[row['type']] / math.sqrt(row['wl']):.4f}"
+        elif row["parameter"] == "dr":
+            w, l = float(row["w"]), float(row["l"])
+            hand = f"{resistor_hand(w, l, terms):.4f}"
+            head_variance, body_variance = resistor_variances(w, l, terms)
+            head_part = f"{100 * head_variance / (head_variance + body_variance):.1f}"
         rows.append([row["type"], role, row["w"], row["l"], f"{row['wl']:.4g}", str(row["pairs"]),
                      row["parameter"], f"{row['sigma']:.4f}", f"{row['se']:.4f}",
                      f"{row['predicted']:.4f}", f"{100 * row['residual']:+.2f}", f"{row['z']:+.2f}",
-                     f"{row['gain']:.4f}" if row["parameter"] == "dvt" else ""])
+                     hand, f"{row['gain']:.4f}" if row["parameter"] == "dvt" else "", head_part])
     Path(args.residuals).write_text(table(header, rows, first))
     print("\n".join(report))
     return 0 if ok else 1

@@ -20,6 +20,7 @@ set suites [list \
     stress.test [list [info nameofexecutable] tests/stress.test] \
     nets.test [list [info nameofexecutable] tests/nets.test] \
     bench.test [list [info nameofexecutable] tests/bench.test] \
+    size.test [list [info nameofexecutable] tests/size.test] \
     draw.test [list $magic -dnull -noconsole -rcfile $rcfile tests/draw.tcl]]
 
 set summary {}

@@ -23,8 +23,18 @@ def geometries():
     return [tuple(words[i:i + 4]) for i in range(0, len(words), 4)], int(deck_pairs)
 
 
+def steep_geometries(folder):
+    """(type, w, l) of every MOS geometry, sized pairs included, from the steepest-point decks."""
+    assert tcl("steep", "steep_decks", 5, cwd=folder).returncode == 0
+    found = []
+    for kind in "np":
+        text = (folder / "steep_decks" / "steep" / kind / "deck.sp").read_text()
+        found += [tuple(words[2:5]) for words in map(str.split, text.splitlines()) if words[:2] == ["echo", "steep"]]
+    return found
+
+
 def fake_steep(path, skip=None, value="1.0"):
-    lines = [f"steep {t} {w} {l} {value}" for t, w, l, role in geometries()[0] if (t, w, l) != skip]
+    lines = [f"steep {t} {w} {l} {value}" for t, w, l in steep_geometries(path.parent) if (t, w, l) != skip]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -36,7 +46,7 @@ def deck_list(path):
 def test_geometry_set():
     rows, deck_pairs = geometries()
     assert deck_pairs <= 250
-    for kind in "np":
+    for kind in "npr":
         fit = [(float(w), float(l)) for t, w, l, role in rows if t == kind and role == "fit"]
         held = [(w, l) for t, w, l, role in rows if t == kind and role == "held_out"]
         areas = sorted(w * l for w, l in fit)
@@ -44,12 +54,26 @@ def test_geometry_set():
         assert areas[-1] / areas[0] >= 30
         assert all(w >= 0.42 and l >= 0.5 for w, l in fit)
         assert len(held) == 1 and held[0] not in [(str(w), str(l)) for w, l in fit]
+    assert {w for t, w, l, role in rows if t == "r"} <= {"0.69", "1.41", "2.85", "5.73"}
+
+
+def test_sized_pairs_in_steep(tmp_path):
+    found = steep_geometries(tmp_path)
+    script = f"source {ROOT / 'mismatch' / 'size.tcl'}; " \
+        "puts [oshmatch::size_offset -type n -budget3s 0.005 -l 1]; puts [oshmatch::size_offset -type p -budget3s 0.005 -l 1]"
+    n_width, p_width = map(float, subprocess.run(["tclsh"], input=script, capture_output=True, text=True,
+                                                 check=True).stdout.split())
+    sized = [(t, float(w)) for t, w, l in found if l == "1" and float(w) > 20]
+    assert [t for t, w in sized] == ["n", "p"]
+    assert sized[0][1] == pytest.approx(n_width, abs=0.0025)
+    assert sized[1][1] == pytest.approx(p_width, abs=0.0025)
+    assert not any(t == "r" for t, w, l in found)
 
 
 def test_seeds_and_folders(tmp_path):
     steep = fake_steep(tmp_path / "steep.txt")
-    assert tcl("pairs", 500, "small", steep, 2, cwd=tmp_path).returncode == 0
-    assert tcl("pairs", 1000, "large", steep, cwd=tmp_path).returncode == 0
+    assert tcl("pairs", 500, "small", steep, 2, 5, 1, cwd=tmp_path).returncode == 0
+    assert tcl("pairs", 1000, "large", steep, 0, 5, 1, cwd=tmp_path).returncode == 0
     small = deck_list(tmp_path / "small" / "decks.tsv")
     large = deck_list(tmp_path / "large" / "decks.tsv")
     seeds = [row[6] for row in large]
@@ -63,20 +87,31 @@ def test_seeds_and_folders(tmp_path):
         text = (tmp_path / row[0] / "deck.sp").read_text()
         assert f".option seed={row[6]}" in text
         assert text.count(" sky130_fd_pr__") == 2 * int(row[5])
-        assert (row[7], row[8]) == ("0.980", "1.020")
+        assert (row[7], row[8]) == (("-", "-") if row[2] == "r" else ("0.980", "1.020"))
     counts = {}
     for row in large:
         counts[(row[2], row[3], row[4])] = counts.get((row[2], row[3], row[4]), 0) + int(row[5])
     assert set(counts.values()) == {1000}
     assert [row[1] for row in small].count("single") == 2
+    assert sorted({row[2] for row in large if row[1] == "sized"}) == ["n", "p", "r"]
+    script = f"source {ROOT / 'mismatch' / 'size.tcl'}; puts [oshmatch::size_ratio -res -width 1.41 -budget3s 0.01]"
+    length = float(subprocess.run(["tclsh"], input=script, capture_output=True, text=True, check=True).stdout)
+    resistor = next(row for row in large if row[1] == "sized" and row[2] == "r")
+    assert (resistor[3], float(resistor[4])) == ("1.41", pytest.approx(length, abs=0.0025))
 
 
 @pytest.mark.parametrize("args, message", [
-    (["pairs", 1, "out", "steep.txt"], "at least 2"),
-    (["pairs", "many", "out", "steep.txt"], "wants a count"),
-    (["pairs", 10, "out", "absent.txt"], "no steepest-point output"),
-    (["pairs", 10], "usage"),
-    (["speed", "out"], "usage"),
+    (["pairs", 1, "out", "steep.txt", 0, 5, 1], "at least 2"),
+    (["pairs", "many", "out", "steep.txt", 0, 5, 1], "wants a count"),
+    (["pairs", 10, "out", "steep.txt", -1, 5, 1], "wants a count"),
+    (["pairs", 10, "out", "absent.txt", 0, 5, 1], "no steepest-point output"),
+    (["pairs", 10, "out", "steep.txt", 0, 0, 1], "BUDGET_MV wants a number above 0"),
+    (["pairs", 10, "out", "steep.txt", 0, "5mV", 1], "BUDGET_MV wants a number above 0"),
+    (["pairs", 10, "out", "steep.txt", 0, 5, 0], "RATIO_PCT wants a number above 0"),
+    (["pairs", 10, "out", "steep.txt", 0, 5, -1], "RATIO_PCT wants a number above 0"),
+    (["pairs", 10, "out", "steep.txt", 0, 5], "usage"),
+    (["steep", "out"], "usage"),
+    (["speed", "out", 5], "usage"),
 ])
 def test_refused(tmp_path, args, message):
     fake_steep(tmp_path / "steep.txt")
@@ -89,7 +124,7 @@ def test_steep_missing_geometry(tmp_path):
     rows, _ = geometries()
     skip = rows[3][:3]
     fake_steep(tmp_path / "steep.txt", skip=skip)
-    result = tcl("pairs", 10, "out", "steep.txt", cwd=tmp_path)
+    result = tcl("pairs", 10, "out", "steep.txt", 0, 5, 1, cwd=tmp_path)
     assert result.returncode != 0
     assert f"no steepest point for {skip[0]} w={skip[1]} l={skip[2]}" in result.stderr
 
@@ -97,7 +132,7 @@ def test_steep_missing_geometry(tmp_path):
 @pytest.mark.parametrize("value, good", [("0.51", False), ("0.53", True), ("1.97", True), ("1.99", False)])
 def test_steep_at_sweep_end(tmp_path, value, good):
     fake_steep(tmp_path / "steep.txt", value=value)
-    result = tcl("pairs", 10, "out", "steep.txt", cwd=tmp_path)
+    result = tcl("pairs", 10, "out", "steep.txt", 0, 5, 1, cwd=tmp_path)
     assert (result.returncode == 0) == good
     if not good:
         assert "at the sweep's end" in result.stderr
@@ -106,7 +141,7 @@ def test_steep_at_sweep_end(tmp_path, value, good):
 def test_steep_garbled(tmp_path):
     path = fake_steep(tmp_path / "steep.txt")
     path.write_text(path.read_text() + "steep n 1 1 1.0x\n")
-    result = tcl("pairs", 10, "out", "steep.txt", cwd=tmp_path)
+    result = tcl("pairs", 10, "out", "steep.txt", 0, 5, 1, cwd=tmp_path)
     assert result.returncode != 0
     assert "garbled line" in result.stderr
 
@@ -120,13 +155,13 @@ def measured(tmp_path_factory):
     if shutil.which("ngspice") is None or "PDK_ROOT" not in os.environ:
         pytest.fail("ngspice and PDK_ROOT are needed for the second calculation")
     folder = tmp_path_factory.mktemp("decks")
-    assert tcl("steep", "out", cwd=folder).returncode == 0
+    assert tcl("steep", "out", 5, cwd=folder).returncode == 0
     steep = ""
     for kind in "np":
         steep += subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder / "out" / "steep" / kind,
                                 capture_output=True, text=True, check=True).stdout
     (folder / "steep.txt").write_text(steep)
-    result = tcl("pairs", 3, "out", "steep.txt", cwd=folder)
+    result = tcl("pairs", 3, "out", "steep.txt", 0, 5, 1, cwd=folder)
     assert result.returncode == 0, result.stderr
     found = {}
     for kind in "np":
