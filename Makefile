@@ -28,11 +28,16 @@ build/cells.txt: $(wildcard gen/*.tcl)
 # rc netlists of the MOS cells with sa and sb of every finger
 stress: build/stress.txt
 
+# one magic a cell, JOBS at a time: the large pairs take minutes in extresist
 build/stress.txt: build/cells.txt $(wildcard extract/*.tcl)
-	OSHMATCH_CELLS="$(PAIRS)" $(MAGIC) extract/rc.tcl </dev/null > build/stress.log 2>&1; \
-	  status=$$?; grep '^stress:' build/stress.log | tee $@.new; \
-	  tools/count stress $$(grep -c '^stress: .* annotated' build/stress.log) $$status; \
-	  if [ $$status -eq 0 ]; then mv $@.new $@; else rm -f $@.new; fi; exit $$status
+	mkdir -p build/stress/log
+	echo $(PAIRS) | tr ' ' '\n' | xargs -P $(JOBS) -I{} sh -c \
+	  'OSHMATCH_CELLS={} $(MAGIC) extract/rc.tcl </dev/null > build/stress/log/{}.txt 2>&1'; \
+	  status=$$?; for cell in $(PAIRS); do cat build/stress/log/$$cell.txt; done > build/stress.log; \
+	  grep '^stress:' build/stress.log | tee $@.new; \
+	  passed=$$(grep -c '^stress: .* annotated' build/stress.log); \
+	  failed=$$(( $(words $(PAIRS)) - passed )); tools/count stress $$passed $$failed; \
+	  if [ $$status -eq 0 ] && [ $$failed -eq 0 ]; then mv $@.new $@; else rm -f $@.new; exit 1; fi
 
 check: unit pytest generated selftest rings
 

@@ -55,6 +55,42 @@ dummy net (VSUB for an nfet pair, the well for a pfet pair).
 ``-body source`` ties the well of a pfet pair to S through vias where the S bus
 crosses the ring. An nfet pair always has its body on the p-tap ring.
 
+The cc2d pair
+-------------
+
+A ``cc2d`` pair is two rows of the same islands in one ring, each row holding
+half of the fingers of each device, and the upper row is the lower with A and
+B exchanged. The letter map of ``pair_cc2d_n_w1_l0p5_f4_d2`` (two dummies at
+each row end), upper row first::
+
+    R D R D R   DB B S A DA   DA A S B DB   R D R D R
+    R D R D R   DA A S B DB   DB B S A DA   R D R D R
+
+and of the smallest set, ``pair_cc2d_n_w0p42_l0p5_f2``::
+
+    R D R   DB B S A DA   R D R
+    R D R   DA A S B DB   R D R
+
+A and B share a centroid in x and in y for any even finger count, also where a
+row holds an odd number of islands (``pair_cc2d_n_w10_l1_f10``, five a row),
+because each row's offset in x is undone by the other. Each finger keeps the
+{sa, sb} of the abba islands, and each device has as many fingers with its
+drain on the left as on the right.
+
+The lower row has its gate contacts below its diffusion (the row is drawn
+mirrored about the middle of its diffusion), the upper row above it. From the
+bottom up run the gate buses GB and GA, the lower row, the drain and source
+buses DA, S and DB of the lower row, a second set DA, S and DB for the upper
+row, the upper row and the gate buses GB and GA. The strips of the two rows
+stand at the same x with different nets (DA below DB and so on), so one set
+of buses would join their drops. Every drop runs to the far edge of the outer
+bus of its own set with a via on its own bus only. Metal3 straps in columns
+outside the ring join the two buses of each net, DA, S, DB and GA on the left
+and DB, S, DA and GB on the right, with via2 on both buses, so that DA and DB,
+and GA and GB, have straps and buses of one length. The dummy strips join the
+side of the ring along the edge of their diffusion away from the gate
+contacts, and the dummy gates run to the ring below or above their row.
+
 Diffusion-edge stress
 ---------------------
 
@@ -151,14 +187,19 @@ pair_abba_p_w4_l2_f4_bs      -0.025    -0.026    -0.033    -0.049    -0.025    -
 pair_abba_n_w0p42_l0p5_f2_d2 0.027     0.034     0.026     0.033     0.027     0.034
 pair_abba_p_w5_l1_f6         0.001     0.001     0.001     0.001     0.001     0.001
 pair_abba_p_w0p955_l3p345_f2 0.175     0.126     0.320     0.159     0.112     0.113
+pair_cc2d_n_w0p42_l0p5_f2    0.009     0.011     0.009     0.011     0.009     0.011
+pair_cc2d_n_w1_l0p5_f4_d2    -0.054    -0.069    -0.052    -0.066    -0.055    -0.073
+pair_cc2d_p_w2_l1_f4_bs      0.021     0.026     0.022     0.027     0.021     0.026
+pair_cc2d_n_w10_l1_f10       0.000     0.000     0.000     0.000     0.000     0.000
+pair_cc2d_p_w10_l1_f20       0.003     0.004     0.003     0.003     0.003     0.004
 ============================ ========= ========= ========= ========= ========= =========
 
 The limit is 100 uV. The island pair is mirror-symmetric about its centre, DA
 and DB have one end strip a finger each, and every source strip carries the
 current of one A and one B finger, so what is left is at most 0.32 uV, some
 three hundred times below the limit. The long pfet set
-``pair_abba_p_w0p955_l3p345_f2`` is the largest. These residues were not traced
-to an element.
+``pair_abba_p_w0p955_l3p345_f2`` is the largest. The cc2d cells read at most
+0.073 uV. These residues were not traced to an element.
 
 What the row cannot see
 -----------------------
@@ -229,19 +270,24 @@ capacitor between a piece of the net and another net), the gate area of A and
 B together, and the cell area (the box of the cell's paint). On this tree
 (``build/nets.rst``):
 
-============================  ========  ========  ========  ========  ======  ======  ======  ======  =====  ======  ======
-cell                          DA        DB        GA        GB        DA      DB      GA      GB      gate   cell    cell /
-                              junction  junction  junction  junction  wiring  wiring  wiring  wiring  area   area    gate
-                              (um2)     (um2)     (um2)     (um2)     (fF)    (fF)    (fF)    (fF)    (um2)  (um2)
-============================  ========  ========  ========  ========  ======  ======  ======  ======  =====  ======  ======
-pair_abba_n_w1_l0p5_f2        0.570     0.570     0.000     0.000     4.969   4.228   4.266   4.034   2.00   56.48   28.2
-pair_abba_n_w4_l2_f4          4.560     4.560     0.000     0.000     14.500  12.781  15.779  16.161  64.00  270.62  4.2
-pair_abba_p_w1_l0p5_f2        0.570     0.570     0.000     0.000     6.276   5.034   5.297   4.994   2.00   66.89   33.4
-pair_abba_p_w4_l2_f4_bs       4.560     4.560     0.000     0.000     17.963  15.122  18.926  19.559  64.00  295.74  4.6
-pair_abba_n_w0p42_l0p5_f2_d2  0.239     0.239     0.000     0.000     5.074   4.363   4.677   4.323   0.84   61.38   73.1
-pair_abba_p_w5_l1_f6          8.550     8.550     0.000     0.000     22.893  19.578  20.500  20.937  60.00  281.58  4.7
-pair_abba_p_w0p955_l3p345_f2  0.544     0.544     0.000     0.000     10.796  9.513   12.416  12.524  12.78  193.14  15.1
-============================  ========  ========  ========  ========  ======  ======  ======  ======  =====  ======  ======
+============================  ========  ========  ========  ========  =======  =======  ======  ======  ======  =======  ======
+cell                          DA        DB        GA        GB        DA       DB       GA      GB      gate    cell     cell /
+                              junction  junction  junction  junction  wiring   wiring   wiring  wiring  area    area     gate
+                              (um2)     (um2)     (um2)     (um2)     (fF)     (fF)     (fF)    (fF)    (um2)   (um2)
+============================  ========  ========  ========  ========  =======  =======  ======  ======  ======  =======  ======
+pair_abba_n_w1_l0p5_f2        0.570     0.570     0.000     0.000     4.969    4.228    4.266   4.034   2.00    56.48    28.2
+pair_abba_n_w4_l2_f4          4.560     4.560     0.000     0.000     14.500   12.781   15.779  16.161  64.00   270.62   4.2
+pair_abba_p_w1_l0p5_f2        0.570     0.570     0.000     0.000     6.276    5.034    5.297   4.994   2.00    66.89    33.4
+pair_abba_p_w4_l2_f4_bs       4.560     4.560     0.000     0.000     17.963   15.122   18.926  19.559  64.00   295.74   4.6
+pair_abba_n_w0p42_l0p5_f2_d2  0.239     0.239     0.000     0.000     5.074    4.363    4.677   4.323   0.84    61.38    73.1
+pair_abba_p_w5_l1_f6          8.550     8.550     0.000     0.000     22.893   19.578   20.500  20.937  60.00   281.58   4.7
+pair_abba_p_w0p955_l3p345_f2  0.544     0.544     0.000     0.000     10.796   9.513    12.416  12.524  12.78   193.14   15.1
+pair_cc2d_n_w0p42_l0p5_f2     0.239     0.239     0.000     0.000     9.580    9.580    7.240   7.240   0.84    128.43   152.9
+pair_cc2d_n_w1_l0p5_f4_d2     1.140     1.140     0.000     0.000     14.252   14.252   11.253  11.253  4.00    186.91   46.7
+pair_cc2d_p_w2_l1_f4_bs       2.280     2.280     0.000     0.000     18.939   18.939   16.130  16.130  16.00   249.28   15.6
+pair_cc2d_n_w10_l1_f10        28.500    28.500    0.000     0.000     48.765   48.766   44.742  44.742  200.00  792.87   4.0
+pair_cc2d_p_w10_l1_f20        57.000    57.000    0.000     0.000     101.751  101.751  91.990  91.990  400.00  1294.58  3.2
+============================  ========  ========  ========  ========  =======  =======  ======  ======  ======  =======  ======
 
 The islands make the junctions of DA and DB equal in every cell. In
 ``pair_abba_n_w1_l0p5_f2`` the coupling of each drain to S is nearly equal,
@@ -253,6 +299,8 @@ more wiring capacitance than DB, and in the same sums 0.50 of the 0.74 fF of
 looked for its source: with DB
 nearest the row and DA outermost, DA led DB by 0.42 and 0.97 fF, and with the
 gap to the dummy islands widened to 1.5 um by 0.62 and 1.39 fF, against 0.74
-and 1.72 fF as drawn. Neither removes it, and its source was not isolated. The
-cell area is four to 73 times the gate area, so the small pairs are set by the
-ring and the buses, not by their devices.
+and 1.72 fF as drawn. Neither removes it, and its source was not isolated. In the cc2d cells the
+two rows are mirrors with A and B exchanged, and DA and DB (and GA and GB)
+have the same wiring capacitance to 0.001 fF. The cell area is 3.2 to 153
+times the gate area, so the small pairs are set by the ring, the buses and,
+in a cc2d pair, the strap columns, not by their devices.

@@ -6,9 +6,10 @@ their fixes are part of the architecture and of the locked files in
 ``signoff/``. Each entry gives the case that fails, the fix, and the test or
 run that covers it. Steps are those of the project's order of work.
 
-The present landing is step 1 with its repair. It contains the drawing
-library in ``gen/``, the ``pair abba`` generator drawn as diffusion islands,
-the p-tap and n-well guard rings, and their 15 sweep cells, which ``signoff
+The present landing holds steps 1 to 4. It contains the drawing library in
+``gen/``, the ``pair`` generator drawn as diffusion islands in one row
+(``abba``) or two (``cc2d``), the p-tap and n-well guard rings, and their 20
+sweep cells, which ``signoff
 run signoff/primitives.toml`` takes through DRC, LVS and extraction (the eight
 lone rings stay open under LVS, which refuses a cell with no device, and
 ``make rings`` checks their ports instead). The pairs are signed off on the
@@ -248,7 +249,8 @@ review reproduced F1 and F2 with simulations and F4 from the extraction. The run
        with ``sa`` and ``sb`` measured on the flat layout, through the
        ``extracted`` key.
      - ``pair_offset_sys`` on the annotated netlists, at most 0.32 uV in
-       magnitude at every corner and temperature. The ``[[fault]]`` ``shared_diffusion`` draws the old single diffusion
+       magnitude at every corner and temperature, and at most 0.073 uV for
+       the five ``cc2d`` cells, which use the same islands in two rows. The ``[[fault]]`` ``shared_diffusion`` draws the old single diffusion
        and must fail the row (-0.31 to -4.64 mV). ``tests/stress.test``: the
        annotation of ``pair_abba_n_w1_l0p5_f2`` equals the distances that
        follow from the rule values, every sweep pair has one {sa, sb} for
@@ -292,7 +294,8 @@ review reproduced F1 and F2 with simulations and F4 from the extraction. The run
        ``build/stress/pair_abba_n_w1_l0p5_f2.spice`` sum to 1.34 and
        1.31 fF. The total wiring capacitance of DA is still 0.7 to 3.3 fF
        above DB (in that cell mostly to VSUB), and its source was not
-       isolated.
+       isolated. In the ``cc2d`` cells, whose rows are mirrors with A and B
+       exchanged, DA and DB (and GA and GB) agree to 0.001 fF.
    * - F5
      - low
      - ``-w`` is the finger width, while the README called

@@ -45,6 +45,16 @@ proc oshmatch::via1 {x y} {
     rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# via2 square centred on a crossing of metal2 and metal3
+proc oshmatch::via2 {x y} {
+    set half [expr {[via2_size] / 2.0}]
+    rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc oshmatch::via2_size {} {
+    return [expr {[rule via2.1a] + 2 * [rule via2.4]}]
+}
+
 proc oshmatch::via1_size {} {
     return [expr {[rule via.1a] + 2 * [rule via.4a]}]
 }

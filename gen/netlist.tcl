@@ -8,7 +8,7 @@ proc oshmatch::netlist_pair {name o} {
     set text "* $name: written by gen/netlist.tcl from the parameters of gen/pair.tcl\n"
     append text ".subckt $name [join [pair_ports $o]]\n"
     set k 0
-    foreach island [pair_plan $o] {
+    foreach island [concat {*}[pair_rows $o]] {
         lassign $island gates strips
         foreach gate $gates left [lrange $strips 0 end-1] right [lrange $strips 1 end] {
             incr k

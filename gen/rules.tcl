@@ -49,6 +49,13 @@ namespace eval oshmatch {
         met2.2        0.14
         met2.5        0.085
 
+        via2.1a       0.20
+        via2.4        0.04
+        via2.4a       0.085
+        met3.1        0.30
+        met3.2        0.30
+        met3.4        0.065
+
         nwell.1       0.84
         nwell.2a      1.27
     }

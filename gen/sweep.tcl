@@ -9,6 +9,11 @@ namespace eval oshmatch {
         pair {-type n -w 0.42 -l 0.5 -fingers 2 -dummies 2}
         pair {-type p -w 5 -l 1 -fingers 6}
         pair {-type p -w 0.955 -l 3.345 -fingers 2}
+        pair {-pattern cc2d -type n -w 0.42 -l 0.5 -fingers 2}
+        pair {-pattern cc2d -type n -w 1 -l 0.5 -fingers 4 -dummies 2}
+        pair {-pattern cc2d -type p -w 2 -l 1 -fingers 4 -body source}
+        pair {-pattern cc2d -type n -w 10 -l 1 -fingers 10}
+        pair {-pattern cc2d -type p -w 10 -l 1 -fingers 20}
         ring {-type ptap -w 2 -h 2}
         ring {-type ptap -w 6 -h 3}
         ring {-type ptap -w 20 -h 12}

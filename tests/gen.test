@@ -41,7 +41,7 @@ array set allowed {
     pair.fingers {an even number of 2 or more}
     pair.dummies {a whole number of 1 or more}
     pair.type    {n, p}
-    pair.pattern {abba}
+    pair.pattern {abba, cc2d}
     pair.body.n  {ring}
     pair.body.p  {ring, source}
     pair.options {-type, -w, -l, -fingers, -pattern, -dummies, -body}
@@ -85,6 +85,17 @@ foreach {label arguments option range} {
     dummies-zero     {-type n -w 1 -l 0.5 -dummies 0}        -dummies pair.dummies
     dummies-text     {-type n -w 1 -l 0.5 -dummies one}      -dummies pair.dummies
     pattern-unknown  {-type n -w 1 -l 0.5 -pattern abab}     -pattern pair.pattern
+    cc2d-odd         {-pattern cc2d -type n -w 1 -l 0.5 -fingers 3}   -fingers pair.fingers
+    cc2d-one         {-pattern cc2d -type n -w 1 -l 0.5 -fingers 1}   -fingers pair.fingers
+    cc2d-zero        {-pattern cc2d -type n -w 1 -l 0.5 -fingers 0}   -fingers pair.fingers
+    cc2d-w-zero      {-pattern cc2d -type n -w 0 -l 0.5}              -w       pair.w
+    cc2d-w-negative  {-pattern cc2d -type p -w -2 -l 0.5}             -w       pair.w
+    cc2d-w-off-grid  {-pattern cc2d -type n -w 1.0025 -l 0.5}         -w       pair.w
+    cc2d-l-zero      {-pattern cc2d -type n -w 1 -l 0}                -l       pair.l
+    cc2d-l-negative  {-pattern cc2d -type n -w 1 -l -1}               -l       pair.l
+    cc2d-l-off-grid  {-pattern cc2d -type p -w 1 -l 1.0025}           -l       pair.l
+    cc2d-unknown     {-pattern cc2d -type n -w 1 -l 0.5 -rows 2}      -rows    pair.options
+    cc2d-case        {-pattern CC2D -type n -w 1 -l 0.5}              -pattern pair.pattern
     type-nokit       {-type nokit -w 1 -l 0.5}               -type    pair.type
     body-source-n    {-type n -w 1 -l 0.5 -body source}      -body    pair.body.n
     body-unknown-p   {-type p -w 1 -l 0.5 -body bogus}       -body    pair.body.p
@@ -171,6 +182,8 @@ foreach {label arguments} {
     body-source-p  {-type p -w 1 -l 0.5 -body source}
     body-ring-p    {-type p -w 1 -l 0.5 -body ring}
     pattern-abba   {-type n -w 1 -l 0.5 -pattern abba}
+    pattern-cc2d   {-type n -w 1 -l 0.5 -pattern cc2d -fingers 2}
+    cc2d-six       {-type p -w 1 -l 0.5 -pattern cc2d -fingers 6 -body source}
 } {
     test pair-check-accepts-$label "pair_check accepts $arguments" \
         -body [list check_pair {*}$arguments] -result {}
@@ -282,6 +295,141 @@ test plan-every-finger {every island holds one A and one B about one source, A a
     set wrong
 } -result {}
 
+# cc2d rows, lowest first
+proc rows {args} {
+    return [oshmatch::pair_rows [oshmatch::options pair [oshmatch::pair_defaults] $args]]
+}
+
+test rows-cc2d-2 {two fingers a device: AB over BA} -body {
+    rows -pattern cc2d -type n -w 1 -l 0.5 -fingers 2
+} -result {{{VSUB {VSUB VSUB}} {{GA GB} {DA S DB}} {VSUB {VSUB VSUB}}} {{VSUB {VSUB VSUB}} {{GB GA} {DB S DA}} {VSUB {VSUB VSUB}}}}
+
+test rows-cc2d-4 {four fingers a device: ABBA over BAAB} -body {
+    rows -pattern cc2d -type n -w 1 -l 0.5 -fingers 4
+} -result {{{VSUB {VSUB VSUB}} {{GA GB} {DA S DB}} {{GB GA} {DB S DA}} {VSUB {VSUB VSUB}}} {{VSUB {VSUB VSUB}} {{GB GA} {DB S DA}} {{GA GB} {DA S DB}} {VSUB {VSUB VSUB}}}}
+
+test rows-abba {an abba pair is one row, its plan} -body {
+    set o [oshmatch::options pair [oshmatch::pair_defaults] {-type n -w 1 -l 0.5 -fingers 4}]
+    expr {[oshmatch::pair_rows $o] eq [list [oshmatch::pair_plan $o]]}
+} -result 1
+
+# the drawn positions of every gate of a sweep pair: A and B on one centroid
+# in x and y, one {sa sb} for every finger, and as many fingers of each device
+# with its drain on the left as on the right
+proc centroid {gates net axis} {
+    set values [lmap gate $gates {if {[lindex $gate 0] ne $net} continue; lindex $gate $axis}]
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+test gates-sweep-centroids {A and B share a centroid in x and y in every sweep pair} -body {
+    set wrong {}
+    foreach {generator arguments} $oshmatch::sweep {
+        if {$generator ne "pair"} continue
+        set gates [oshmatch::pair_gates [oshmatch::options pair [oshmatch::pair_defaults] $arguments]]
+        foreach axis {1 2} {
+            set a [centroid $gates GA $axis]
+            set b [centroid $gates GB $axis]
+            if {abs($a - $b) > 1e-9} {
+                lappend wrong "$arguments: axis $axis A $a B $b"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test gates-sweep-stress {every finger of A and B has one {sa sb} in every sweep pair} -body {
+    set wrong {}
+    foreach {generator arguments} $oshmatch::sweep {
+        if {$generator ne "pair"} continue
+        set o [oshmatch::options pair [oshmatch::pair_defaults] $arguments]
+        set found {}
+        foreach gate [oshmatch::pair_gates $o] {
+            lassign $gate net x y sa sb
+            if {$net in {GA GB}} {
+                lappend found [format "%.4f %.4f" $sa $sb]
+            }
+        }
+        set l [dict get $o l]
+        set expected [format "%.4f %.4f" 0.285 [expr {$l + 0.565}]]
+        set sorted [lsort -unique [lmap pair $found {lsort -real $pair}]]
+        if {[llength $found] != 2 * [dict get $o fingers] || $sorted ne [list $expected]} {
+            lappend wrong "$arguments: [llength $found] fingers, $sorted"
+        }
+    }
+    set wrong
+} -result {}
+
+test gates-cc2d-rows {a cc2d pair holds half of each device in each row} -body {
+    set wrong {}
+    foreach fingers {2 4 6 10 20} {
+        set o [oshmatch::options pair [oshmatch::pair_defaults] [list -pattern cc2d -type n -w 1 -l 0.5 -fingers $fingers]]
+        set rows [lsort -real -unique [lmap gate [oshmatch::pair_gates $o] {lindex $gate 2}]]
+        foreach y $rows {
+            foreach net {GA GB} {
+                set count [llength [lmap gate [oshmatch::pair_gates $o] {
+                    if {[lindex $gate 0] ne $net || [lindex $gate 2] != $y} continue; set gate}]]
+                if {$count != $fingers / 2} {
+                    lappend wrong "f$fingers row $y $net: $count"
+                }
+            }
+        }
+        if {[llength $rows] != 2} {
+            lappend wrong "f$fingers: [llength $rows] rows"
+        }
+    }
+    set wrong
+} -result {}
+
+test plan-sweep-directions {each device has as many drains left of its gate as right} -body {
+    set wrong {}
+    foreach {generator arguments} $oshmatch::sweep {
+        if {$generator ne "pair"} continue
+        set o [oshmatch::options pair [oshmatch::pair_defaults] $arguments]
+        array unset left
+        array set left {GA 0 GB 0}
+        array unset right
+        array set right {GA 0 GB 0}
+        foreach island [concat {*}[oshmatch::pair_rows $o]] {
+            lassign $island gates strips
+            foreach gate $gates before [lrange $strips 0 end-1] {
+                if {$gate ni {GA GB}} continue
+                if {$before eq "D[string index $gate 1]"} {
+                    incr left($gate)
+                } else {
+                    incr right($gate)
+                }
+            }
+        }
+        foreach gate {GA GB} {
+            if {$left($gate) != $right($gate)} {
+                lappend wrong "$arguments: $gate $left($gate) left, $right($gate) right"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
+test gates-cc2d-frame {the rows and buses of a cc2d pair are ordered bottom to top} -body {
+    set frame [oshmatch::pair_cc2d_frame [oshmatch::options pair [oshmatch::pair_defaults] {-pattern cc2d -type n -w 1 -l 0.5}]]
+    lassign [dict get $frame rows] lower upper
+    set order [list [dict get $frame inner] \
+        [dict get $frame gates_low GB] [dict get $frame gates_low GA] $lower \
+        [dict get $frame drains_low DA] [dict get $frame drains_low DB] \
+        [dict get $frame drains_high DA] [dict get $frame drains_high DB] $upper \
+        [dict get $frame gates_high GB] [dict get $frame gates_high GA]]
+    set flat [concat {*}$order]
+    set inner [dict get $frame inner]
+    set middle [lrange $flat 2 end]
+    list [expr {[lsort -real $middle] eq $middle}] [expr {[lindex $inner 0] < [lindex $middle 0] && [lindex $inner 1] > [lindex $middle end]}]
+} -result {1 1}
+
+test straps-cc2d {DA and DB, and GA and GB, have mirrored strap columns} -body {
+    set straps [oshmatch::pair_cc2d_straps 0 10]
+    list [expr {[lindex [dict get $straps DA] 0] + [lindex [dict get $straps DB] 1]}] \
+        [expr {[lindex [dict get $straps DB] 0] + [lindex [dict get $straps DA] 1]}] \
+        [expr {[lindex [dict get $straps GA] 0] + [lindex [dict get $straps GB] 0]}]
+} -result {10.0 10.0 10.0}
+
 # reference netlist
 test netlist-pair-small {netlist of pair_abba_n_w1_l0p5_f2 matches the hand-written deck} -body {
     set o [oshmatch::options pair [oshmatch::pair_defaults] {-type n -w 1 -l 0.5 -fingers 2}]
@@ -310,6 +458,12 @@ test netlist-pair-devices {one device line per finger, the right model and size}
     set wrong
 } -result {}
 
+test netlist-cc2d-devices {a cc2d netlist holds every finger and the dummies of both rows} -body {
+    set o [oshmatch::options pair [oshmatch::pair_defaults] {-pattern cc2d -type n -w 1 -l 0.5 -fingers 4 -dummies 2}]
+    set lines [lsearch -all -inline [split [oshmatch::netlist_pair cell $o] \n] X*]
+    list [llength [lsearch -all $lines XA*]] [llength [lsearch -all $lines XB*]] [llength [lsearch -all $lines XD*]]
+} -result {4 4 8}
+
 test netlist-ring {a ring netlist holds only its port} -body {
     lrange [split [oshmatch::netlist_ring ring_ptap_2x2 VSUB] \n] 1 end
 } -result {{.subckt ring_ptap_2x2 VSUB} {.ends ring_ptap_2x2} {}}
@@ -336,6 +490,17 @@ test sweep-size {at least four parameter sets per generator} -body {
 test sweep-pair-types {both device types of pair} -body {
     lsort -unique [sweep_count pair -type]
 } -result {n p}
+
+test sweep-cc2d {cc2d sets of both types, the smallest, a source-tied well, two dummies} -body {
+    set sets [lmap {kind arguments} $oshmatch::sweep {
+        if {$kind ne "pair" || ![dict exists $arguments -pattern] || [dict get $arguments -pattern] ne "cc2d"} continue
+        oshmatch::options pair [oshmatch::pair_defaults] $arguments
+    }]
+    list [expr {[llength $sets] >= 4}] [lsort -unique [lmap o $sets {dict get $o type}]] \
+        [llength [lmap o $sets {if {[dict get $o fingers] == 2 && [dict get $o w] == 0.42 && [dict get $o l] == 0.5} {set o} else continue}]] \
+        [llength [lmap o $sets {if {[dict get $o body] eq "source"} {set o} else continue}]] \
+        [llength [lmap o $sets {if {[dict get $o dummies] == 2} {set o} else continue}]]
+} -result {1 {n p} 1 1 1}
 
 test sweep-ring-types {both ring types} -body {
     lsort -unique [sweep_count ring -type]

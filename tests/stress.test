@@ -163,13 +163,15 @@ test stress-drawn-small "the annotation of $small equals its drawing" -setup {
     list $far [expr {[lsort [fingers [file join $drawn stress $small.spice]]] eq $expected}]
 } -result {1.065 1}
 
+# the netlists that are signed off, from make stress (the large cc2d pairs take
+# minutes in extresist, so they are not extracted a second time here)
 test stress-drawn-sweep {every finger of A has the {sa, sb} of every finger of B, for every pair of the sweep} -setup {
     set cells [oshmatch::sweep_cells pair]
-    draw_and_extract $root $drawn $cells
+    exec make -s -C $root stress 2>@1
 } -body {
     set wrong {}
     foreach cell $cells {
-        set sides [lsort -unique [lmap finger [fingers [file join $drawn stress $cell.spice]] {
+        set sides [lsort -unique [lmap finger [fingers [file join $root build stress $cell.spice]] {
             expr {[lindex $finger 0] in {GA GB} ? [lindex $finger 1] : [continue]}
         }]]
         if {[llength $sides] != 1} {

@@ -11,7 +11,7 @@ rows by `signoff`.
 The plan has four parts: mismatch constants from the PDK's Monte Carlo models,
 the primitive generators, a programmable-gain amplifier built from them, and
 its hand-over views. This tree holds the drawing library, the two guard rings,
-the `abba` differential pair, the mismatch constants of the two MOS types and
+the `abba` and `cc2d` differential pairs, the mismatch constants of the two MOS types and
 of `res_high_po`, and the sizing procs.
 
 ## Commands
@@ -27,9 +27,10 @@ calls `make test` with an empty HOME, prints `signoff/pending` and the minutes
 of each stage, and ends with a line `N passed, N failed`.
 
 Other targets: `make cells`, `make stress` (the annotated rc netlists of the
-pairs in `build/stress/`), `make check` (unit tests, generated files,
-self-tests, ring ports, `make pytest`), `make mismatch-check` (the mismatch
-study at N = 500, as `make test` runs it) and `make signoff`. `make nets` writes `build/nets.rst`
+pairs in `build/stress/`, one Magic a cell, `JOBS` at a time), `make check`
+(unit tests, generated files, self-tests, ring ports, `make pytest`), `make
+mismatch-check` (the mismatch study at N = 500, as `make test` runs it) and
+`make signoff`. `make nets` writes `build/nets.rst`
 from the netlists of `make stress`: the junction area and wiring capacitance of
 DA, DB, GA and GB with the cell and gate areas. It is not part of `make test`.
 
@@ -60,6 +61,11 @@ fingers in parallel, so its total W is fingers times `-w`.
 | `pair_abba_n_w0p42_l0p5_f2_d2` | nfet | 0.42 | 0.5 | 2 | 0.84 | 0.42 | smallest set, two dummies at each end |
 | `pair_abba_p_w5_l1_f6` | pfet | 5 | 1 | 6 | 30 | 30 | three units of two islands |
 | `pair_abba_p_w0p955_l3p345_f2` | pfet | 0.955 | 3.345 | 2 | 1.91 | 6.389 | long pfet, the set of review F2 that the old bench biased out of range |
+| `pair_cc2d_n_w0p42_l0p5_f2` | nfet | 0.42 | 0.5 | 2 | 0.84 | 0.42 | smallest cc2d set, AB over BA |
+| `pair_cc2d_n_w1_l0p5_f4_d2` | nfet | 1 | 0.5 | 4 | 4 | 2 | ABBA over BAAB, two dummies at each row end |
+| `pair_cc2d_p_w2_l1_f4_bs` | pfet | 2 | 1 | 4 | 8 | 8 | well tied to the common source |
+| `pair_cc2d_n_w10_l1_f10` | nfet | 10 | 1 | 10 | 100 | 100 | five fingers a device in each row |
+| `pair_cc2d_p_w10_l1_f20` | pfet | 10 | 1 | 20 | 200 | 200 | near the input pair of the amplifier |
 | `ring_ptap_*` | | | | | | | p-tap guard ring around a W by H box, four sizes |
 | `ring_nwell_*` | | | | | | | n-well with an n-tap ring, four sizes |
 
@@ -73,6 +79,11 @@ B, which matters because the models shift VT and mobility with these distances
 (`sa` and `sb`). A dummy island with `-dummies` gates sits at each end of the
 row, its gates and strips tied to the ring.
 
+A `cc2d` pair is two such rows in one ring, the upper row the lower with A and
+B exchanged (ABBA over BAAB, or AB over BA for two fingers), each row holding
+half of each device's fingers, so that A and B share a centroid in x and in y.
+Its buses and straps are described below.
+
 Three metal2 buses run below the row, DA nearest, then S, then DB, and two
 above it, GA then GB. Every source and drain strip drops on metal1 to the far
 edge of the DB bus, and every gate rises to the far edge of the GB bus, with a
@@ -83,6 +94,18 @@ nfet pair, where Magic grows the thick-oxide marker past the tap, and by
 0.33 um in a pfet pair, where the n-well extends past the tap. Dummy gates and
 the dummy strips run on metal1 to the ring. Ports are labels on metal in the
 top cell, at the middle of each bus.
+
+In a `cc2d` pair the lower row has its gate contacts below it and the upper row
+above it. From the bottom up run the gate buses GB and GA, the lower row, its
+drain and source buses DA, S and DB, a second set DA, S and DB for the upper
+row, the upper row, and the gate buses GB and GA. The two rows cannot share
+one set of drain buses, because their strips stand at the same x. Every drop
+runs to the far edge of the outer bus of its own set. Metal3 straps outside the
+ring join the two buses of each net: DA, S, DB and GA on the left, DB, S, DA
+and GB on the right, each strap of one net as long as that of its partner.
+Dummy strips join the side of the ring along the edge of their diffusion away
+from the gate contacts. Ports sit at the middle of the lower drain and gate
+buses.
 
 | pin | pair |
 |---|---|
@@ -96,7 +119,7 @@ The subcircuit ports come in this order:
 
 | cells | ports |
 |---|---|
-| nfet pairs | DA DB GA GB S VSUB |
+| nfet pairs (`abba` and `cc2d`) | DA DB GA GB S VSUB |
 | pfet pairs, `-body ring` | DA DB GA GB S VNW |
 | pfet pairs, `-body source` (`_bs`) | DA DB GA GB S |
 | `ring_ptap_*` | VSUB |
@@ -107,6 +130,7 @@ Calling a generator from Magic:
 ```
 source gen/load.tcl
 oshmatch::pair -type n -w 4 -l 2 -fingers 4
+oshmatch::pair -pattern cc2d -type p -w 10 -l 1 -fingers 20
 oshmatch::ring -type nwell -w 20 -h 12
 ```
 
@@ -118,13 +142,14 @@ with one line that names it and its range, and nothing is drawn.
 
 From `make signoff` on this tree (`signoff run signoff/primitives.toml`,
 verdict SIGNOFF OPEN): every cell is clean in Magic's and KLayout's DRC, and
-the seven pairs pass LVS and extraction with `parasitics = "rc"`. The pairs are
-signed off on the netlists of `make stress`, Magic's rc extraction with `sa`
-and `sb` of every finger measured from the layout, where `pair_offset_sys`
-lies within 0.32 uV of zero at every corner and temperature against the limit
-of 0.1 mV. The planted `shared_diffusion` fault (the old single diffusion)
-reads -0.31 to -4.64 mV and is caught. The planted `grouped_fingers` fault
-reads at most 0.0115 mV on the island pair, is no longer caught, and stays on
+the twelve pairs (seven `abba`, five `cc2d`) pass LVS and extraction with
+`parasitics = "rc"`. The pairs are signed off on the netlists of `make stress`,
+Magic's rc extraction with `sa` and `sb` of every finger measured from the
+layout, where `pair_offset_sys` lies within 0.32 uV of zero at every corner and
+temperature against the limit of 0.1 mV (the `cc2d` cells within 0.073 uV). The
+planted `shared_diffusion` fault (the old single diffusion) reads -0.31 to
+-4.64 mV and is caught. The planted `grouped_fingers` fault reads at most
+0.0115 mV on the island pair, is no longer caught, and stays on
 `signoff/pending`. The eight rings stay open under `lvs` (a lone ring holds no
 device, which the command refuses), and `make rings` checks their extracted
 ports instead. Details in `doc/design.rst`.
