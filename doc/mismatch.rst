@@ -498,6 +498,10 @@ pair, and each deck records its seconds beside it in ``seconds.txt``.
    * - ``make mismatch-check``, 8 at a time on 8 cores
      - 0.273 samples/s
      - 23.5 samples/s
+   * - ``make mismatch-check`` in ``.ci/run`` on a fresh clone, 2 at a time
+       (``taskset -c 0,1``)
+     - 0.294 samples/s
+     - 26.3 samples/s
 
 The figures count MOS decks only. A one-pair process takes about 4 s, most of
 it in loading the model library, and a MOS deck of 250 pairs about 10 s
