@@ -151,7 +151,11 @@ Systematic offset
 ideal 20 uA tail) with both drains on one source, 0.8 VDD for nfets and 0.2 VDD
 for pfets. A DC sweep of the gate difference V(GB) - V(GA) from -10 to +10 mV
 in 0.1 mV steps gives the drain-current difference, and ``offset_sys_mv`` is
-the sweep value where it crosses zero.
+the sweep value where it crosses zero. Magic names the p substrate under a
+pfet pair ``VSUBS`` and ties it only to capacitors, so the deck declares it
+global and holds it at ground. Without the tie the operating point of the
+pfet cells was singular and ngspice reached it only through its transient
+fallback.
 The self-test (``make selftest``) places 1 mV in series with gate A of each
 pair's reference netlist, then in series with gate B, and must read +1 and
 -1 mV within 2 uV.
@@ -182,11 +186,11 @@ cell                         tt -40    tt 125    ss_hi -40 ss_hi 125 ff_lo -40 f
 ============================ ========= ========= ========= ========= ========= =========
 pair_abba_n_w1_l0p5_f2       0.022     0.028     0.021     0.026     0.023     0.029
 pair_abba_n_w4_l2_f4         0.004     0.006     0.004     0.006     0.004     0.006
-pair_abba_p_w1_l0p5_f2       -0.031    -0.033    -0.028    -0.031    -0.034    -0.036
+pair_abba_p_w1_l0p5_f2       -0.031    -0.033    -0.029    -0.031    -0.034    -0.036
 pair_abba_p_w4_l2_f4_bs      -0.025    -0.026    -0.033    -0.049    -0.025    -0.026
 pair_abba_n_w0p42_l0p5_f2_d2 0.027     0.034     0.026     0.033     0.027     0.034
 pair_abba_p_w5_l1_f6         0.001     0.001     0.001     0.001     0.001     0.001
-pair_abba_p_w0p955_l3p345_f2 0.175     0.126     0.320     0.159     0.112     0.113
+pair_abba_p_w0p955_l3p345_f2 0.175     0.126     0.319     0.159     0.112     0.112
 pair_cc2d_n_w0p42_l0p5_f2    0.009     0.011     0.009     0.011     0.009     0.011
 pair_cc2d_n_w1_l0p5_f4_d2    -0.054    -0.069    -0.052    -0.066    -0.055    -0.073
 pair_cc2d_p_w2_l1_f4_bs      0.021     0.026     0.022     0.027     0.021     0.026
@@ -224,16 +228,17 @@ row reads, in mV (``make signoff``, from
 ============================ ========= ========= ========= ========= ========= =========
 cell                         tt -40    tt 125    ss_hi -40 ss_hi 125 ff_lo -40 ff_lo 125
 ============================ ========= ========= ========= ========= ========= =========
-pair_abba_n_w1_l0p5_f2       -1.399    -1.413    -1.401    -1.417    -1.397    -1.402
-pair_abba_n_w4_l2_f4         -0.413    -0.419    -0.413    -0.419    -0.413    -0.418
-pair_abba_p_w1_l0p5_f2       -4.610    -4.632    -4.607    -4.625    -4.614    -4.641
-pair_abba_p_w4_l2_f4_bs      -1.382    -1.389    -1.382    -1.389    -1.382    -1.390
-pair_abba_n_w0p42_l0p5_f2_d2 -0.336    -0.325    -0.339    -0.331    -0.334    -0.309
-pair_abba_p_w5_l1_f6         -1.667    -1.648    -1.665    -1.646    -1.669    -1.649
+pair_abba_n_w1_l0p5_f2       -1.399    -1.413    -1.401    -1.418    -1.397    -1.402
+pair_abba_n_w4_l2_f4         -0.413    -0.419    -0.414    -0.419    -0.413    -0.418
+pair_abba_p_w1_l0p5_f2       -4.610    -4.632    -4.607    -4.625    -4.614    -4.642
+pair_abba_p_w4_l2_f4_bs      -1.382    -1.390    -1.382    -1.389    -1.382    -1.390
+pair_abba_n_w0p42_l0p5_f2_d2 -0.337    -0.325    -0.339    -0.332    -0.334    -0.309
+pair_abba_p_w5_l1_f6         -1.667    -1.648    -1.665    -1.647    -1.669    -1.649
 pair_abba_p_w0p955_l3p345_f2 -1.279    -1.302    -1.311    -1.311    -1.263    -1.296
 ============================ ========= ========= ========= ========= ========= =========
 
-Every cell fails the row by three to 46 times the limit. The fingers of A
+Every cell fails the row by three to 46 times the limit. The cc2d cells,
+which the patch leaves as they are, read at most 0.073 uV in the same runs. The fingers of A
 nearest the row ends have the shortest ``sa``, and the sign shows that the stress terms
 make A the weaker side in both types, so B needs less gate voltage.
 

@@ -103,6 +103,11 @@ proc deck {title pairs {models ""}} {
         append text $models
     }
     append text "vdd vdd 0 {vdd}\n"
+    # magic names the p substrate under a pfet pair VSUBS and ties it to
+    # nothing but capacitors, so it is held at ground here to keep the
+    # operating point from floating
+    append text ".global vsubs\n"
+    append text "vsubs vsubs 0 0\n"
     append text "vdrn drn 0 {vdd*0.8}\n"
     append text "vdrp drp 0 {vdd*0.2}\n"
     append text "vdif dif 0 0\n"
