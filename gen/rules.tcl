@@ -51,10 +51,6 @@ namespace eval oshmatch {
 
         via2.1a       0.20
         via2.4        0.04
-        via2.4a       0.085
-        met3.1        0.30
-        met3.2        0.30
-        met3.4        0.065
 
         nwell.1       0.84
         nwell.2a      1.27

@@ -191,10 +191,6 @@ proc need_budget {name value} {
     }
 }
 
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
 # the sized pairs join the list, with W (MOS) or L (resistor) on the 5 nm grid
 proc add_sized {budget {ratio ""}} {
     global geometries sized_length sized_width
@@ -203,7 +199,7 @@ proc add_sized {budget {ratio ""}} {
         if {[catch {oshmatch::size_offset -type $type -budget3s [expr {$budget / 1000.0}] -l $sized_length} w]} {
             fail $w
         }
-        lappend geometries $type [on_grid $w] $sized_length sized
+        lappend geometries $type [format %.3f [oshmatch::snap $w]] $sized_length sized
     }
     if {$ratio eq ""} {
         return
@@ -212,7 +208,7 @@ proc add_sized {budget {ratio ""}} {
     if {[catch {oshmatch::size_ratio -res -width $sized_width -budget3s [expr {$ratio / 100.0}]} l]} {
         fail $l
     }
-    lappend geometries r $sized_width [on_grid $l] sized
+    lappend geometries r $sized_width [format %.3f [oshmatch::snap $l]] sized
 }
 
 set command [lindex $argv 0]

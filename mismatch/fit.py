@@ -92,12 +92,28 @@ def geometry_stats(samples):
     return stats
 
 
-def fit_origin(wl, sigma, pairs):
-    """A, its standard error and chi^2 a degree of freedom from sigma^2 = A^2 / WL.
+def fit_linear(columns, y, n):
+    """Coefficients and covariance of y = sum of coefficient times column,
+    through the origin, each y weighted by its variance 2 y^2 / (N - 1).
 
-    The variance of each sigma^2 is taken from the fitted line and not from the
-    sample, because weights from each sample's own sigma favour the low ones.
+    The variance is taken from the fitted line and not from the sample,
+    because weights from each sample's own sigma favour the low ones.
     """
+    columns = [np.asarray(column, float) for column in columns]
+    guess = y
+    for _ in range(3):
+        spread = guess * np.sqrt(2.0 / (n - 1))
+        if np.any(spread <= 0):
+            raise FitError("a geometry has a sigma of zero")
+        values, covariance = curve_fit(lambda u, *a: sum(k * column for k, column in zip(a, u)), columns, y,
+                                       p0=[np.mean(y / column) / len(columns) for column in columns],
+                                       sigma=spread, absolute_sigma=True)
+        guess = sum(k * column for k, column in zip(values, columns))
+    return values, covariance
+
+
+def fit_origin(wl, sigma, pairs):
+    """A, its standard error and chi^2 a degree of freedom from sigma^2 = A^2 / WL."""
     x = 1.0 / np.asarray(wl, float)
     y = np.asarray(sigma, float) ** 2
     n = np.asarray(pairs, float)
@@ -105,14 +121,7 @@ def fit_origin(wl, sigma, pairs):
         raise FitError("the fit needs at least two geometries")
     if np.any(n < 2):
         raise FitError("every geometry needs at least two samples")
-    guess = y
-    for _ in range(3):
-        spread = guess * np.sqrt(2.0 / (n - 1))
-        if np.any(spread <= 0):
-            raise FitError("a geometry has a sigma of zero")
-        (slope,), covariance = curve_fit(lambda u, a: a * u, x, y, p0=[np.mean(y / x)],
-                                         sigma=spread, absolute_sigma=True)
-        guess = slope * x
+    (slope,), covariance = fit_linear([x], y, n)
     if slope <= 0:
         raise FitError("the fitted A^2 is not positive")
     area_constant = math.sqrt(slope)
@@ -232,13 +241,7 @@ def fit_resistor_terms(rows, terms):
     head = np.array([h ** 2 / float(row["w"]) for row, (h, b) in zip(rows, shares)])
     y = np.array([row["dr"] for row in rows]) ** 2
     n = np.array([row["pairs"] for row in rows], float)
-    guess = y
-    for _ in range(3):
-        spread = guess * np.sqrt(2.0 / (n - 1))
-        (a, c), covariance = curve_fit(lambda x, a, c: a * x[0] + c * x[1], (body, head), y,
-                                       p0=[np.mean(y / body) / 2, np.mean(y / head) / 2],
-                                       sigma=spread, absolute_sigma=True)
-        guess = a * body + c * head
+    (a, c), covariance = fit_linear([body, head], y, n)
     if a <= 0 or c <= 0:
         raise FitError("the body and head fit gives a term that is not positive")
     body_constant, head_constant = math.sqrt(a), math.sqrt(c)

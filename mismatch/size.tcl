@@ -8,7 +8,7 @@ namespace eval oshmatch {
     # standard widths of res_high_po, in um
     variable resistor_widths {0.69 1.41 2.85 5.73}
     # shortest MOS channel of the study, in um
-    variable least_length 0.5
+    variable least_length [rule poly.13]
     # res_high_po as models_resistors.spice draws it: a head of
     # head_sheet / (w - 0.001 + 0.1558) and a body of body_sheet (l + 0.247) / (w - 0.001)
     variable head_width 0.1558
@@ -72,7 +72,7 @@ proc oshmatch::need_positive {caller name value} {
 proc oshmatch::need_length {caller value} {
     variable least_length
     if {![number $value] || $value < $least_length} {
-        error "$caller: -l [shown $value], allowed $least_length um or more"
+        error "$caller: -l [shown $value], allowed [fmt $least_length] um or more"
     }
 }
 
