@@ -385,7 +385,7 @@ def main(argv=None):
     parser.add_argument("--budget", required=True, type=float, help="3-sigma offset budget of the sized MOS pairs, mV")
     parser.add_argument("--ratio", required=True, type=float, help="3-sigma dR/R budget of the sized resistor pair, %%")
     parser.add_argument("--pairs", required=True, type=int, help="pairs a geometry")
-    parser.add_argument("--models", required=True, help="folder of models_global.spice and models_fet.spice")
+    parser.add_argument("--models", required=True, help="the PDK's continuous/ folder of model files")
     parser.add_argument("--constants", required=True, help="constants table to write")
     parser.add_argument("--residuals", required=True, help="residual table to write")
     parser.add_argument("--command", required=True, help="command named on the first line")
@@ -434,7 +434,7 @@ def main(argv=None):
                 good, line = check_terms(kind, model_terms(models / "models_fet.spice", kind))
                 ok &= good
                 report.append(line)
-                good, line = check_reference(f"fit_vt {kind}: A_VT", *fitted[(kind, "A_VT")], references[kind],
+                good, line = check_reference(f"fit_vt {kind} A_VT", *fitted[(kind, "A_VT")], references[kind],
                                              "sqrt(2) sw_mm_vth0", "mV*um")
             else:
                 good, line = check_hand(rows, terms)
@@ -443,8 +443,6 @@ def main(argv=None):
                 body, body_se, head, head_se = fit_resistor_terms(rows, terms)
                 fitted[(kind, "A_R_body")] = (body, body_se)
                 fitted[(kind, "A_R_head")] = (head, head_se)
-                constants[(kind, "body")] = body
-                constants[(kind, "head")] = head
                 # the sizing proc splits a resistance into head and body with these
                 for name, value, se, unit in (("A_R_body", body, body_se, "%*um"), ("A_R_head", head, head_se, "%*um^0.5"),
                                               ("head_sheet", terms["head_sheet"], 0, "ohm*um"),

@@ -172,7 +172,7 @@ def test_held_out_past_limit_fails_main(tmp_path, capsys):
 
 @pytest.mark.parametrize("offset, word", [(2.99, "PASS"), (3.01, "FAIL"), (-2.99, "PASS"), (-3.01, "FAIL")])
 def test_reference_limit(offset, word):
-    ok, line = fit.check_reference("fit_vt n: A_VT", 11.6 + offset * 0.1, 0.1, 11.6, "sqrt(2) sw_mm_vth0", "mV*um")
+    ok, line = fit.check_reference("fit_vt n A_VT", 11.6 + offset * 0.1, 0.1, 11.6, "sqrt(2) sw_mm_vth0", "mV*um")
     assert line.startswith(word)
     assert ok == (word == "PASS")
 
