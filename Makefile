@@ -2,6 +2,8 @@ SHELL := /bin/bash
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 STAGE = tools/stage
 PAIRS = $(shell tclsh tools/cells.tcl pair)
+MIRRORS = $(shell tclsh tools/cells.tcl mirror)
+MOS = $(PAIRS) $(MIRRORS)
 RINGS = $(shell tclsh tools/cells.tcl ring)
 PYTHON = build/venv/bin/python
 JOBS ?= $(shell nproc)
@@ -31,12 +33,12 @@ stress: build/stress.txt
 # one magic a cell, JOBS at a time: the large pairs take minutes in extresist
 build/stress.txt: build/cells.txt $(wildcard extract/*.tcl)
 	mkdir -p build/stress/log
-	echo $(PAIRS) | tr ' ' '\n' | xargs -P $(JOBS) -I{} sh -c \
+	echo $(MOS) | tr ' ' '\n' | xargs -P $(JOBS) -I{} sh -c \
 	  'OSHMATCH_CELLS={} $(MAGIC) extract/rc.tcl </dev/null > build/stress/log/{}.txt 2>&1'; \
-	  status=$$?; for cell in $(PAIRS); do cat build/stress/log/$$cell.txt; done > build/stress.log; \
+	  status=$$?; for cell in $(MOS); do cat build/stress/log/$$cell.txt; done > build/stress.log; \
 	  grep '^stress:' build/stress.log | tee $@.new; \
 	  passed=$$(grep -c '^stress: .* annotated' build/stress.log); \
-	  failed=$$(( $(words $(PAIRS)) - passed )); tools/count stress $$passed $$failed; \
+	  failed=$$(( $(words $(MOS)) - passed )); tools/count stress $$passed $$failed; \
 	  if [ $$status -eq 0 ] && [ $$failed -eq 0 ]; then mv $@.new $@; else rm -f $@.new; exit 1; fi
 
 check: unit pytest generated selftest rings
@@ -95,21 +97,29 @@ mismatch-check: venv
 # committed files that a generator writes must equal a fresh run
 generated:
 	mkdir -p build/generated
-	cp bench/prim/pairs.sp signoff/primitives.toml build/generated/
+	cp bench/prim/pairs.sp bench/prim/mirrors.sp signoff/primitives.toml build/generated/
 	tclsh bench/prim/pairs.tcl
+	tclsh bench/prim/mirrors.tcl
 	tclsh gen/config.tcl
-	status=0; for file in bench/prim/pairs.sp signoff/primitives.toml; do \
+	status=0; for file in bench/prim/pairs.sp bench/prim/mirrors.sp signoff/primitives.toml; do \
 	  cmp -s $$file build/generated/$$(basename $$file) || { echo "$$file is stale: commit the regenerated file"; status=1; }; \
 	done; tools/count generated $$((1 - status)) $$status; exit $$status
 
-# the offset measurement on pairs whose answer is known: +1 mV in series with
-# gate A, then with gate B, on the reference netlist of every pair cell
+# the measurements on netlists whose answer is known, the reference netlist of
+# every cell: +1 mV in series with gate A, then with gate B, of every pair; the
+# first output, then the reference, of every mirror at 1.01 times its width,
+# by hand +1 % and 100 (1 / 1.01 - 1) = -0.99 % (0.35 tells either from half,
+# double or the other sign)
 selftest: cells
 	mkdir -p build/selftest
 	tclsh bench/prim/pairs.tcl -selftest build/selftest/pairs.sp ../spice
+	tclsh bench/prim/mirrors.tcl -selftest build/selftest/mirrors.sp build/spice
 	cd build/selftest && ngspice -b pairs.sp > pairs.txt 2>&1 || { cat pairs.txt; exit 1; }
-	tclsh bench/selftest/expect.tcl build/selftest/pairs.txt offset_sys_mv 0.002 \
-	  $(foreach cell,$(PAIRS),1 -1) | tee build/selftest/expect.txt; \
+	cd build/selftest && ngspice -b mirrors.sp > mirrors.txt 2>&1 || { cat mirrors.txt; exit 1; }
+	{ tclsh bench/selftest/expect.tcl build/selftest/pairs.txt offset_sys_mv 0.002 \
+	    $(foreach cell,$(PAIRS),1 -1); s1=$$?; \
+	  tclsh bench/selftest/expect.tcl build/selftest/mirrors.txt ratio_err_pct 0.35 \
+	    $$(tclsh bench/prim/mirrors.tcl -expected); s2=$$?; exit $$((s1 | s2)); } | tee build/selftest/expect.txt; \
 	  status=$${PIPESTATUS[0]}; tools/count selftest $$(grep -c '^PASS' build/selftest/expect.txt) \
 	  $$(grep -c '^FAIL' build/selftest/expect.txt); exit $$status
 

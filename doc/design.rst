@@ -91,6 +91,80 @@ and GA and GB, have straps and buses of one length. The dummy strips join the
 side of the ring along the edge of their diffusion away from the gate
 contacts, and the dummy gates run to the ring below or above their row.
 
+The ratioed mirror
+------------------
+
+``oshmatch::mirror -type n|p -w W -l L -ratio {K1 K2 ..} -rows R -dummies D
+-body ring|source`` draws a mirror of two or more groups, K1 to Kn fingers of
+W by L. Group 1 (A) is the reference, whose drains the cell joins to G, and
+groups 2 to n (B, C, ..) are the outputs D2 to Dn. The fingers stand two to a
+diffusion island about a shared source, Dx x S y Dy, as in the pair, so that
+every finger of every group sits 0.285 um from one end of its island and
+L + 0.565 um from the other. A dummy island of ``-dummies`` gates closes each
+row end, with its gates and strips on the ring, which holds the gates off
+(VSUB for an nfet mirror, the well, or S with ``-body source``, for a pfet
+mirror). The dummy channels join no two signal nets (finding R4).
+
+Every row holds K/R fingers of each group. The left half of a row places the
+groups one finger at a time, each time taking the group that lies furthest
+behind its share of the places so far, and the right half is its mirror
+image. Each group then has its centroid at the middle of the row and as many
+fingers with the drain to the left as to the right. A mirror image needs an
+even count of every group in a row. Where one is odd (1:3, 1:1, 1:2:8), every
+finger of every group is split into two fingers at half width, so that the
+counts double (finding R5), and the cell name ends in ``_half``. ``-w`` is
+then the width of one unit, and the drawn fingers are W/2 wide, which must be
+at least 0.42 um and on the 5 nm grid. ``-rows`` must divide every count.
+
+Letter maps of the sweep, one letter a finger, a gap between islands and d
+for a dummy finger. Every row of a cell is the same.
+
+=================================== ==============================================
+cell                                row
+=================================== ==============================================
+``mirror_n_w2_l1_r1x1_half``        d AB BA d
+``mirror_n_w2_l2_r1x4_half``        d BB AB BB BA BB d
+``mirror_p_w2_l1_r1x3_half``        d BA BB BB AB d
+``mirror_p_w4_l1_r1x2x8_half_bs``   d CC BC CA CC BC CC CB CC AC CB CC d
+``mirror_n_w1_l0p5_r4x4_rows2_d2``  dd AB BA dd (two rows)
+``mirror_p_w2_l0p5_r2x4``           d BA BB AB d
+=================================== ==============================================
+
+Rows alternate in orientation. Row 0 has its gate contacts below it, row 1
+above it, and so on, so that rows 0 and 1 face one band of source and drain
+buses and rows 1 and 2 one band of gate buses. A drain band holds the metal2
+buses S, D1 and D2 to Dn from the bottom up, and a gate band the bus G. Every
+strip drops on metal1 across its whole band, so that the drops of two facing
+rows, which stand at the same x on the same net, join in one column with a
+via on their own bus only. The dummy strips and the dummy gates run on metal1
+along their row to the near side of the ring.
+
+No current flows along a gate bus. A metal3 strap at the middle of the cell
+joins every G bus and every D1 bus with via2, and the reference current runs
+from the G pin, on that strap, down to the D1 buses. With more than one drain
+band (three rows or more), metal3 columns outside the ring join the S bus and
+each output bus of every band, mirrored left and right. With ``-body source``
+the S buses meet the ring through vias at both ends. An nfet mirror has its
+body on the p-tap ring.
+
+Area against the gate area of the matched fingers, from the ``area_um2``
+figures of ``make signoff``:
+
+=================================== ========== ========== =====
+cell                                cell (um²) gate (um²) ratio
+=================================== ========== ========== =====
+``mirror_n_w2_l1_r1x1_half``        71.61      4          17.9
+``mirror_n_w2_l2_r1x4_half``        202.56     20         10.1
+``mirror_p_w2_l1_r1x3_half``        116.22     8          14.5
+``mirror_p_w4_l1_r1x2x8_half_bs``   325.10     44         7.4
+``mirror_n_w1_l0p5_r4x4_rows2_d2``  88.39      4          22.1
+``mirror_p_w2_l0p5_r2x4``           81.83      6          13.6
+=================================== ========== ========== =====
+
+The ring, the dummies and the bands dominate these small cells. Each bus
+band takes 0.7 um a bus and each row end a dummy island, so the share of the
+gate area grows with W, L and the finger count.
+
 Diffusion-edge stress
 ---------------------
 
@@ -309,3 +383,103 @@ two rows are mirrors with A and B exchanged, and DA and DB (and GA and GB)
 have the same wiring capacitance to 0.001 fF. The cell area is 3.2 to 153
 times the gate area, so the small pairs are set by the ring, the buses and,
 in a cc2d pair, the strap columns, not by their devices.
+
+Mirror ratio
+------------
+
+``bench/prim/mirrors.sp`` is written by ``bench/prim/mirrors.tcl`` from the
+sweep. Each mirror's reference takes K1 times 10 uA at G (from VDD into G for
+an nfet mirror, out of G to ground for a pfet mirror), S sits on the rail, and
+every output drain is held at V(G) by a VCVS through a 0 V ammeter, so that
+output and reference see one drain voltage. ``ratio_err_pct`` of output k is
+100 ((I_k / I_1) / (K_k / K_1) - 1) with I_1 = K1 times 10 uA, one value an
+output. The deck also prints ``diode_vgs_v``, and a diode that leaves less
+than 1.5 V of the supply between its gate and the other rail (room for the
+VGS of an input pair near 1 V and two VDSAT of about 0.25 V) prints
+``headroom too small`` with the cell and its voltages, and ngspice exits
+with status 1. In ``make signoff`` the largest |VGS| was 1.512 V
+(``mirror_p_w2_l1_r1x3_half``, ss_hi, -40 C), which leaves 1.79 V.
+
+The self-test (``make selftest``) runs the deck on copies of the reference
+netlists in which the fingers of the first output, then of the reference,
+are 1.01 times as wide. With I in proportion to W the first reads +1 % and the
+second 100 (1/1.01 - 1) = -0.99 % on every output. The models read +0.76 to
++1.10 % and -0.75 to -1.09 % (tt, 27 C, ``build/selftest/expect.txt``), because their width terms (the
+effective width and a threshold that depends on width) add to the drawn
+ratio. The self-test allows 0.35 about the hand values, which tells each
+from half, double or the other sign.
+
+Results of ``make signoff`` on the annotated netlists of ``make stress``, in
+%, from ``build/signoff/primitives/spec/values.csv``. The limit is 0.5 %.
+
+==================================== ========= ========= ========= ========= ========= =========
+cell and output                      tt -40    tt 125    ss_hi -40 ss_hi 125 ff_lo -40 ff_lo 125
+==================================== ========= ========= ========= ========= ========= =========
+mirror_n_w2_l1_r1x1_half D2          0.0003    0.0003    0.0003    0.0003    0.0003    0.0003
+mirror_n_w2_l2_r1x4_half D2          -0.0001   -0.0000   -0.0001   -0.0000   -0.0001   -0.0000
+mirror_p_w2_l1_r1x3_half D2          0.0038    0.0029    0.0037    0.0028    0.0040    0.0030
+mirror_p_w4_l1_r1x2x8_half_bs D2     0.0208    0.0155    0.0203    0.0151    0.0213    0.0159
+mirror_p_w4_l1_r1x2x8_half_bs D3     0.0171    0.0126    0.0167    0.0123    0.0175    0.0129
+mirror_n_w1_l0p5_r4x4_rows2_d2 D2    0.0046    0.0043    0.0042    0.0039    0.0051    0.0047
+mirror_p_w2_l0p5_r2x4 D2             0.0066    0.0053    0.0064    0.0051    0.0069    0.0056
+==================================== ========= ========= ========= ========= ========= =========
+
+Every finger has one W, L, sa and sb, so what remains is wiring, and a hand
+estimate of the two wiring terms agrees with these figures within a factor of
+about 1.5 wherever they exceed 0.001 %. The S bus (metal2, 0.125 ohm/sq, 0.4 um wide) is fed at its
+middle, and each source strip draws the current of its two fingers, so a
+strip further out sits higher above the rail. A group whose fingers lie
+further out on average than the reference's loses gm/I times the difference
+of the mean drops. The reference's drains reach G through one via2 of
+3.41 ohm more than an output's drains reach their pin, so the diode's drain
+sits lower by 3.41 ohm times K1 times 10 uA, and the outputs gain gds/I times
+that. gm/I and gds/I come from one finger biased at the diode's VGS in
+ngspice at tt, 27 C.
+
+=================================== ===== ====== ======== ======== ======== ============
+cell and output                     gm/I  gds/I  S bus    drain    sum (%)  tt -40 / 125
+                                    (/V)  (/V)   term (%) term (%)          (%)
+=================================== ===== ====== ======== ======== ======== ============
+mirror_n_w2_l1_r1x1_half D2         6.15  0.072  0        0.0002   0.0002   0.0003
+mirror_n_w2_l2_r1x4_half D2         4.04  0.035  0        0.0001   0.0001   -0.0001
+mirror_p_w2_l1_r1x3_half D2         2.76  0.598  0.0018   0.0020   0.0039   0.0038 / 0.0029
+mirror_p_w4_l1_r1x2x8_half_bs D2    5.45  0.076  0.0134   0.0003   0.0137   0.0208 / 0.0155
+mirror_p_w4_l1_r1x2x8_half_bs D3    5.45  0.076  0.0114   0.0003   0.0117   0.0171 / 0.0126
+mirror_n_w1_l0p5_r4x4_rows2_d2 D2   6.95  0.279  0        0.0038   0.0038   0.0046 / 0.0043
+mirror_p_w2_l0p5_r2x4 D2            5.49  0.207  0.0037   0.0014   0.0051   0.0066 / 0.0053
+=================================== ===== ====== ======== ======== ======== ============
+
+Where every island holds one A and one B finger (1:1), both groups see the
+same mean source drop. The estimate leaves out the metal1 and via1 of each
+drop, which are alike for every strip, and the ring's parallel path in the
+``_bs`` cell. The largest error, 0.021 % in the 1:2:8 mirror at 110 uA on one
+S bus, is 24 times below the limit.
+
+The row sees only what changes the DC current of a group at equal drain
+voltages. Gradients are not in the models, and the output resistance, the
+capacitance of each drain and the matching of the groups' random mismatch
+are not measured here.
+
+``tests/faults/half_width_output.patch`` draws and writes the first island
+that holds two fingers of D2 at half width, so LVS stays clean. The stress
+step reads only rectangular islands, so the patch narrows both fingers of the
+island, not one. In the same run the row read, in %, from
+``build/signoff/primitives/faults/half_width_output/run/spec/mirrors/``:
+
+==================================== ========= ========= ========= ========= ========= =========
+cell and output                      tt -40    tt 125    ss_hi -40 ss_hi 125 ff_lo -40 ff_lo 125
+==================================== ========= ========= ========= ========= ========= =========
+mirror_n_w2_l1_r1x1_half D2          0.00      0.00      0.00      0.00      0.00      0.00
+mirror_n_w2_l2_r1x4_half D2          -11.21    -11.15    -11.96    -11.92    -10.44    -10.39
+mirror_p_w2_l1_r1x3_half D2          -15.82    -15.74    -16.58    -16.49    -15.01    -14.96
+mirror_p_w4_l1_r1x2x8_half_bs D2     0.02      0.02      0.02      0.02      0.02      0.02
+mirror_p_w4_l1_r1x2x8_half_bs D3     0.02      0.01      0.02      0.01      0.02      0.01
+mirror_n_w1_l0p5_r4x4_rows2_d2 D2    0.00      0.00      0.00      0.00      0.01      0.00
+mirror_p_w2_l0p5_r2x4 D2             -19.99    -21.15    -21.51    -22.34    -18.38    -19.88
+==================================== ========= ========= ========= ========= ========= =========
+
+The 1:1, 1:2:8 and two-row cells hold no island of two D2 fingers and are
+drawn as before. In the others one of 8, 6 and 4 output fingers' worth of
+width is lost, -12.5, -16.7 and -25 % by hand. The narrower fingers carry more
+than half the current of a full one in the models, so the row reads somewhat
+less, and the fault is caught 21 to 45 times over the limit.

@@ -6,22 +6,24 @@ their fixes are part of the architecture and of the locked files in
 ``signoff/``. Each entry gives the case that fails, the fix, and the test or
 run that covers it. Steps are those of the project's order of work.
 
-The present landing holds steps 1 to 4. It contains the drawing library in
+The present landing holds steps 1 to 5. It contains the drawing library in
 ``gen/``, the ``pair`` generator drawn as diffusion islands in one row
-(``abba``) or two (``cc2d``), the p-tap and n-well guard rings, and their 20
-sweep cells, which ``signoff
+(``abba``) or two (``cc2d``), the ratioed ``mirror`` generator, the p-tap and
+n-well guard rings, and their 26 sweep cells, which ``signoff
 run signoff/primitives.toml`` takes through DRC, LVS and extraction (the eight
 lone rings stay open under LVS, which refuses a cell with no device, and
 ``make rings`` checks their ports instead). The pairs are signed off on the
 netlists of ``make stress``, Magic's rc extraction with ``sa`` and ``sb`` of
-every finger. The testbench ``bench/prim/pairs.sp`` gives
+every finger, and so are the mirrors. The testbench ``bench/prim/pairs.sp`` gives
 ``pair_offset_sys``, and its self-test in ``bench/selftest/`` must read +1 mV
 with a 1 mV source in series with one gate and -1 mV with the source in series
-with the other. ``.ci/run`` prints the minutes of each stage. Steps 2 and 3,
+with the other. ``bench/prim/mirrors.sp`` gives ``mirror_ratio_err``, and its
+self-test must read about +1 % with the first output 1.01 times as wide and
+-0.99 % with the reference 1.01 times as wide. ``.ci/run`` prints the minutes of each stage. Steps 2 and 3,
 the mismatch constants of the two MOS types and of ``res_high_po`` with the
 sizing procs, are in ``mismatch/`` with ``doc/mismatch.rst``. The PGA, the
-geometric checker and the ``mirror``, ``resarray`` and ``caparray`` generators
-do not exist yet, so most entries name the step that will cover them.
+geometric checker and the ``resarray`` and ``caparray`` generators do not
+exist yet, so most entries name the step that will cover them.
 
 Findings
 --------
@@ -85,10 +87,13 @@ Findings
        channel joins no two different signal nets. Shared diffusion is
        allowed.
      - In part now. The role file ``build/roles/CELL.tcl`` of every pair
-       names the dummy net, and the abba row (D A B B A D) shares diffusion
-       between dummies and signal devices. The checker is step 8, where
-       tcltest cases must pass a healthy abba pair and fail a removed mirror
-       dummy and a dummy gate on a signal net.
+       and mirror names the dummy net and the net of each matched group
+       (the gate of a pair side, the drain of a mirror group). The dummies of
+       both generators are islands of their own, with gates and strips on the
+       ring net, which holds them off (``tests/mirror.test``,
+       ``rows-one-four`` and ``rows-body-source``). The checker is step 8,
+       where tcltest cases must pass a healthy abba pair and fail a removed
+       mirror dummy and a dummy gate on a signal net.
    * - R5
      - medium
      - A group with an odd unit count cannot share a centroid with another
@@ -98,9 +103,15 @@ Findings
      - Each string unit is two series half-units, so the segments hold 2, 2,
        4, 8 and 16 halves about the center. A mirror with an odd group
        doubles its fingers at half width.
-     - Not built yet. In step 8 the checker runs on a 1:3 mirror cell. In
-       steps 13 and 14 it runs on the string cell, followed by the gain-step
-       rows.
+     - In part. The mirror splits every finger into two at half width
+       where a group's count in a row is odd, and the cell name ends in
+       ``_half`` (``mirror_p_w2_l1_r1x3_half`` holds 2 and 6 fingers).
+       ``tests/mirror.test`` (``gates-sweep-centroids``) checks that every
+       group of every sweep mirror has one centroid in x and y from the
+       drawn positions, and ``mirror_ratio_err`` holds on the extraction
+       (at most 0.0213 %). In step 8 the checker runs on the 1:3 mirror
+       cell. In steps 13 and 14 it runs on the string cell, followed by the
+       gain-step rows.
    * - R6
      - medium
      - A constant-gm core in strong inversion gives a current in proportion
@@ -255,7 +266,10 @@ review reproduced F1 and F2 with simulations and F4 from the extraction. The run
        annotation of ``pair_abba_n_w1_l0p5_f2`` equals the distances that
        follow from the rule values, every sweep pair has one {sa, sb} for
        A and B, and the annotated old row agrees with a hand-written deck
-       (-1.416 mV) within 10 %.
+       (-1.416 mV) within 10 %. The mirror uses the same islands, and
+       ``tests/stress.test`` (``stress-drawn-mirrors``) finds one {sa, sb}
+       for every matched finger of every sweep mirror in the annotated
+       netlists.
    * - F2
      - high
      - ``pair_abba_p_w0p955_l3p345_f2`` read -0.78 mV at ss_hi, -40 C,

@@ -26,13 +26,43 @@ proc oshmatch::netlist_pair {name o} {
     return $text
 }
 
+proc oshmatch::netlist_mirror {name o} {
+    dict with o {}
+    set model [layer $type model]
+    set ring [pair_ring_net $o]
+    set body [expr {$type eq "n" ? "VSUB" : $ring}]
+    set fw [fmt [lindex [mirror_split $o] 1]]
+    set text "* $name: written by gen/netlist.tcl from the parameters of gen/mirror.tcl\n"
+    append text ".subckt $name [join [mirror_ports $o]]\n"
+    set k 0
+    foreach island [concat {*}[mirror_rows $o]] {
+        lassign $island gates strips
+        foreach gate $gates left [lrange $strips 0 end-1] right [lrange $strips 1 end] {
+            incr k
+            if {$gate eq $ring} {
+                append text "XD$k $ring $ring $ring $body $model w=$fw l=[fmt $l] nf=1\n"
+                continue
+            }
+            # the drain is the end strip of the island, D1 the diode
+            set drain [expr {$left eq "S" ? $right : $left}]
+            set group [string range $drain 1 end]
+            set net [expr {$group == 1 ? "G" : $drain}]
+            append text "X[group_letter $group]$k $net G S $body $model w=$fw l=[fmt $l] nf=1\n"
+        }
+    }
+    append text ".ends $name\n"
+    return $text
+}
+
 proc oshmatch::netlist_ring {name net} {
     return "* $name: written by gen/netlist.tcl, a guard ring holds no device\n.subckt $name $net\n.ends $name\n"
 }
 
-proc oshmatch::roles_text {name matched dummy} {
+# matched is {group net ..}, the net being the group's gate or drain
+proc oshmatch::roles_text {name matched dummy {terminal gate}} {
     set text "# $name: written by the generator, read by check/geometry.tcl\n"
     append text [list set matched $matched]\n
+    append text [list set terminal $terminal]\n
     append text [list set dummy $dummy]\n
     return $text
 }

@@ -14,6 +14,12 @@ namespace eval oshmatch {
         pair {-pattern cc2d -type p -w 2 -l 1 -fingers 4 -body source}
         pair {-pattern cc2d -type n -w 10 -l 1 -fingers 10}
         pair {-pattern cc2d -type p -w 10 -l 1 -fingers 20}
+        mirror {-type n -w 2 -l 1 -ratio {1 1}}
+        mirror {-type n -w 2 -l 2 -ratio {1 4}}
+        mirror {-type p -w 2 -l 1 -ratio {1 3}}
+        mirror {-type p -w 4 -l 1 -ratio {1 2 8} -body source}
+        mirror {-type n -w 1 -l 0.5 -ratio {4 4} -rows 2 -dummies 2}
+        mirror {-type p -w 2 -l 0.5 -ratio {2 4}}
         ring {-type ptap -w 2 -h 2}
         ring {-type ptap -w 6 -h 3}
         ring {-type ptap -w 20 -h 12}
@@ -30,6 +36,9 @@ proc oshmatch::sweep_name {generator arguments} {
         pair {
             set o [options pair [pair_defaults] $arguments]
             return [pair_name $o]
+        }
+        mirror {
+            return [mirror_name [options mirror [mirror_defaults] $arguments]]
         }
         ring {
             variable ring_width

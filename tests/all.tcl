@@ -16,6 +16,7 @@ set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 # draw.test goes in through draw.tcl because magic sources only .tcl names
 set suites [list \
     gen.test [list [info nameofexecutable] tests/gen.test] \
+    mirror.test [list [info nameofexecutable] tests/mirror.test] \
     checks.test [list [info nameofexecutable] tests/checks.test] \
     stress.test [list [info nameofexecutable] tests/stress.test] \
     nets.test [list [info nameofexecutable] tests/nets.test] \

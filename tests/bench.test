@@ -134,6 +134,83 @@ test range-forced {the pfet pair with its gate at vdd/2 fails alone} -body {
     list $status [out_of_range $log]
 } -match glob -result "1 {{bias out of range: $p_cell has V(S) = 3.5* V, allowed 2.7 to 2.9 V}}"
 
+# the mirror deck on the reference netlists at tt: the diode with the largest
+# VGS, then the headroom 1 mV either side of what it leaves
+proc mirror_deck {headroom {skip ""}} {
+    set channel [open bench/prim/mirrors.sp]
+    set text [read $channel]
+    close $channel
+    set models ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
+    foreach name [oshmatch::sweep_cells mirror] {
+        if {$name ne $skip} {
+            append models ".include \"[file normalize build/spice/$name.spice]\"\n"
+        }
+    }
+    regsub {\n} $text "\n$models" text
+    if {$headroom ne ""} {
+        regsub -line {^let headroom = .*$} $text "let headroom = $headroom" text
+    }
+    return $text
+}
+
+proc headroom_lines {log} {
+    return [regexp -all -inline -line {^headroom too small: .*$} $log]
+}
+
+lassign [finish [start mirrors [mirror_deck ""]]] mirror_status mirror_log
+set vgs [values $mirror_log diode_vgs_v]
+set widest [lindex [lsort -real -decreasing -index 1 [lmap name [oshmatch::sweep_cells mirror] value $vgs {list $name $value}]] 0]
+set room [expr {3.3 - [lindex $widest 1]}]
+set runs {}
+dict set runs inside [start mirrors_inside [mirror_deck [format %.4f [expr {$room - 0.001}]]]]
+dict set runs past [start mirrors_past [mirror_deck [format %.4f [expr {$room + 0.001}]]]]
+dict set runs missing [start mirrors_missing [mirror_deck "" [lindex [oshmatch::sweep_cells mirror] 0]]]
+dict for {name channel} $runs {
+    dict set runs $name [finish $channel]
+}
+
+test mirror-deck-reference {on reference netlists every output reads 0 and every diode leaves the headroom} -body {
+    set off [lmap value [values $mirror_log ratio_err_pct] {expr {abs($value) < 1e-6 ? [continue] : $value}}]
+    list $mirror_status [llength $vgs] $off [headroom_lines $mirror_log]
+} -result [list 0 [llength [oshmatch::sweep_cells mirror]] {} {}]
+
+test mirror-headroom-inside {headroom 1 mV inside what the widest diode leaves passes} -body {
+    lassign [dict get $runs inside] status log
+    list $status [headroom_lines $log]
+} -result {0 {}}
+
+test mirror-headroom-past {headroom 1 mV past it fails, naming that mirror alone} -body {
+    lassign [dict get $runs past] status log
+    list $status [headroom_lines $log]
+} -match glob -result [list 1 [list "headroom too small: [lindex $widest 0] has |VGS| = * V, which leaves * V of the supply, at least * V needed"]]
+
+test mirror-missing-netlist {a mirror with no netlist fails the deck} -body {
+    lassign [dict get $runs missing] status log
+    list $status [llength [values $log ratio_err_pct]]
+} -result {1 0}
+
+# the self-test deck refuses netlists it cannot widen
+test mirror-selftest-no-folder {the self-test deck needs the reference netlists} -body {
+    list [catch {exec tclsh bench/prim/mirrors.tcl -selftest [file join $folder self.sp] [file join $folder none]} message] \
+        [string match "*couldn't open*" $message] [file exists [file join $folder self.sp]]
+} -result {1 1 0}
+
+test mirror-selftest-no-width {a finger line without w= is refused} -body {
+    set bare [file join $folder bare]
+    file mkdir $bare
+    foreach name [oshmatch::sweep_cells mirror] {
+        set channel [open build/spice/$name.spice]
+        set text [read $channel]
+        close $channel
+        regsub -all { w=\S+} $text {} text
+        set channel [open [file join $bare $name.spice] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    list [catch {exec tclsh bench/prim/mirrors.tcl -selftest [file join $folder bare.sp] $bare} message] \
+        [string match "no w= in *" $message] [file exists [file join $folder bare.sp]]
+} -result {1 1 0}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 if {$failed} {

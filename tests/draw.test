@@ -67,6 +67,8 @@ foreach {label generator arguments option name} {
     ring-width   ring {-type nwell -w 2 -h 2 -width 0.405}       -width  ring_nwell_2x2_t0p405
     ring-type    ring {-type nokit -w 2 -h 2}                    -type   ring_nokit_2x2
     ring-option  ring {-type nwell -w 2 -h 2 -bogus 1}           -bogus  ring_nwell_2x2
+    mirror-rows  mirror {-type n -w 1 -l 1 -ratio {1 4} -rows 2}  -rows   mirror_n_w1_l1_r1x4_rows2_half
+    mirror-ratio mirror {-type n -w 1 -l 1 -ratio {1 0}}          -ratio  mirror_n_w1_l1_r1x0_half
 } {
     test refused-$label "$generator $arguments draws and writes nothing" -body {
         set before [magic::cellname list allcells]
@@ -101,6 +103,30 @@ test ring-draws {ring writes its four files} -body {
 test ring-drc {ring_nwell_2x2 is clean in magic drc} -body {
     drc_total ring_nwell_2x2
 } -result 0
+
+test mirror-draws {mirror writes its four files} -body {
+    set name [oshmatch::mirror -type n -w 2 -l 1 -ratio {1 1}]
+    list $name [magic::cellname list exists $name] [files_of $name]
+} -result {mirror_n_w2_l1_r1x1_half mirror_n_w2_l1_r1x1_half {gds/mirror_n_w2_l1_r1x1_half.gds mag/mirror_n_w2_l1_r1x1_half.mag roles/mirror_n_w2_l1_r1x1_half.tcl spice/mirror_n_w2_l1_r1x1_half.spice}}
+
+test mirror-spice {the written mirror netlist is the hand-written deck} -body {
+    expr {[read_text [file join $::oshmatch::build spice mirror_n_w2_l1_r1x1_half.spice]] eq
+        [read_text [file join [configure -testdir] cases mirror_n_w2_l1_r1x1_half.spice]]}
+} -result 1
+
+# three and four rows have two bands of drain buses, joined by metal3 columns
+# outside the ring, which no sweep set draws
+foreach {label arguments} {
+    small     {-type n -w 2 -l 1 -ratio {1 1}}
+    rows-3    {-type n -w 1 -l 0.5 -ratio {3 6} -rows 3}
+    rows-4    {-type p -w 1 -l 0.5 -ratio {4 4 8} -rows 4 -body source}
+    narrowest {-type p -w 0.84 -l 0.505 -ratio {1 2}}
+    dummies-3 {-type n -w 0.42 -l 0.5 -ratio {2 2} -dummies 3}
+} {
+    test mirror-drc-$label "mirror $arguments is clean in magic drc" -body {
+        drc_total [oshmatch::mirror {*}$arguments]
+    } -result 0
+}
 
 test drc-sees-errors {the drc count is not zero on a metal1 sliver} -body {
     magic::load drc_probe -silent

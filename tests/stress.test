@@ -181,6 +181,24 @@ test stress-drawn-sweep {every finger of A has the {sa, sb} of every finger of B
     set wrong
 } -result {}
 
+test stress-drawn-mirrors {every finger of every group has one {sa, sb}, for every mirror of the sweep} -setup {
+    set cells [oshmatch::sweep_cells mirror]
+    exec make -s -C $root stress 2>@1
+} -body {
+    set wrong {}
+    foreach cell $cells {
+        set fingers [fingers [file join $root build stress $cell.spice]]
+        set sides [lsort -unique [lmap finger $fingers {
+            expr {[lindex $finger 0] eq "G" ? [lindex $finger 1] : [continue]}
+        }]]
+        set dummies [llength [lmap finger $fingers {expr {[lindex $finger 0] eq "G" ? [continue] : 1}}]]
+        if {[llength $sides] != 1 || $dummies == 0} {
+            lappend wrong "$cell: $sides, $dummies dummies"
+        }
+    }
+    set wrong
+} -result {}
+
 test stress-drawn-no-layout {a cell with no layout fails with one line} -body {
     set ::env(OSHMATCH_BUILD) [file join $work empty]
     set ::env(OSHMATCH_CELLS) $small

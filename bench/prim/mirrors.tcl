@@ -1,0 +1,161 @@
+# tclsh bench/prim/mirrors.tcl [-selftest DECK NETLIST_FOLDER | -expected]
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root gen load.tcl]
+
+# current a unit, and the volts that the diode must leave between its gate
+# and the other rail for the stack that the mirror feeds (an input pair's
+# VGS near 1 V and two VDSAT of about 0.25 V)
+set unit 10u
+set headroom 1.5
+
+# one mirror; the reference takes K1 units into G (out of G for a pfet
+# mirror) and every output drain is held at V(G) through an ammeter
+proc mirror_block {index name o} {
+    set k $index
+    set ratio [dict get $o ratio]
+    set type [dict get $o type]
+    set rail [expr {$type eq "n" ? "0" : "vdd"}]
+    set text "\n* $name\n"
+    set pins {}
+    foreach port [oshmatch::mirror_ports $o] {
+        switch -glob -- $port {
+            G {lappend pins g$k}
+            D* {lappend pins d${k}_[string range $port 1 end]}
+            S {lappend pins $rail}
+            VSUB {lappend pins 0}
+            VNW {lappend pins vdd}
+        }
+    }
+    append text "x$k [join $pins] $name\n"
+    set reference "[lindex $ratio 0]*unit"
+    if {$type eq "n"} {
+        append text "iref$k vdd g$k {$reference}\n"
+    } else {
+        append text "iref$k g$k 0 {$reference}\n"
+    }
+    for {set out 2} {$out <= [llength $ratio]} {incr out} {
+        append text "e${k}_$out h${k}_$out 0 g$k 0 1\n"
+        append text "vm${k}_$out h${k}_$out d${k}_$out 0\n"
+    }
+    return $text
+}
+
+# ratio error of every output, then the diode voltage against the headroom
+proc measure_block {index name o} {
+    set k $index
+    set ratio [dict get $o ratio]
+    set type [dict get $o type]
+    set sense [expr {$type eq "n" ? "" : "-"}]
+    set text ""
+    for {set out 2} {$out <= [llength $ratio]} {incr out} {
+        set expected "[lindex $ratio [expr {$out - 1}]] * unit"
+        append text "let r${k}_$out = 100 * (${sense}i(vm${k}_$out) / ($expected) - 1)\n"
+        append text "echo \"ratio_err_pct = \$&r${k}_$out\"\n"
+    }
+    if {$type eq "n"} {
+        append text "let vgs$k = v(g$k)\n"
+    } else {
+        append text "let vgs$k = v(vdd) - v(g$k)\n"
+    }
+    append text "let room$k = v(vdd) - vgs$k\n"
+    append text "echo \"diode_vgs_v = \$&vgs$k\"\n"
+    append text "if room$k < headroom\n"
+    append text "  echo \"headroom too small: $name has |VGS| = \$&vgs$k V, which leaves \$&room$k V of the supply, at least \$&headroom V needed\"\n"
+    append text "  let failed = failed + 1\n"
+    append text "end\n"
+    return $text
+}
+
+proc deck {title mirrors {extra ""}} {
+    set text "* $title\n"
+    append text ".param vdd=3.3 unit=$::unit\n"
+    append text $extra
+    append text "vdd vdd 0 {vdd}\n"
+    # magic names the p substrate under a pfet cell VSUBS and ties it to
+    # nothing but capacitors, so it is held at ground here
+    append text ".global vsubs\n"
+    append text "vsubs vsubs 0 0\n"
+    set control ""
+    set k 0
+    foreach {name o} $mirrors {
+        incr k
+        append text [mirror_block $k $name $o]
+        append control [measure_block $k $name $o]
+    }
+    append text "\n.option reltol=1e-6 abstol=1e-15 vntol=1e-9\n"
+    append text ".control\n"
+    # bsim4 takes two threads unless told
+    append text "set num_threads=1\n"
+    append text "op\n"
+    append text "let unit = $::unit\n"
+    append text "let headroom = $::headroom\n"
+    append text "let failed = 0\n"
+    append text $control
+    append text "if failed > 0\n  quit 1\nend\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+proc sweep_mirrors {} {
+    set mirrors {}
+    foreach {generator arguments} $::oshmatch::sweep {
+        if {$generator eq "mirror"} {
+            set o [oshmatch::options mirror [oshmatch::mirror_defaults] $arguments]
+            lappend mirrors [oshmatch::mirror_name $o] $o
+        }
+    }
+    return $mirrors
+}
+
+# a copy of a reference netlist, renamed, with the fingers of one group at
+# 1.01 times their width
+proc widened {path name group suffix} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set letter [oshmatch::group_letter $group]
+    set out {}
+    set changed 0
+    foreach line [split [string trimright $text \n] \n] {
+        if {[regexp -nocase "^\\.(subckt|ends) $name\\M" $line]} {
+            regsub "$name\\M" $line $name$suffix line
+        } elseif {[regexp "^X$letter\\d+ " $line]} {
+            if {![regexp {^(.* w=)(\S+)( .*)$} $line - head w tail]} {
+                error "no w= in '$line' of $path"
+            }
+            set line "$head[expr {$w * 1.01}]$tail"
+            incr changed
+        }
+        lappend out $line
+    }
+    if {!$changed} {
+        error "$path holds no finger of group $letter"
+    }
+    return [join $out \n]\n
+}
+
+# hand values of the self-test: the first output widened reads +1 % and the
+# others 0; the reference widened gives every output 100 (1 / 1.01 - 1)
+if {[lindex $argv 0] eq "-expected"} {
+    set values {}
+    foreach {name o} [sweep_mirrors] {
+        set outputs [expr {[llength [dict get $o ratio]] - 1}]
+        lappend values 1 {*}[lrepeat [expr {$outputs - 1}] 0]
+        lappend values {*}[lrepeat $outputs [format %.2f [expr {100 * (1 / 1.01 - 1)}]]]
+    }
+    puts [join $values]
+} elseif {[lindex $argv 0] eq "-selftest"} {
+    lassign $argv - path folder
+    set extra ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
+    set mirrors {}
+    foreach {name o} [sweep_mirrors] {
+        set netlist [file join $folder $name.spice]
+        append extra [widened $netlist $name 2 _out] [widened $netlist $name 1 _ref]
+        lappend mirrors ${name}_out $o ${name}_ref $o
+    }
+    oshmatch::write_text $path [deck "self-test of the mirror ratio measurement" $mirrors $extra]
+} else {
+    set text [deck "ratio error of every mirror cell, generated by bench/prim/mirrors.tcl" [sweep_mirrors]]
+    oshmatch::write_text [file join $root bench prim mirrors.sp] $text
+}

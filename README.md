@@ -11,8 +11,9 @@ rows by `signoff`.
 The plan has four parts: mismatch constants from the PDK's Monte Carlo models,
 the primitive generators, a programmable-gain amplifier built from them, and
 its hand-over views. This tree holds the drawing library, the two guard rings,
-the `abba` and `cc2d` differential pairs, the mismatch constants of the two MOS types and
-of `res_high_po`, and the sizing procs.
+the `abba` and `cc2d` differential pairs, the ratioed current mirror, the
+mismatch constants of the two MOS types and of `res_high_po`, and the sizing
+procs.
 
 ## Commands
 
@@ -27,7 +28,7 @@ calls `make test` with an empty HOME, prints `signoff/pending` and the minutes
 of each stage, and ends with a line `N passed, N failed`.
 
 Other targets: `make cells`, `make stress` (the annotated rc netlists of the
-pairs in `build/stress/`, one Magic a cell, `JOBS` at a time), `make check`
+pairs and mirrors in `build/stress/`, one Magic a cell, `JOBS` at a time), `make check`
 (unit tests, generated files, self-tests, ring ports, `make pytest`), `make
 mismatch-check` (the mismatch study at N = 500, as `make test` runs it) and
 `make signoff`. `make nets` writes `build/nets.rst`
@@ -66,6 +67,7 @@ fingers in parallel, so its total W is fingers times `-w`.
 | `pair_cc2d_p_w2_l1_f4_bs` | pfet | 2 | 1 | 4 | 8 | 8 | well tied to the common source |
 | `pair_cc2d_n_w10_l1_f10` | nfet | 10 | 1 | 10 | 100 | 100 | five fingers a device in each row |
 | `pair_cc2d_p_w10_l1_f20` | pfet | 10 | 1 | 20 | 200 | 200 | near the input pair of the amplifier |
+| `mirror_*` | | | | | | | ratioed mirrors, in the table below |
 | `ring_ptap_*` | | | | | | | p-tap guard ring around a W by H box, four sizes |
 | `ring_nwell_*` | | | | | | | n-well with an n-tap ring, four sizes |
 
@@ -107,6 +109,33 @@ Dummy strips join the side of the ring along the edge of their diffusion away
 from the gate contacts. Ports sit at the middle of the lower drain and gate
 buses.
 
+A mirror's `-ratio {K1 K2 ..}` gives the unit count of each group, group 1
+(A) being the reference and groups 2 on (B, C, ..) the outputs, and `-w` is
+the width of a unit. Where a group has an odd count in a row, every unit is
+drawn as two fingers at half width, and the name ends in `_half`.
+
+| cell | type | unit W (um) | L (um) | ratio | rows | drawn fingers (A, B, C) | finger W (um) | notes |
+|---|---|---|---|---|---|---|---|---|
+| `mirror_n_w2_l1_r1x1_half` | nfet | 2 | 1 | 1:1 | 1 | 2, 2 | 1 | |
+| `mirror_n_w2_l2_r1x4_half` | nfet | 2 | 2 | 1:4 | 1 | 2, 8 | 1 | |
+| `mirror_p_w2_l1_r1x3_half` | pfet | 2 | 1 | 1:3 | 1 | 2, 6 | 1 | odd counts, split |
+| `mirror_p_w4_l1_r1x2x8_half_bs` | pfet | 4 | 1 | 1:2:8 | 1 | 2, 4, 16 | 2 | bias distribution, well tied to S |
+| `mirror_n_w1_l0p5_r4x4_rows2_d2` | nfet | 1 | 0.5 | 4:4 | 2 | 4, 4 | 1 | two dummies at each row end |
+| `mirror_p_w2_l0p5_r2x4` | pfet | 2 | 0.5 | 2:4 | 1 | 2, 4 | 2 | even counts, not split |
+
+A mirror row holds its fingers two to a diffusion island about a shared
+source, as the pair does, so every finger of every group has the same `sa`
+and `sb`. The groups are interdigitated so that each row is its own mirror
+image, which puts every group's centroid at the middle of the row. A dummy
+island closes each row end. From the bottom up run the G bus, the first row
+(gate contacts below), the buses S, D1 (the reference drains) and D2 to Dn,
+the second row (gate contacts above), the next G bus, and so on. A metal3
+strap at the middle joins every G and D1 bus, and the G pin sits on it, so
+that no current flows along a gate bus. The other pins sit at the middle of
+the lowest bus of their net. With three rows or more, metal3 columns outside
+the ring join the S and output buses of each band. Details and letter maps
+are in `doc/design.rst`.
+
 | pin | pair |
 |---|---|
 | DA, DB | drains of A and B |
@@ -115,6 +144,14 @@ buses.
 | VSUB | p-tap ring, body of the nfets (n pairs) |
 | VNW | n-well ring, body of the pfets (p pairs with `-body ring`) |
 
+| pin | mirror |
+|---|---|
+| G | gates and the reference drains; the reference current enters here (leaves, for a pfet mirror) |
+| D2 to Dn | output drains |
+| S | sources |
+| VSUB | p-tap ring, body of the nfets (n mirrors) |
+| VNW | n-well ring, body of the pfets (p mirrors with `-body ring`) |
+
 The subcircuit ports come in this order:
 
 | cells | ports |
@@ -122,6 +159,9 @@ The subcircuit ports come in this order:
 | nfet pairs (`abba` and `cc2d`) | DA DB GA GB S VSUB |
 | pfet pairs, `-body ring` | DA DB GA GB S VNW |
 | pfet pairs, `-body source` (`_bs`) | DA DB GA GB S |
+| nfet mirrors | G D2 .. Dn S VSUB |
+| pfet mirrors, `-body ring` | G D2 .. Dn S VNW |
+| pfet mirrors, `-body source` (`_bs`) | G D2 .. Dn S |
 | `ring_ptap_*` | VSUB |
 | `ring_nwell_*` | VNW |
 
@@ -131,6 +171,7 @@ Calling a generator from Magic:
 source gen/load.tcl
 oshmatch::pair -type n -w 4 -l 2 -fingers 4
 oshmatch::pair -pattern cc2d -type p -w 10 -l 1 -fingers 20
+oshmatch::mirror -type p -w 4 -l 1 -ratio {1 2 8} -body source
 oshmatch::ring -type nwell -w 20 -h 12
 ```
 
@@ -142,11 +183,15 @@ with one line that names it and its range, and nothing is drawn.
 
 From `make signoff` on this tree (`signoff run signoff/primitives.toml`,
 verdict SIGNOFF OPEN): every cell is clean in Magic's and KLayout's DRC, and
-the twelve pairs (seven `abba`, five `cc2d`) pass LVS and extraction with
-`parasitics = "rc"`. The pairs are signed off on the netlists of `make stress`,
-Magic's rc extraction with `sa` and `sb` of every finger measured from the
-layout, where `pair_offset_sys` lies within 0.32 uV of zero at every corner and
-temperature against the limit of 0.1 mV (the `cc2d` cells within 0.073 uV). The
+the twelve pairs (seven `abba`, five `cc2d`) and six mirrors pass LVS and
+extraction with `parasitics = "rc"`. The pairs and mirrors are signed off on
+the netlists of `make stress`, Magic's rc extraction with `sa` and `sb` of
+every finger measured from the layout, where `pair_offset_sys` lies within
+0.32 uV of zero at every corner and temperature against the limit of 0.1 mV
+(the `cc2d` cells within 0.073 uV), and `mirror_ratio_err` lies within
+-0.0001 and +0.0213 % against the limit of 0.5 %. The planted
+`half_width_output` fault (two output fingers at half width) reads -10.4 to
+-22.3 % and is caught. The
 planted `shared_diffusion` fault (the old single diffusion) reads -0.31 to
 -4.64 mV and is caught. The planted `grouped_fingers` fault reads at most
 0.0115 mV on the island pair, is no longer caught, and stays on
