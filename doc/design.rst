@@ -165,6 +165,74 @@ The ring, the dummies and the bands dominate these small cells. Each bus
 band takes 0.7 um a bus and each row end a dummy island, so the share of the
 gate area grows with W, L and the finger count.
 
+The resistor array
+------------------
+
+``oshmatch::resarray -width W -l L -groups {K1 K2 ..} -wiring separate|chain
+-half 0|1 -rows R -dummies D`` draws K1 to Kn units of ``res_high_po`` at one
+of the kit's widths (0.69, 1.41, 2.85 or 5.73 um). Each element is an
+``xhrpoly`` body between two ``xpc`` heads of 2.16 um (the 2.0 um licon
+slot and li.5 on each side), with li over the head, an mcon band along its
+outer end and metal1 over it. Magic's extraction reports the body and 0.08 um
+into each head as the kit's l, so the body is drawn 0.16 um shorter than
+``-l``. The shortest l is 0.51 um, because Magic's poly.1a check takes a
+body under 0.35 um in either direction as too narrow. With ``-half 1`` every
+unit is two elements of half that l in series, so that each group has an even
+count (finding R5). Elements stand on a pitch of the width plus 0.6 um, a
+dummy element closes each row end with both heads on VSUB, and a p-tap ring
+sits 0.6 um outside (poly.9 asks 0.48 um from the resistor to diffusion).
+
+The groups are placed as in the mirror, so that every row is its own mirror
+image and every group has its centre at the middle of the array. One odd
+count may take the middle. Groups with one element on each side stand next to
+the middle, which keeps the two halves of the string's one-unit segments
+close together. Letter maps of the sweep, one letter an element and d a
+dummy:
+
+================================================ ====================================
+cell                                             row
+================================================ ====================================
+``resarray_w1p41_l7p5_a8b8``                     dABABABABBABABABAd
+``resarray_w0p69_l3p5_a1b4``                     dBBABBd
+``resarray_w1p41_l6p26_a8b4c2d1e1_chain_half``   dABACABAABACABADEEDABACABAABACABAd
+``resarray_w5p73_l10_a1b2``                      dBABd
+``resarray_w2p85_l5_a4b4_rows2``                 dABBAd (two rows)
+================================================ ====================================
+
+Every head has exactly one connection: a metal1 column of the head's width
+down or up to a metal2 track (1.6 um wide, 0.3 um apart) in the band below or
+above its row, with a via array over the track. A group's elements are joined
+in series from left to right, each link a track between the two heads it
+joins. The two ends of a group end on short track stubs that hold its pins.
+Every unit thus has two heads, two vias and two half-links, and a group of K
+units has K times the wiring of one unit apart from the lengths of its tracks.
+Tracks are given out left to right, each to the first track of its band that
+is free. With ``-wiring chain`` the groups run in series in the order given,
+each from the end where the one before stopped, and each tap sits halfway
+along the track between two groups, so that both share that link. Taps are
+named by the units below them (T8, T4, T2 and T1 for the amplifier's string).
+
+Two rows share the band between them. Its lower tracks serve the heads of
+row 0 and its upper tracks those of row 1, so that no two columns meet, and a
+link from row 0 to row 1 runs on a lower track to its row 1 head and rises
+there on metal3 to a stub on an upper track. A group enters each row from the
+side that leaves it on that band, which every count allows for separate
+groups. A chain across two rows needs an even count of every group in a row,
+and more than two rows would need links across rows, so both are refused.
+
+The mcon band matters to the extraction. With mcon over the whole head,
+Magic's resistance extraction gives a pin on the lower head of an element
+11.5 ohm and one on its upper head 1.7 ohm (1.41 um element, ``extresist`` on
+a test cell), because it places the contact and the device terminal unlike
+in the two heads. That alone put the 1:4 array at +0.24 %. With mcon along
+the outer end of both heads, each reads 5.34 ohm.
+
+The reference netlist holds every element on its own line as the kit's
+``sky130_fd_pr__res_high_po_W`` subcircuit at the element's l, with the inner
+nodes of each group numbered, and every dummy. LVS merges series elements on
+both sides alike, and signoff compares the merged length, which the planted
+faults below show.
+
 Diffusion-edge stress
 ---------------------
 
@@ -483,3 +551,88 @@ drawn as before. In the others one of 8, 6 and 4 output fingers' worth of
 width is lost, -12.5, -16.7 and -25 % by hand. The narrower fingers carry more
 than half the current of a full one in the models, so the row reads somewhat
 less, and the fault is caught 21 to 45 times over the limit.
+
+Resistor ratio
+--------------
+
+``bench/prim/resarrays.sp`` is written by ``bench/prim/resarrays.tcl`` from
+the sweep. A separate array has 1 V across each group, from its pin 1 to its
+pin 2 at ground, and a group's resistance is 1 V over its current. A chain
+has 1 V from TOP to BOT with its taps open, and a segment's resistance is its
+share of the voltage times the chain's resistance. ``ratio_err_pct`` of group
+k is 100 ((R_k / R_1) / (K_k / K_1) - 1), one value for each group after the
+first, and ``unit_ohm`` is R_1 / K1.
+
+The self-test (``make selftest``) runs the deck on copies of the reference
+netlists in which the first unit of the last group (both halves of it in a
+half-unit array), then of group 1, is twice as long. By hand, with the kit's
+model at tt (a body of 325 ohm/sq over l + 0.247 um and w - 0.001 um, and a
+head of 345.83 ohm um over w + 0.155 um), the lengthened unit adds its body
+share s of the unit resistance, so the last group reads 100 s / K and every
+other group 100 (1 / (1 + s / K1) - 1). For the 1:1 array of 8 units
+s = 0.861, so +10.77 % (the 9/8 - 1 = 12.5 % of a unit without heads), and
+-9.72 % the other way. The self-test reads these within 0.03 % and allows
+0.1 %.
+
+Results of ``make signoff`` on Magic's rc extraction, in %, from
+``build/signoff/primitives/spec/resarrays/*/run.log``. The limit is 0.2 %.
+
+================================================ ========= ========= ========= ========= ========= =========
+cell and group                                   tt -40    tt 125    ss_hi -40 ss_hi 125 ff_lo -40 ff_lo 125
+================================================ ========= ========= ========= ========= ========= =========
+resarray_w1p41_l7p5_a8b8 B                       0.0001    0.0001    0.0001    0.0001    0.0002    0.0002
+resarray_w0p69_l3p5_a1b4 B                       0.0199    0.0185    0.0178    0.0166    0.0228    0.0212
+resarray_w1p41_l6p26_a8b4c2d1e1_chain_half B     0.0352    0.0329    0.0313    0.0292    0.0407    0.0380
+resarray_w1p41_l6p26_a8b4c2d1e1_chain_half C     0.1019    0.0952    0.0906    0.0845    0.1177    0.1100
+resarray_w1p41_l6p26_a8b4c2d1e1_chain_half D     0.0781    0.0729    0.0694    0.0648    0.0902    0.0843
+resarray_w1p41_l6p26_a8b4c2d1e1_chain_half E     0.0310    0.0290    0.0276    0.0257    0.0358    0.0335
+resarray_w5p73_l10_a1b2 B                        0.0402    0.0371    0.0354    0.0327    0.0468    0.0433
+resarray_w2p85_l5_a4b4_rows2 B                   -0.0062   -0.0057   -0.0055   -0.0051   -0.0072   -0.0067
+================================================ ========= ========= ========= ========= ========= =========
+
+What remains is the length of the tracks. A group whose elements lie further
+apart has longer links for each unit. The string's C segment, two units whose
+four halves are spread over the row, is the largest at 0.118 %, at ff_lo
+where the units are lowest. With 0.8 um tracks a trial extraction of the same
+placement read 0.19 % at tt (``signoff extract`` and the deck by hand, not
+kept), so the tracks were widened to 1.6 um. The errors scale with the wiring over the unit
+resistance and so are largest at ff_lo, -40 C.
+
+The unit resistance from the same runs against the hand value of the kit's
+model, which adds the corner's sheet resistance (370 ohm/sq at ss_hi, 277 at
+ff_lo), head resistance (1.125 and 0.875 times) and poly width (``sw_polycd``
+of +5.5 nm at ss and -5.5 nm at ff, which widens the body by 0.011 um or
+narrows it by that) and the body's temperature terms (0.514e-3/K and
+1.22e-6/K² about 30 C). The head has no temperature term in the model.
+
+================================================ ========= ========= ========= ========= ========= =========
+cell, ohm a unit, extracted / hand               tt -40    tt 125    ss_hi -40 ss_hi 125 ff_lo -40 ff_lo 125
+================================================ ========= ========= ========= ========= ========= =========
+resarray_w1p41_l7p5_a8b8                         1966/1954 2126/2115 2216/2205 2398/2386 1695/1684 1833/1822
+resarray_w0p69_l3p5_a1b4                         2146/2124 2304/2283 2397/2376 2575/2554 1870/1848 2007/1985
+resarray_w1p41_l6p26_a8b4c2d1e1_chain_half       1976/1953 2116/2093 2224/2201 2382/2359 1711/1688 1831/1808
+resarray_w5p73_l10_a1b2                          629/623   681/675   713/707   772/766   539/533   584/578
+resarray_w2p85_l5_a4b4_rows2                     703/696   757/749   795/787   856/848   605/598   651/644
+================================================ ========= ========= ========= ========= ========= =========
+
+The extraction reads 6 to 23 ohm a unit above the model at every corner,
+about 5.5 ohm for each head with its via and half a link, which is the
+wiring that the reference netlist does not hold.
+
+``tests/faults/long_string_unit.patch`` draws the first unit of the first
+group of every chain (both halves of one unit of the string's 8-unit segment)
+with its body twice as long, and writes those elements at twice their l, so
+that LVS, which compares the merged length of each segment within 1 %, stays
+clean. Group 1 is the lengthened segment, so every other segment reads low.
+By hand the unit adds 2 x 325 x 2.97 / 1.409 = 1370 ohm to about 16.2 kohm,
+so the others read 100 (1 / 1.085 - 1) = -7.8 %. The row read, in the same run
+(``build/signoff/primitives/faults/long_string_unit/run/spec/resarrays/``),
+-7.59 to -7.90 % on every other segment at every corner and temperature, and
+left the arrays without a chain as they were. The issue's +12.5 % is the
+reading of that segment against the others with no heads, the opposite sense
+of the row's reference to group 1.
+
+``tests/faults/long_string_unit_layout.patch`` draws the same unit long in
+the layout alone. ``make signoff`` then fails LVS on the string
+(``XA1 is res_high_po W=1.41 L=50.08 in the schematic and W=1.41 L=56.02 in
+the layout``), so a unit drawn long by itself cannot reach the ratio row.

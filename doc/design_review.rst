@@ -6,10 +6,11 @@ their fixes are part of the architecture and of the locked files in
 ``signoff/``. Each entry gives the case that fails, the fix, and the test or
 run that covers it. Steps are those of the project's order of work.
 
-The present landing holds steps 1 to 5. It contains the drawing library in
+The present landing holds steps 1 to 6. It contains the drawing library in
 ``gen/``, the ``pair`` generator drawn as diffusion islands in one row
-(``abba``) or two (``cc2d``), the ratioed ``mirror`` generator, the p-tap and
-n-well guard rings, and their 26 sweep cells, which ``signoff
+(``abba``) or two (``cc2d``), the ratioed ``mirror`` generator, the
+``resarray`` generator, the p-tap and n-well guard rings, and their 31 sweep
+cells, which ``signoff
 run signoff/primitives.toml`` takes through DRC, LVS and extraction (the eight
 lone rings stay open under LVS, which refuses a cell with no device, and
 ``make rings`` checks their ports instead). The pairs are signed off on the
@@ -19,11 +20,14 @@ every finger, and so are the mirrors. The testbench ``bench/prim/pairs.sp`` give
 with a 1 mV source in series with one gate and -1 mV with the source in series
 with the other. ``bench/prim/mirrors.sp`` gives ``mirror_ratio_err``, and its
 self-test must read about +1 % with the first output 1.01 times as wide and
--0.99 % with the reference 1.01 times as wide. ``.ci/run`` prints the minutes of each stage. Steps 2 and 3,
+-0.99 % with the reference 1.01 times as wide. ``bench/prim/resarrays.sp``
+gives ``res_ratio_err``, and its self-test must read the hand value, from the
+kit's sheet and head resistance, with one unit of the last group and then of
+group 1 twice as long. ``.ci/run`` prints the minutes of each stage. Steps 2 and 3,
 the mismatch constants of the two MOS types and of ``res_high_po`` with the
 sizing procs, are in ``mismatch/`` with ``doc/mismatch.rst``. The PGA, the
-geometric checker and the ``resarray`` and ``caparray`` generators do not
-exist yet, so most entries name the step that will cover them.
+geometric checker and the ``caparray`` generator do not exist yet, so most
+entries name the step that will cover them.
 
 Findings
 --------
@@ -109,9 +113,13 @@ Findings
        ``tests/mirror.test`` (``gates-sweep-centroids``) checks that every
        group of every sweep mirror has one centroid in x and y from the
        drawn positions, and ``mirror_ratio_err`` holds on the extraction
-       (at most 0.0213 %). In step 8 the checker runs on the 1:3 mirror
-       cell. In steps 13 and 14 it runs on the string cell, followed by the
-       gain-step rows.
+       (at most 0.0213 %). The resistor array draws each unit as two
+       series half-units with ``-half 1``, and the string cell
+       ``resarray_w1p41_l6p26_a8b4c2d1e1_chain_half`` holds 16, 8, 4, 2 and 2
+       halves about its middle (``tests/resarray.test``,
+       ``centres-sweep``), where ``res_ratio_err`` reads at most 0.118 %.
+       In step 8 the checker runs on the 1:3 mirror and the string cell. In
+       steps 13 and 14 the gain-step rows follow.
    * - R6
      - medium
      - A constant-gm core in strong inversion gives a current in proportion
@@ -320,3 +328,49 @@ review reproduced F1 and F2 with simulations and F4 from the extraction. The run
        W·L a side, says where the buses end and why, and gives the port
        order of each pin set.
      - Read in the README.
+
+Schematic probe of the amplifier
+--------------------------------
+
+A probe of the two-stage op-amp with ideal bias currents was run against the
+budget before the topology study. The amplifier is not built yet, so these
+entries name the steps that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - id
+     - severity
+     - case
+     - fix
+     - covered by
+   * - S1
+     - high
+     - With the first sizes (PMOS pair 200 um², NMOS load 20 um²) and a gm
+       ratio of the load to the pair of 0.42, the random offset sigma is
+       about 1.6 mV against the budget of 1.2 mV.
+     - The load mirror is sized together with the pair by the sizing proc,
+       and the study prints each contribution.
+     - Not built yet. The sizing procs exist (``mismatch/size.tcl``). The
+       study's offset table in step 9, then the 40-sample row and the
+       300-sample run of R2.
+   * - S2
+     - high
+     - A 40 kohm string costs 6 degrees of phase margin at the 6 dB code, and
+       80 kohm costs 18 degrees, at the fastest point.
+     - The string is at most about 32 kohm, with units near 2 kohm
+       (``res_high_po`` is about 325 ohm/sq).
+     - In part. The string cell ``resarray_w1p41_l6p26_a8b4c2d1e1_chain_half``
+       has units of 2000 ohm at tt and 30 C by hand from the kit's model
+       (``tests/resarray.test``, ``sweep-resarray-sets``), and 1976 and
+       2116 ohm at tt, -40 and 125 C, after extraction (1711 to 2382 ohm over
+       the corners, ``make signoff``), so 16 units make about 32 kohm. ``pm_worst_code_deg`` on the schematic and
+       after extraction is not built yet (steps 10 and 14).
+   * - S3
+     - medium
+     - With ideal bias the slowest point is 125 C (22 MHz at ss, high R and
+       C, 2.7 V), not -40 C as the budget first said.
+     - The study finds the slowest point with the real bias core at both
+       temperatures.
+     - Not built yet. The study's GBW table at both temperatures, step 9.

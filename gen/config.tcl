@@ -25,6 +25,10 @@ deck = \"bench/prim/pairs.sp\"
 name = \"mirrors\"
 deck = \"bench/prim/mirrors.sp\"
 
+\[\[bench\]\]
+name = \"resarrays\"
+deck = \"bench/prim/resarrays.sp\"
+
 # fingers grouped instead of interleaved: seen only through wiring resistance
 \[\[fault\]\]
 name = \"grouped_fingers\"
@@ -45,6 +49,20 @@ name = \"half_width_output\"
 patch = \"tests/faults/half_width_output.patch\"
 build = \"make stress\"
 fails = \"spec:mirror_ratio_err\"
+
+# one unit of the string's 8-unit segment twice as long, drawn and written
+\[\[fault\]\]
+name = \"long_string_unit\"
+patch = \"tests/faults/long_string_unit.patch\"
+build = \"make cells\"
+fails = \"spec:res_ratio_err\"
+
+# the same unit long in the layout alone: the merged series length differs
+\[\[fault\]\]
+name = \"long_string_unit_layout\"
+patch = \"tests/faults/long_string_unit_layout.patch\"
+build = \"make cells\"
+fails = \"lvs\"
 "
 set root [file dirname [file dirname [file normalize [info script]]]]
 oshmatch::write_text [file join $root signoff primitives.toml] $text

@@ -70,6 +70,10 @@ proc oshmatch::cell_open {name} {
     magic::units internal
     magic::snap internal
     if {[magic::cellname list exists $name] ne "0"} {
+        # magic's background drc may still be reading the cell, and deleting
+        # it under the checker or on show crashes magic at times
+        magic::drc catchup
+        magic::load oshmatch_blank -silent
         magic::cellname delete $name
     }
     magic::load $name -silent
@@ -141,6 +145,19 @@ proc oshmatch::need_count {caller name value least {step 1}} {
     }
     if {![regexp {^(0|[1-9][0-9]{0,5})$} $value] || $value < $least || $value % $step} {
         error "$caller: -$name [shown $value], allowed $range"
+    }
+}
+
+# a list of two or more unit counts
+proc oshmatch::need_counts {caller name value} {
+    set range "two or more whole numbers from 1 to 9999"
+    if {[catch {llength $value} size] || $size < 2} {
+        error "$caller: -$name [expr {$value eq "" ? "has no value" : "{$value} is not a list of counts"}], allowed $range"
+    }
+    foreach count $value {
+        if {![regexp {^[1-9][0-9]{0,3}$} $count]} {
+            error "$caller: -$name {$value} holds the count $count, allowed $range"
+        }
     }
 }
 

@@ -17,15 +17,7 @@ proc oshmatch::mirror_check {caller o} {
     need_choice $caller type $type {n p}
     need_size $caller w $w [rule difftap.2]
     need_size $caller l $l [rule poly.13]
-    set counts "two or more whole numbers from 1 to 9999"
-    if {[catch {llength $ratio} groups] || $groups < 2} {
-        error "$caller: -ratio [expr {$ratio eq "" ? "has no value" : "{$ratio} is not a list of counts"}], allowed $counts"
-    }
-    foreach count $ratio {
-        if {![regexp {^[1-9][0-9]{0,3}$} $count]} {
-            error "$caller: -ratio {$ratio} holds the count $count, allowed $counts"
-        }
-    }
+    need_counts $caller ratio $ratio
     need_count $caller rows $rows 1
     need_count $caller dummies $dummies 1
     if {$type eq "n"} {
@@ -106,10 +98,34 @@ proc oshmatch::group_letter {group} {
 }
 
 # groups of one row left to right: the left half spreads each group evenly,
-# taking at each place the group furthest behind its share, and the right
-# half is its mirror image
-proc oshmatch::mirror_sequence {counts} {
+# taking at each place the group furthest behind its share, the group of odd
+# count (one at most) takes the middle, and the right half is the mirror
+# image. With inner, groups of one element a side stand next to the middle
+# instead, so that their two elements lie close together
+proc oshmatch::centred_sequence {counts {inner 0}} {
     set half [lmap count $counts {expr {$count / 2}}]
+    set close {}
+    if {$inner} {
+        set group 0
+        foreach share $half {
+            incr group
+            if {$share == 1} {
+                lappend close $group
+            }
+        }
+        set half [lmap share $half {expr {$share == 1 ? 0 : $share}}]
+    }
+    set middle {}
+    set group 0
+    foreach count $counts {
+        incr group
+        if {$count % 2} {
+            lappend middle $group
+        }
+    }
+    if {[llength $middle] > 1} {
+        error "centred_sequence: counts $counts have more than one odd count"
+    }
     set total [tcl::mathop::+ {*}$half]
     set placed [lrepeat [llength $half] 0]
     set left {}
@@ -128,7 +144,8 @@ proc oshmatch::mirror_sequence {counts} {
         lappend left $best
         lset placed [expr {$best - 1}] [expr {[lindex $placed [expr {$best - 1}]] + 1}]
     }
-    return [concat $left [lreverse $left]]
+    set left [concat $left $close]
+    return [concat $left $middle [lreverse $left]]
 }
 
 # rows of islands, lowest first, each {gate nets} {strip nets}: a dummy island
@@ -139,7 +156,7 @@ proc oshmatch::mirror_rows {o} {
     set ring [pair_ring_net $o]
     set end [list [lrepeat $dummies $ring] [lrepeat [expr {$dummies + 1}] $ring]]
     set islands [list $end]
-    foreach {left right} [mirror_sequence [lindex [mirror_split $o] 0]] {
+    foreach {left right} [centred_sequence [lindex [mirror_split $o] 0]] {
         lappend islands [list {G G} [list D$left S D$right]]
     }
     lappend islands $end

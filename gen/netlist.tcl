@@ -54,6 +54,25 @@ proc oshmatch::netlist_mirror {name o} {
     return $text
 }
 
+proc oshmatch::netlist_resarray {name o} {
+    set model [res_model $o]
+    set l [fmt [res_element_l $o]]
+    set text "* $name: written by gen/netlist.tcl from the parameters of gen/resarray.tcl\n"
+    append text ".subckt $name [join [resarray_ports $o]]\n"
+    set row [resarray_row $o]
+    set k 0
+    foreach entry [dict get [resarray_layout $o] nets] {
+        lassign $entry element from to
+        append text "X[group_letter [lindex $row [lindex $element 1]]][incr k] $from $to VSUB $model l=$l\n"
+    }
+    set dummies [expr {[dict get $o rows] * 2 * [dict get $o dummies]}]
+    for {set d 0} {$d < $dummies} {incr d} {
+        append text "XDUM[incr k] VSUB VSUB VSUB $model l=$l\n"
+    }
+    append text ".ends $name\n"
+    return $text
+}
+
 proc oshmatch::netlist_ring {name net} {
     return "* $name: written by gen/netlist.tcl, a guard ring holds no device\n.subckt $name $net\n.ends $name\n"
 }

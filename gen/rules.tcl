@@ -30,6 +30,7 @@ namespace eval oshmatch {
         licon.9       0.235
         licon.11      0.055
         licon.14      0.19
+        licon.1c      2.0
 
         li.1          0.17
         li.3          0.17

@@ -20,6 +20,11 @@ namespace eval oshmatch {
         mirror {-type p -w 4 -l 1 -ratio {1 2 8} -body source}
         mirror {-type n -w 1 -l 0.5 -ratio {4 4} -rows 2 -dummies 2}
         mirror {-type p -w 2 -l 0.5 -ratio {2 4}}
+        resarray {-width 1.41 -l 7.5 -groups {8 8}}
+        resarray {-width 0.69 -l 3.5 -groups {1 4}}
+        resarray {-width 1.41 -l 6.26 -groups {8 4 2 1 1} -wiring chain -half 1}
+        resarray {-width 5.73 -l 10 -groups {1 2}}
+        resarray {-width 2.85 -l 5 -groups {4 4} -rows 2}
         ring {-type ptap -w 2 -h 2}
         ring {-type ptap -w 6 -h 3}
         ring {-type ptap -w 20 -h 12}
@@ -39,6 +44,9 @@ proc oshmatch::sweep_name {generator arguments} {
         }
         mirror {
             return [mirror_name [options mirror [mirror_defaults] $arguments]]
+        }
+        resarray {
+            return [resarray_name [options resarray [resarray_defaults] $arguments]]
         }
         ring {
             variable ring_width

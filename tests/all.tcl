@@ -17,6 +17,7 @@ set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 set suites [list \
     gen.test [list [info nameofexecutable] tests/gen.test] \
     mirror.test [list [info nameofexecutable] tests/mirror.test] \
+    resarray.test [list [info nameofexecutable] tests/resarray.test] \
     checks.test [list [info nameofexecutable] tests/checks.test] \
     stress.test [list [info nameofexecutable] tests/stress.test] \
     nets.test [list [info nameofexecutable] tests/nets.test] \

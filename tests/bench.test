@@ -189,6 +189,68 @@ test mirror-missing-netlist {a mirror with no netlist fails the deck} -body {
     list $status [llength [values $log ratio_err_pct]]
 } -result {1 0}
 
+# the resistor deck on the reference netlists at tt: no error, and the unit
+# resistance of the kit's model by hand
+proc resarray_deck {{skip ""}} {
+    set channel [open bench/prim/resarrays.sp]
+    set text [read $channel]
+    close $channel
+    set models ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n.temp 30\n"
+    foreach name [oshmatch::sweep_cells resarray] {
+        if {$name ne $skip} {
+            append models ".include \"[file normalize build/spice/$name.spice]\"\n"
+        }
+    }
+    regsub {\n} $text "\n$models" text
+    return $text
+}
+
+set runs {}
+dict set runs arrays [start arrays [resarray_deck]]
+dict set runs arrays_missing [start arrays_missing [resarray_deck [lindex [oshmatch::sweep_cells resarray] 0]]]
+dict for {name channel} $runs {
+    dict set runs $name [finish $channel]
+}
+
+test resarray-deck-reference {on reference netlists every group reads 0 and a unit the hand value at 30 C} -body {
+    lassign [dict get $runs arrays] status log
+    set off [lmap value [values $log ratio_err_pct] {expr {abs($value) < 1e-6 ? [continue] : $value}}]
+    set units {}
+    set sets [lmap {kind arguments} $::oshmatch::sweep {if {$kind ne "resarray"} continue; set arguments}]
+    foreach arguments $sets value [values $log unit_ohm] {
+        set o [oshmatch::options resarray [oshmatch::resarray_defaults] $arguments]
+        set name [oshmatch::resarray_name $o]
+        set w [dict get $o width]
+        set l [oshmatch::res_element_l $o]
+        set hand [expr {(345.8312 / ($w - 0.001 + 0.1558) + 325.0 * ($l + 0.247) / ($w - 0.001)) * ([dict get $o half] ? 2 : 1)}]
+        if {abs($value / $hand - 1) > 1e-4} {
+            lappend units "$name: $value against $hand"
+        }
+    }
+    list $status $off $units
+} -result {0 {} {}}
+
+test resarray-missing-netlist {an array with no netlist fails the deck} -body {
+    lassign [dict get $runs arrays_missing] status log
+    list $status [llength [values $log ratio_err_pct]]
+} -result {1 0}
+
+test resarray-selftest-no-length {a resistor line without l= is refused} -body {
+    set bare [file join $folder bare_res]
+    file mkdir $bare
+    foreach name [oshmatch::sweep_cells resarray] {
+        set channel [open build/spice/$name.spice]
+        set text [read $channel]
+        close $channel
+        regsub -all { l=\S+} $text {} text
+        set channel [open [file join $bare $name.spice] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    list [catch {exec tclsh bench/prim/resarrays.tcl -selftest [file join $folder bare_res.sp] $bare} message] \
+        [string match "no l= in *" $message] [file exists [file join $folder bare_res.sp]]
+} -result {1 1 0}
+
 # the self-test deck refuses netlists it cannot widen
 test mirror-selftest-no-folder {the self-test deck needs the reference netlists} -body {
     list [catch {exec tclsh bench/prim/mirrors.tcl -selftest [file join $folder self.sp] [file join $folder none]} message] \

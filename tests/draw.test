@@ -69,6 +69,7 @@ foreach {label generator arguments option name} {
     ring-option  ring {-type nwell -w 2 -h 2 -bogus 1}           -bogus  ring_nwell_2x2
     mirror-rows  mirror {-type n -w 1 -l 1 -ratio {1 4} -rows 2}  -rows   mirror_n_w1_l1_r1x4_rows2_half
     mirror-ratio mirror {-type n -w 1 -l 1 -ratio {1 0}}          -ratio  mirror_n_w1_l1_r1x0_half
+    resarray-odd resarray {-width 1.41 -l 4 -groups {1 3}}       -half   resarray_w1p41_l4_a1b3
 } {
     test refused-$label "$generator $arguments draws and writes nothing" -body {
         set before [magic::cellname list allcells]
@@ -125,6 +126,30 @@ foreach {label arguments} {
 } {
     test mirror-drc-$label "mirror $arguments is clean in magic drc" -body {
         drc_total [oshmatch::mirror {*}$arguments]
+    } -result 0
+}
+
+test resarray-draws {resarray writes its four files} -body {
+    set name [oshmatch::resarray -width 0.69 -l 3.5 -groups {1 2}]
+    list $name [magic::cellname list exists $name] [files_of $name]
+} -result {resarray_w0p69_l3p5_a1b2 resarray_w0p69_l3p5_a1b2 {gds/resarray_w0p69_l3p5_a1b2.gds mag/resarray_w0p69_l3p5_a1b2.mag roles/resarray_w0p69_l3p5_a1b2.tcl spice/resarray_w0p69_l3p5_a1b2.spice}}
+
+test resarray-spice {the written array netlist is the hand-written deck} -body {
+    expr {[read_text [file join $::oshmatch::build spice resarray_w0p69_l3p5_a1b2.spice]] eq
+        [read_text [file join [configure -testdir] cases resarray_w0p69_l3p5_a1b2.spice]]}
+} -result 1
+
+# a chain across two rows and half-units in two rows run links between the
+# rows through metal3, which no sweep set beside the 1:1 pair draws
+foreach {label arguments} {
+    small       {-width 0.69 -l 3.5 -groups {1 2}}
+    chain-rows  {-width 1.41 -l 4 -groups {4 4 8} -wiring chain -rows 2}
+    half-rows   {-width 0.69 -l 2 -groups {2 2 4 8} -half 1 -rows 2}
+    short       {-width 2.85 -l 0.51 -groups {3 2} -dummies 2}
+    half-chain  {-width 5.73 -l 1.02 -groups {1 1 2} -wiring chain -half 1}
+} {
+    test resarray-drc-$label "resarray $arguments is clean in magic drc" -body {
+        drc_total [oshmatch::resarray {*}$arguments]
     } -result 0
 }
 

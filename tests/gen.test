@@ -479,9 +479,9 @@ proc sweep_count {generator {key ""}} {
     return $values
 }
 
-test sweep-generators {the sweep holds pair, mirror and ring} -body {
+test sweep-generators {the sweep holds pair, mirror, resarray and ring} -body {
     lsort -unique [dict keys $oshmatch::sweep]
-} -result {mirror pair ring}
+} -result {mirror pair resarray ring}
 
 test sweep-size {at least four parameter sets per generator} -body {
     list [expr {[llength [sweep_count pair]] >= 4}] [expr {[llength [sweep_count ring]] >= 4}]
@@ -513,7 +513,7 @@ test sweep-names-unique {every cell name in the sweep is unique} -body {
 
 test sweep-cells-by-generator {sweep_cells picks one generator} -body {
     set wrong {}
-    foreach generator {pair mirror ring} {
+    foreach generator {pair mirror resarray ring} {
         foreach name [oshmatch::sweep_cells $generator] {
             if {![string match ${generator}_* $name]} {
                 lappend wrong $name

@@ -124,17 +124,25 @@ foreach {arguments name split} {
 
 # the row sequence
 test sequence-one-one {1:1 split: A B B A} -body {
-    oshmatch::mirror_sequence {2 2}
+    oshmatch::centred_sequence {2 2}
 } -result {1 2 2 1}
 
 test sequence-one-four {1:4 split: the reference sits among the outputs} -body {
-    oshmatch::mirror_sequence {2 8}
+    oshmatch::centred_sequence {2 8}
 } -result {2 2 1 2 2 2 2 1 2 2}
+
+test sequence-one-odd {one odd count takes the middle} -body {
+    list [oshmatch::centred_sequence {1 4}] [oshmatch::centred_sequence {4 3 2}]
+} -result {{2 2 1 2 2} {1 2 3 1 2 1 3 2 1}}
+
+test sequence-two-odd {two odd counts share no middle} -body {
+    list [catch {oshmatch::centred_sequence {1 1}} message] $message
+} -result {1 {centred_sequence: counts 1 1 have more than one odd count}}
 
 test sequence-every-count {every even count of two and three groups: a palindrome with the counts asked} -body {
     set wrong {}
     foreach counts {{2 2} {2 4} {4 2} {2 6} {2 16} {8 2} {4 4 4} {2 4 16} {16 4 2} {2 2 2 2} {6 10} {12 2 8}} {
-        set sequence [oshmatch::mirror_sequence $counts]
+        set sequence [oshmatch::centred_sequence $counts]
         set found {}
         set group 0
         foreach count $counts {
@@ -152,7 +160,7 @@ test sequence-every-count {every even count of two and three groups: a palindrom
 test sequence-spread {no group is bunched: its gaps are at most twice the even spacing and one} -body {
     set wrong {}
     foreach counts {{2 8} {2 16} {4 4 4} {2 4 16} {6 10} {12 2 8}} {
-        set sequence [oshmatch::mirror_sequence $counts]
+        set sequence [oshmatch::centred_sequence $counts]
         set total [llength $sequence]
         set group 0
         foreach count $counts {

@@ -1,0 +1,164 @@
+# tclsh bench/prim/resarrays.tcl [-selftest DECK NETLIST_FOLDER | -expected]
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root gen load.tcl]
+
+# the kit's res_high_po at tt: a body of 325 ohm/sq over l + 0.247 um and
+# w - 0.001 um, and one head of 345.83 ohm um over w + 0.155 um
+proc head_ohm {w} {
+    return [expr {345.8312 / ($w - 0.001 + 0.1558)}]
+}
+
+proc body_ohm {w l} {
+    return [expr {325.0 * ($l + 0.247) / ($w - 0.001)}]
+}
+
+# one array: every group of a separate array across 1 V, or a chain across
+# 1 V from TOP to BOT with its taps open
+proc array_block {index name o} {
+    set k $index
+    set text "\n* $name\n"
+    set chain [expr {[dict get $o wiring] eq "chain"}]
+    set pins {}
+    set driven {}
+    foreach port [oshmatch::resarray_ports $o] {
+        if {$port in {VSUB BOT} || (!$chain && [string index $port end] eq "2")} {
+            lappend pins 0
+        } else {
+            lappend pins ${port}_$k
+            if {$port eq "TOP" || (!$chain && [string index $port end] eq "1")} {
+                lappend driven $port
+            }
+        }
+    }
+    append text "x$k [join $pins] $name\n"
+    foreach port $driven {
+        append text "v${port}_$k ${port}_$k 0 1\n"
+    }
+    return $text
+}
+
+# the ohms of every group, the error of groups 2 on against group 1, and
+# the ohms of one unit of group 1
+proc measure_block {index o} {
+    set k $index
+    set groups [dict get $o groups]
+    set text ""
+    if {[dict get $o wiring] eq "chain"} {
+        set nodes [concat TOP_$k [lmap tap [oshmatch::resarray_taps $o] {string cat ${tap}_$k}] 0]
+        append text "let total$k = 1 / abs(i(vTOP_$k))\n"
+        set group 0
+        foreach from [lrange $nodes 0 end-1] to [lrange $nodes 1 end] {
+            incr group
+            set vto [expr {$to eq "0" ? "0" : "v($to)"}]
+            append text "let r${k}_$group = total$k * (v($from) - $vto)\n"
+        }
+    } else {
+        for {set group 1} {$group <= [llength $groups]} {incr group} {
+            set letter [oshmatch::group_letter $group]
+            append text "let r${k}_$group = 1 / abs(i(v${letter}1_$k))\n"
+        }
+    }
+    set first [lindex $groups 0]
+    for {set group 2} {$group <= [llength $groups]} {incr group} {
+        set count [lindex $groups [expr {$group - 1}]]
+        append text "let e${k}_$group = 100 * ((r${k}_$group / r${k}_1) / ($count / $first) - 1)\n"
+        append text "echo \"ratio_err_pct = \$&e${k}_$group\"\n"
+    }
+    append text "let u$k = r${k}_1 / $first\n"
+    append text "echo \"unit_ohm = \$&u$k\"\n"
+    return $text
+}
+
+proc deck {title arrays {extra ""}} {
+    set text "* $title\n"
+    append text ".param vdd=3.3\n"
+    append text $extra
+    append text "vdd vdd 0 {vdd}\n"
+    set control ""
+    set k 0
+    foreach {name o} $arrays {
+        incr k
+        append text [array_block $k $name $o]
+        append control [measure_block $k $o]
+    }
+    append text "\n.option reltol=1e-6 abstol=1e-15 vntol=1e-9\n"
+    append text ".control\n"
+    append text "set num_threads=1\n"
+    append text "op\n"
+    append text $control
+    append text ".endc\n.end\n"
+    return $text
+}
+
+proc sweep_arrays {} {
+    set arrays {}
+    foreach {generator arguments} $::oshmatch::sweep {
+        if {$generator eq "resarray"} {
+            set o [oshmatch::options resarray [oshmatch::resarray_defaults] $arguments]
+            lappend arrays [oshmatch::resarray_name $o] $o
+        }
+    }
+    return $arrays
+}
+
+# a copy of a reference netlist, renamed, with the first unit of one group
+# (both halves of it in a half-unit array) at twice its length
+proc lengthened {path name o group suffix} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set letter [oshmatch::group_letter $group]
+    set left [expr {[dict get $o half] ? 2 : 1}]
+    set out {}
+    foreach line [split [string trimright $text \n] \n] {
+        if {[regexp -nocase "^\\.(subckt|ends) $name\\M" $line]} {
+            regsub "$name\\M" $line $name$suffix line
+        } elseif {$left && [regexp "^X$letter\\d+ " $line]} {
+            if {![regexp {^(.* l=)(\S+)(.*)$} $line - head l tail]} {
+                error "no l= in '$line' of $path"
+            }
+            set line "$head[expr {2 * $l}]$tail"
+            incr left -1
+        }
+        lappend out $line
+    }
+    if {$left} {
+        error "$path holds too few elements of group $letter"
+    }
+    return [join $out \n]\n
+}
+
+# hand values of the self-test at tt: the last group's first unit lengthened
+# reads the body added over the group's resistance, and group 1's first unit
+# lengthened lowers every other group by as much
+if {[lindex $argv 0] eq "-expected"} {
+    set values {}
+    foreach {name o} [sweep_arrays] {
+        set w [dict get $o width]
+        set l [oshmatch::res_element_l $o]
+        set element [expr {[head_ohm $w] + [body_ohm $w $l]}]
+        set added [expr {[body_ohm $w [expr {2 * $l}]] - [body_ohm $w $l]}]
+        set groups [dict get $o groups]
+        set share [expr {$added / $element}]
+        lappend values {*}[lrepeat [expr {[llength $groups] - 2}] 0.00]
+        lappend values [format %.2f [expr {100 * $share / [lindex $groups end]}]]
+        lappend values {*}[lrepeat [expr {[llength $groups] - 1}] \
+            [format %.2f [expr {100 * (1 / (1 + $share / [lindex $groups 0])) - 100}]]]
+    }
+    puts [join $values]
+} elseif {[lindex $argv 0] eq "-selftest"} {
+    lassign $argv - path folder
+    set extra ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
+    set arrays {}
+    foreach {name o} [sweep_arrays] {
+        set netlist [file join $folder $name.spice]
+        append extra [lengthened $netlist $name $o [llength [dict get $o groups]] _last] \
+            [lengthened $netlist $name $o 1 _first]
+        lappend arrays ${name}_last $o ${name}_first $o
+    }
+    oshmatch::write_text $path [deck "self-test of the resistor ratio measurement" $arrays $extra]
+} else {
+    set text [deck "ratio error of every resistor array, generated by bench/prim/resarrays.tcl" [sweep_arrays]]
+    oshmatch::write_text [file join $root bench prim resarrays.sp] $text
+}

@@ -12,8 +12,8 @@ The plan has four parts: mismatch constants from the PDK's Monte Carlo models,
 the primitive generators, a programmable-gain amplifier built from them, and
 its hand-over views. This tree holds the drawing library, the two guard rings,
 the `abba` and `cc2d` differential pairs, the ratioed current mirror, the
-mismatch constants of the two MOS types and of `res_high_po`, and the sizing
-procs.
+`res_high_po` unit-resistor array, the mismatch constants of the two MOS types
+and of `res_high_po`, and the sizing procs.
 
 ## Commands
 
@@ -68,6 +68,7 @@ fingers in parallel, so its total W is fingers times `-w`.
 | `pair_cc2d_n_w10_l1_f10` | nfet | 10 | 1 | 10 | 100 | 100 | five fingers a device in each row |
 | `pair_cc2d_p_w10_l1_f20` | pfet | 10 | 1 | 20 | 200 | 200 | near the input pair of the amplifier |
 | `mirror_*` | | | | | | | ratioed mirrors, in the table below |
+| `resarray_*` | | | | | | | resistor arrays, in the table below |
 | `ring_ptap_*` | | | | | | | p-tap guard ring around a W by H box, four sizes |
 | `ring_nwell_*` | | | | | | | n-well with an n-tap ring, four sizes |
 
@@ -136,6 +137,30 @@ the lowest bus of their net. With three rows or more, metal3 columns outside
 the ring join the S and output buses of each band. Details and letter maps
 are in `doc/design.rst`.
 
+A resistor array's `-groups {K1 K2 ..}` gives the units of each group, and
+`-l` is the kit's l of one unit (the drawn body is 0.16 um shorter, because
+Magic counts 0.08 um into each head). With `-half 1` every unit is two
+elements of half that l in series. Every unit of `res_high_po_1p41` with an l
+of 7.5 um is about 2 kohm at tt.
+
+| cell | width (um) | l (um) | groups | wiring | rows | elements | unit at tt, 30 C (ohm) | notes |
+|---|---|---|---|---|---|---|---|---|
+| `resarray_w1p41_l7p5_a8b8` | 1.41 | 7.5 | 8, 8 | separate | 1 | 16 | 2008 | 1:1 |
+| `resarray_w0p69_l3p5_a1b4` | 0.69 | 3.5 | 1, 4 | separate | 1 | 5 | 2177 | 1:4, the single unit in the middle |
+| `resarray_w1p41_l6p26_a8b4c2d1e1_chain_half` | 1.41 | 6.26 | 8, 4, 2, 1, 1 | chain | 1 | 32 | 2000 | the amplifier's gain string in half-units |
+| `resarray_w5p73_l10_a1b2` | 5.73 | 10 | 1, 2 | separate | 1 | 3 | 640 | widest unit |
+| `resarray_w2p85_l5_a4b4_rows2` | 2.85 | 5 | 4, 4 | separate | 2 | 8 | 714 | two rows |
+
+Each element is an `xhrpoly` body between two poly contact heads, with li
+over the head and mcon along its outer end. The elements stand side by side
+on one pitch, groups interdigitated so that each row is its own mirror image,
+with a dummy element at each row end tied to VSUB, in a p-tap ring. Every head
+has one via to a metal2 track in the band above or below its row, and the
+tracks link the elements of a group in series, so that every unit has the
+same heads and vias. With `-wiring chain` the groups run in series in the
+order given, and each tap sits halfway along the link between two groups.
+Details and letter maps are in `doc/design.rst`.
+
 | pin | pair |
 |---|---|
 | DA, DB | drains of A and B |
@@ -152,6 +177,13 @@ are in `doc/design.rst`.
 | VSUB | p-tap ring, body of the nfets (n mirrors) |
 | VNW | n-well ring, body of the pfets (p mirrors with `-body ring`) |
 
+| pin | resistor array |
+|---|---|
+| A1, A2, B1, B2, .. | the two ends of each group (`-wiring separate`) |
+| TOP, BOT | the ends of a chain (`-wiring chain`) |
+| T8, T4, .. | taps of a chain, each named by the units below it |
+| VSUB | p-tap ring, dummies and the substrate under the bodies |
+
 The subcircuit ports come in this order:
 
 | cells | ports |
@@ -162,6 +194,8 @@ The subcircuit ports come in this order:
 | nfet mirrors | G D2 .. Dn S VSUB |
 | pfet mirrors, `-body ring` | G D2 .. Dn S VNW |
 | pfet mirrors, `-body source` (`_bs`) | G D2 .. Dn S |
+| resistor arrays, separate | A1 A2 B1 B2 .. VSUB |
+| resistor arrays, chain | TOP, the taps from the top down, BOT, VSUB |
 | `ring_ptap_*` | VSUB |
 | `ring_nwell_*` | VNW |
 
@@ -172,6 +206,7 @@ source gen/load.tcl
 oshmatch::pair -type n -w 4 -l 2 -fingers 4
 oshmatch::pair -pattern cc2d -type p -w 10 -l 1 -fingers 20
 oshmatch::mirror -type p -w 4 -l 1 -ratio {1 2 8} -body source
+oshmatch::resarray -width 1.41 -l 6.26 -groups {8 4 2 1 1} -wiring chain -half 1
 oshmatch::ring -type nwell -w 20 -h 12
 ```
 
@@ -183,15 +218,20 @@ with one line that names it and its range, and nothing is drawn.
 
 From `make signoff` on this tree (`signoff run signoff/primitives.toml`,
 verdict SIGNOFF OPEN): every cell is clean in Magic's and KLayout's DRC, and
-the twelve pairs (seven `abba`, five `cc2d`) and six mirrors pass LVS and
-extraction with `parasitics = "rc"`. The pairs and mirrors are signed off on
+the twelve pairs (seven `abba`, five `cc2d`), six mirrors and five resistor
+arrays pass LVS and extraction with `parasitics = "rc"`. The pairs and mirrors are signed off on
 the netlists of `make stress`, Magic's rc extraction with `sa` and `sb` of
 every finger measured from the layout, where `pair_offset_sys` lies within
 0.32 uV of zero at every corner and temperature against the limit of 0.1 mV
 (the `cc2d` cells within 0.073 uV), and `mirror_ratio_err` lies within
--0.0001 and +0.0213 % against the limit of 0.5 %. The planted
-`half_width_output` fault (two output fingers at half width) reads -10.4 to
--22.3 % and is caught. The
+-0.0001 and +0.0213 % against the limit of 0.5 %. The five resistor arrays
+are signed off on `signoff`'s own rc extraction, where
+`res_ratio_err` lies within -0.0072 and +0.118 % against the limit of 0.2 %.
+The planted `half_width_output` fault (two output fingers at half width)
+reads -10.4 to -22.3 % and is caught. The planted `long_string_unit` fault
+(one unit of the string's 8-unit segment twice as long, drawn and written)
+reads -7.6 to -7.9 % on the other segments and is caught, and drawn long in
+the layout alone (`long_string_unit_layout`) it fails LVS. The
 planted `shared_diffusion` fault (the old single diffusion) reads -0.31 to
 -4.64 mV and is caught. The planted `grouped_fingers` fault reads at most
 0.0115 mV on the island pair, is no longer caught, and stays on
