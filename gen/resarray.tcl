@@ -14,8 +14,9 @@ namespace eval oshmatch {
     # poly.9 asks 0.48
     variable res_min_l 0.51
     variable res_clear 0.6
-    # vias and contacts stand this far inside their metal, and a pin or a
-    # tap stub runs on past its head to hold the label
+    # vias and contacts stand this far inside their metal, a pin or a tap
+    # stub runs on past its head to hold the label, and the mcon of a head
+    # fills a band this deep along its outer end
     variable res_inset 0.06
     variable res_stub 0.6
     variable res_contact 0.5
