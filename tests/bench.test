@@ -184,6 +184,37 @@ test mirror-headroom-past {headroom 1 mV past it fails, naming that mirror alone
     list $status [headroom_lines $log]
 } -match glob -result [list 1 [list "headroom too small: [lindex $widest 0] has |VGS| = * V, which leaves * V of the supply, at least * V needed"]]
 
+# second simulation of the diode voltage: one finger of the cell at its share
+# of the unit current, on its own, for one cell of each type
+proc one_finger {type w l current} {
+    set model [oshmatch::layer $type model]
+    set text "* one diode-connected finger\n"
+    append text ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
+    append text "vdd vdd 0 3.3\n"
+    if {$type eq "n"} {
+        append text "i1 vdd g $current\nx1 g g 0 0 $model w=$w l=$l nf=1\n"
+        append text ".control\nop\nlet v = v(g)\n"
+    } else {
+        append text "i1 g 0 $current\nx1 g g vdd vdd $model w=$w l=$l nf=1\n"
+        append text ".control\nop\nlet v = v(vdd) - v(g)\n"
+    }
+    append text "echo \"finger_vgs_v = \$&v\"\n.endc\n.end\n"
+    return $text
+}
+
+test mirror-diode-second {the diode voltage of an nfet and a pfet mirror equals one finger at 5 uA within 1 mV} -body {
+    set wrong {}
+    foreach name {mirror_n_w2_l1_r1x1_half mirror_p_w2_l1_r1x3_half} type {n p} {
+        lassign [finish [start finger_$type [one_finger $type 1 1 5u]]] status log
+        set finger [values $log finger_vgs_v]
+        set deck [lindex $vgs [lsearch -exact [oshmatch::sweep_cells mirror] $name]]
+        if {$status || [llength $finger] != 1 || abs($finger - $deck) > 1e-3} {
+            lappend wrong "$name: deck $deck, one finger $finger"
+        }
+    }
+    set wrong
+} -result {}
+
 test mirror-missing-netlist {a mirror with no netlist fails the deck} -body {
     lassign [dict get $runs missing] status log
     list $status [llength [values $log ratio_err_pct]]
