@@ -467,6 +467,9 @@ VGS of an input pair near 1 V and two VDSAT of about 0.25 V) prints
 ``headroom too small`` with the cell and its voltages, and ngspice exits
 with status 1. In ``make signoff`` the largest |VGS| was 1.512 V
 (``mirror_p_w2_l1_r1x3_half``, ss_hi, -40 C), which leaves 1.79 V.
+``tests/bench.test`` compares the diode voltage of the deck on the reference
+netlists with one finger at its 5 uA on its own, for one nfet and one pfet
+cell (1.1004 and 1.4169 V at tt, 27 C), within 1 mV.
 
 The self-test (``make selftest``) runs the deck on copies of the reference
 netlists in which the fingers of the first output, then of the reference,
