@@ -40,7 +40,7 @@ proc oshmatch::netlist_mirror {name o} {
         foreach gate $gates left [lrange $strips 0 end-1] right [lrange $strips 1 end] {
             incr k
             if {$gate eq $ring} {
-                append text "XD$k $ring $ring $ring $body $model w=$fw l=[fmt $l] nf=1\n"
+                append text "XDUM$k $ring $ring $ring $body $model w=$fw l=[fmt $l] nf=1\n"
                 continue
             }
             # the drain is the end strip of the island, D1 the diode

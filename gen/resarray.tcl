@@ -182,11 +182,11 @@ proc oshmatch::resarray_paths {o} {
     for {set group 1} {$group <= [llength $groups]} {incr group} {
         set elements {}
         foreach r $row_order {
-            set indices [dict get $places $group]
+            set order [dict get $places $group]
             if {!$forward} {
-                set indices [lreverse $indices]
+                set order [lreverse $order]
             }
-            foreach index $indices {
+            foreach index $order {
                 lappend elements [list $r $index]
             }
             set forward [expr {!$forward}]

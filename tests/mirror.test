@@ -325,7 +325,7 @@ test netlist-groups {every sweep netlist holds each group at its count, the diod
                 lappend wrong "$arguments: group $letter"
             }
         }
-        set dummies [llength [lsearch -all $lines XD*]]
+        set dummies [llength [lsearch -all $lines XDUM*]]
         if {$dummies != 2 * [dict get $o dummies] * [dict get $o rows]} {
             lappend wrong "$arguments: $dummies dummies"
         }
