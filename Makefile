@@ -30,11 +30,15 @@ build/cells.txt: $(wildcard gen/*.tcl)
 # rc netlists of the MOS cells with sa and sb of every finger
 stress: build/stress.txt
 
-# one magic a cell, JOBS at a time: the large pairs take minutes in extresist
+# one magic a cell, JOBS at a time: the large pairs take minutes in extresist.
+# only the cells whose layout, reference netlist or extraction scripts changed
+# by content are extracted again, so a fault run extracts what its patch drew
 build/stress.txt: build/cells.txt $(wildcard extract/*.tcl)
 	mkdir -p build/stress/log
-	echo $(MOS) | tr ' ' '\n' | xargs -P $(JOBS) -I{} sh -c \
-	  'OSHMATCH_CELLS={} $(MAGIC) extract/rc.tcl </dev/null > build/stress/log/{}.txt 2>&1'; \
+	tclsh extract/changed.tcl $(MOS) > build/stress/changed.txt
+	echo "stress: $$(wc -l < build/stress/changed.txt) of $(words $(MOS)) cells changed"
+	xargs -r -P $(JOBS) -I{} sh -c \
+	  'OSHMATCH_CELLS={} $(MAGIC) extract/rc.tcl </dev/null > build/stress/log/{}.txt 2>&1' < build/stress/changed.txt; \
 	  status=$$?; for cell in $(MOS); do cat build/stress/log/$$cell.txt; done > build/stress.log; \
 	  grep '^stress:' build/stress.log | tee $@.new; \
 	  passed=$$(grep -c '^stress: .* annotated' build/stress.log); \
@@ -57,14 +61,15 @@ pytest: venv
 	    if ($$i ~ /^passed/) p = $$(i - 1); if ($$i ~ /^(failed|errors?)/) f += $$(i - 1) } } \
 	    END { if (s != 0 && f == 0) f = 1; print p + 0, f + 0 }' | xargs tools/count pytest; exit $$status
 
-# N pairs a geometry into FOLDER: $(call mismatch_run,N,FOLDER). five one-pair
-# decks in the same run give the speed of one ngspice process a sample
+# N pairs a geometry into FOLDER on the seeds of SERIES, which no other series
+# shares: $(call mismatch_run,N,FOLDER,SERIES). five one-pair decks in the same
+# run give the speed of one ngspice process a sample
 define mismatch_run
 	rm -rf $(2)
 	tclsh mismatch/decks.tcl steep $(2) $(SIZED_BUDGET)
 	mismatch/run $(2)/steep.tsv $(JOBS)
 	cat $(2)/steep/n/ngspice.txt $(2)/steep/p/ngspice.txt > $(2)/steep.txt
-	tclsh mismatch/decks.tcl pairs $(1) $(2) $(2)/steep.txt 5 $(SIZED_BUDGET) $(SIZED_RATIO)
+	tclsh mismatch/decks.tcl pairs $(1) $(2) $(2)/steep.txt 5 $(SIZED_BUDGET) $(SIZED_RATIO) $(3)
 	mismatch/run $(2)/decks.tsv $(JOBS)
 	for role in fit held_out sized; do \
 	  awk -F'\t' -v role=$$role '$$2 == role { print $$1 "/ngspice.txt" }' $(2)/decks.tsv \
@@ -78,14 +83,14 @@ endef
 
 # the committed tables, N = 1000
 mismatch: venv
-	$(call mismatch_run,1000,build/mismatch/n1000)
+	$(call mismatch_run,1000,build/mismatch/n1000,0)
 	$(PYTHON) mismatch/fit.py --fit build/mismatch/n1000/fit.txt --held-out build/mismatch/n1000/held_out.txt \
 	  --sized build/mismatch/n1000/sized.txt --budget $(SIZED_BUDGET) --ratio $(SIZED_RATIO) --pairs 1000 --models $(MODELS) --constants mismatch/constants.tsv --residuals mismatch/residuals.tsv \
 	  --command "make mismatch" | tee build/mismatch/n1000/report.txt; exit $${PIPESTATUS[0]}
 
-# the CI form, N = 500, against the committed tables
+# the CI form, N = 500 on seeds of its own, against the committed tables
 mismatch-check: venv
-	$(call mismatch_run,500,build/mismatch/n500)
+	$(call mismatch_run,500,build/mismatch/n500,1)
 	$(PYTHON) mismatch/fit.py --fit build/mismatch/n500/fit.txt --held-out build/mismatch/n500/held_out.txt \
 	  --sized build/mismatch/n500/sized.txt --budget $(SIZED_BUDGET) --ratio $(SIZED_RATIO) --pairs 500 --models $(MODELS) --constants build/mismatch/n500/constants.tsv \
 	  --residuals build/mismatch/n500/residuals.tsv --command "make mismatch-check" \
@@ -108,9 +113,9 @@ generated:
 
 # the measurements on netlists whose answer is known, the reference netlist of
 # every cell: +1 mV in series with gate A, then with gate B, of every pair; the
-# first output, then the reference, of every mirror at 1.01 times its width,
-# by hand +1 % and 100 (1 / 1.01 - 1) = -0.99 % (0.35 tells either from half,
-# double or the other sign); the first unit of the last group, then of group 1,
+# first output, then the reference, of every mirror with one more finger, by
+# hand 100 / n2 % and 100 (n1 / (n1 + 1) - 1) % (bench/prim/mirrors.tcl
+# -expected, exact on equal fingers without wiring); the first unit of the last group, then of group 1,
 # of every resistor array at twice its length, by hand from the kit's sheet
 # and head resistance (bench/prim/resarrays.tcl -expected)
 selftest: cells
@@ -123,7 +128,7 @@ selftest: cells
 	cd build/selftest && ngspice -b resarrays.sp > resarrays.txt 2>&1 || { cat resarrays.txt; exit 1; }
 	{ tclsh bench/selftest/expect.tcl build/selftest/pairs.txt offset_sys_mv 0.002 \
 	    $(foreach cell,$(PAIRS),1 -1); s1=$$?; \
-	  tclsh bench/selftest/expect.tcl build/selftest/mirrors.txt ratio_err_pct 0.35 \
+	  tclsh bench/selftest/expect.tcl build/selftest/mirrors.txt ratio_err_pct 0.01 \
 	    $$(tclsh bench/prim/mirrors.tcl -expected); s2=$$?; \
 	  tclsh bench/selftest/expect.tcl build/selftest/resarrays.txt ratio_err_pct 0.1 \
 	    $$(tclsh bench/prim/resarrays.tcl -expected); s3=$$?; exit $$((s1 | s2 | s3)); } | tee build/selftest/expect.txt; \

@@ -9,7 +9,7 @@ run that covers it. Steps are those of the project's order of work.
 The present landing holds steps 1 to 6. It contains the drawing library in
 ``gen/``, the ``pair`` generator drawn as diffusion islands in one row
 (``abba``) or two (``cc2d``), the ratioed ``mirror`` generator, the
-``resarray`` generator, the p-tap and n-well guard rings, and their 31 sweep
+``resarray`` generator, the p-tap and n-well guard rings, and their 32 sweep
 cells, which ``signoff
 run signoff/primitives.toml`` takes through DRC, LVS and extraction (the eight
 lone rings stay open under LVS, which refuses a cell with no device, and
@@ -19,8 +19,8 @@ every finger, and so are the mirrors. The testbench ``bench/prim/pairs.sp`` give
 ``pair_offset_sys``, and its self-test in ``bench/selftest/`` must read +1 mV
 with a 1 mV source in series with one gate and -1 mV with the source in series
 with the other. ``bench/prim/mirrors.sp`` gives ``mirror_ratio_err``, and its
-self-test must read about +1 % with the first output 1.01 times as wide and
--0.99 % with the reference 1.01 times as wide. ``bench/prim/resarrays.sp``
+self-test must read exactly 100 / n2 % with one more finger in the first
+output and 100 (n1 / (n1 + 1) - 1) % with one more in the reference. ``bench/prim/resarrays.sp``
 gives ``res_ratio_err``, and its self-test must read the hand value, from the
 kit's sheet and head resistance, with one unit of the last group and then of
 group 1 twice as long. ``.ci/run`` prints the minutes of each stage. Steps 2 and 3,
@@ -65,8 +65,8 @@ Findings
        its 95 % upper bound.
      - The sizing proc exists (``mismatch/size.tcl``, step 3), and its
        end-to-end check in ``make mismatch-check`` sizes one pair of each
-       MOS type for 5 mV at 3 sigma and reads 4.94 and 5.04 mV from 500
-       simulated pairs. The PGA is not built yet. In step 14, outside CI,
+       MOS type for 5 mV at 3 sigma and reads 5.06 and 5.28 mV from 500
+       simulated pairs on the check run's own seeds (finding G5). The PGA is not built yet. In step 14, outside CI,
        the offset row at ``ss_hot`` must pass with three separate 40-seed
        lists and with 300 samples (``signoff sim ... --samples 300``).
    * - R3
@@ -374,3 +374,170 @@ entries name the steps that will cover them.
      - The study finds the slowest point with the real bias core at both
        temperatures.
      - Not built yet. The study's GBW table at both temperatures, step 9.
+
+Review of the mirror, array and mismatch steps
+----------------------------------------------
+
+The findings G1 to G8 were raised after steps 2 to 6 landed, from held-out
+parameter sets taken through DRC, LVS, extraction and the electrical rows on a
+copy of the project, and from a reading of the stress step, the benches and
+the mismatch study. The run named in each entry is ``make signoff`` on the
+present tree unless the entry names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - id
+     - severity
+     - case
+     - fix
+     - covered by
+   * - G1
+     - high
+     - ``mirror {-type p -w 1.5 -l 3 -ratio {4 8} -rows 4 -dummies 2}`` is
+       drawn clean, but the mirror deck exited at tt, -40 C with
+       ``headroom too small`` (diode 2.04 V, 1.26 V left of 3.3 V, 1.5 V
+       required), so ``mirror_ratio_err`` had no value for any cell.
+     - Fixed. Every output drain sits at V(G), so every finger is in
+       saturation, and the deck measures every cell at 10 uA a unit. It
+       exits, naming the cell in a ``bias not set`` line after every other
+       value, only where the diode needs the supply or more. The 1.5 V
+       headroom is printed as ``headroom short`` and tabulated with
+       ``diode_vgs_v`` in ``doc/design.rst``, and never voids the row.
+     - The set is in the sweep as ``mirror_p_w1p5_l3_r4x8_rows4_d2_half``
+       and reads 0.0032 to 0.0052 % (diode 1.95 to 2.21 V).
+       ``tests/bench.test``: the supply 1 mV above the largest diode sets
+       every bias, 1 mV below it names that mirror alone after every value
+       is printed and fails, and the headroom lines name exactly the cells
+       below 1.5 V while the deck passes. The self-test's 1 % wider fingers
+       read +7.26 % on this cell, where the pfet model bends at 0.75 um, so
+       the self-test now adds one finger, with an exact hand value.
+   * - G2
+     - medium
+     - Each of the five fault builds re-extracted all 18 MOS cells, 601 of
+       the signoff stage's 677 s on 8 cores.
+     - Fixed. ``make stress`` keeps an md5 key of each cell's extraction
+       inputs (the GDS with its dates cleared, the reference netlist and
+       the extraction scripts) beside its netlist, and
+       ``extract/changed.tcl`` lists only the cells whose key differs, the
+       largest layout first.
+     - ``tests/stress.test``: another date keeps the key, one moved
+       coordinate, another netlist or another script changes it, a cut or
+       unterminated GDS fails, a kept equal key leaves a cell out and a
+       stale key, a missing netlist or a missing layout lists it, and after
+       ``half_width_output`` on a copy exactly the mirrors whose netlist the
+       patch changed are listed. The stage minutes before and after are in
+       the closing note of the issue.
+   * - G3
+     - low
+     - ``size_ratio`` used the fitted A_beta by default, which
+       ``doc/mismatch.rst`` calls an artefact of the threshold-only models.
+     - Fixed. A_beta is 0 unless ``-abeta`` gives it, and the table's value
+       is never read.
+     - ``tests/size.test``: hand widths for the default, for ``-abeta`` on
+       an nfet and a pfet, and the default equal to ``-abeta 0``.
+   * - G4
+     - low
+     - The A_beta standard errors ignored chi² per degree of freedom (814
+       and 259).
+     - Fixed. Every fitted constant's standard error is multiplied by
+       sqrt(chi² a degree of freedom) where that exceeds 1: A_beta
+       0.218 ± 0.057 and 0.664 ± 0.098 %·um, A_R 3.735 ± 0.132 %·um.
+     - ``tests/mismatch/test_fit.py``: synthetic sets with chi² a degree of
+       freedom of 8.86 (scaled by 2.98) and 0.10 (kept), against hand
+       values. The table of ``make mismatch``.
+   * - G5
+     - medium
+     - ``make mismatch-check`` reused the first seeds of the N = 1000 run, so
+       half of each larger sample was the smaller one.
+     - Fixed. The check run takes seeds of a series of its own, disjoint
+       from every seed of ``make mismatch`` and of the one-pair decks. The
+       comparison keeps its bound of three combined standard errors.
+     - ``tests/mismatch/test_decks.py``: the decks of both targets, with
+       their arguments taken from ``make -n``, share no seed. ``make
+       mismatch-check`` passes its comparison with the committed table.
+   * - G6
+     - low
+     - The held-out resistor was judged against the plain A_R law, whose own
+       residuals run from -11 to +17 % against the 15 % bound.
+     - Fixed. It is judged against the body-and-head model that sizes
+       resistors, with the plain-law figure printed beside it.
+     - ``tests/mismatch/test_fit.py``: cases just inside and just past
+       15 %, and missing or garbled input fails. ``make mismatch``: -2.8 %
+       against the model (-1.5 % against A_R).
+   * - G7
+     - high
+     - ``resarray {-width 5.73 -l 2.81 -groups {2 1 8 1} -half 1}`` (unit
+       274 ohm) reads -0.72 to -1.35 % against ±0.2 %, because a few ohms of
+       unequal wiring between groups are a percent of a low-ohm unit.
+     - Not fixed yet: equal wiring resistance a unit for every group, or a
+       stated lower bound on the unit resistance, refused with one line.
+     - Open, in the next repair issue. The set is not in the sweep yet.
+   * - G8
+     - medium
+     - The pair deck holds every pair in one circuit, and its time grows
+       about as the 1.7th power of the element count. A deck of 90 pairs did
+       not finish within 30 minutes.
+     - Not fixed yet: one corner's run must grow with the number of cells.
+     - Open, in the next repair issue.
+
+Review of the plan for the capacitor array, the checker and the amplifier
+--------------------------------------------------------------------------
+
+These findings were raised against the plan of steps 7 to 10 before their
+issues were filed, and the plan took them in. None of the parts exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - id
+     - severity
+     - case
+     - fix
+     - covered by
+   * - P1
+     - high
+     - The contact head of res_high_po, 345.8 / (w + 0.156) ohm, has a
+       mismatch of its own. A 1 kohm half-unit of 1.41 by 3.13 um gave a
+       sigma of 1.50 % against 0.76 % for the body alone, and an 18-to-24 dB
+       step sigma of 0.063 dB against the 0.04 dB of the budget.
+     - The string is sized with ``size_ratio -res`` on the body-and-head
+       model, every half-unit of one shape (2.85 by 7.5 um gives about
+       0.024 dB). The long-unit fault's expected value comes from the model.
+     - Not built yet. The study's step table at ss_hot in step 9, and the
+       fault's reading.
+   * - P2
+     - high
+     - Resistance in series with VREF adds to the bottom unit, about
+       -0.0022 dB an ohm on the 18-to-24 dB step.
+     - The allowance comes from the step budget, of the order of 15 ohm in
+       all for source, pin and route, or VREF is buffered on chip. The
+       ``gain`` testbench drives VREF through exactly the stated value.
+     - Not built yet. The study's step table and the ``gain`` testbench.
+   * - P3
+     - none
+     - The resistor row was thought to run on a netlist without wiring
+       resistance.
+     - Rejected. The primitive configuration extracts every cell with
+       ``parasitics = "rc"``.
+     - The signed-off netlist of the string cell holds 777 wiring resistors.
+   * - P4
+     - high
+     - A weak-inversion constant-gm core makes ``ss_lowrc_cold`` give about
+       1.34 times the tail current and 1.78 times the GBW of ``ss_cold``, so
+       the worst tail VDSAT and phase margin lie at a locked crossing.
+     - The study and the schematic step run the locked crossings too, and
+       VREF, Cc and Rz are chosen against the worst point.
+     - Not built yet. The study's tables at every crossing, and ``make
+       crossings`` on the schematic.
+   * - P5
+     - high
+     - A beta multiplier of g5v0d10v5 devices with no start-up circuit comes
+       up by itself on 1 us and 1 ms supply ramps at tt and at ff, 125 C.
+     - The start-up bench also starts from the degenerate state (``.ic``
+       with ``uic``), and a test removes the start-up circuit from a copy,
+       which must fail at every point.
+     - Not built yet. The start-up bench and its removal test in ``make
+       test``.

@@ -17,10 +17,13 @@ Each deck holds up to 250 independent pairs of one geometry. Each pair has
 two devices on a common gate and drain, source and body at 0 V, and each
 device has its own zero-volt drain source that reads its current. Every
 subcircuit instance draws its own threshold, and each deck has its own fixed
-seed (``.option seed``), 1000 times the geometry's place in the list plus the
-deck number. A run of N pairs therefore repeats the first decks of a run of
-2N. The pfet decks are mirrored, with the gate and drain at the negatives of
-the nfet voltages.
+seed (``.option seed``). The seed is 1,000,000 times the run's series plus
+1000 times the geometry's place in the list plus the deck number, and a
+single-pair deck of the speed figure takes 1,000,000 times the series plus
+900,000 plus its number. ``make mismatch`` runs series 0 and ``make
+mismatch-check`` series 1, so the two runs share no seed and their samples
+are independent. The pfet decks are mirrored, with the gate and drain at the
+negatives of the nfet voltages.
 
 The measurement is the deck's ngspice control script. Each device is taken at
 two gate voltages with the drain at 1.65 V, and VT and beta follow from the
@@ -32,11 +35,11 @@ square law through the two points::
 
 The deck prints, for each pair, dVT = VT_A - VT_B in mV,
 dbeta/beta = (beta_A - beta_B) / mean in %, and the difference of the two
-``delvto`` values that the models drew, in mV of |VT|.
+``delvto`` values that the models drew, in mV of the magnitude of VT.
 
 The drain at 1.65 V is half the 3.3 V supply. It lies far above the
 saturation voltage at either gate point (the overdrive over the extracted VT
-is 0.23 to 0.34 V in ``make mismatch-check``), so each device is in
+is 0.24 to 0.34 V in ``make mismatch-check``), so each device is in
 saturation. The two gate points lie 20 mV on either side of
 the steepest point of sqrt(Id) against Vgs of a typical device (``tt``) of that
 geometry, which ``mismatch/decks.tcl steep`` finds from a 5 mV sweep from 0.5
@@ -161,12 +164,20 @@ least squares for dVT and for dbeta/beta. The standard error of each sigma is
 sigma / sqrt(2 (N - 1)), and the weights are taken from the fitted line and
 not from each sample's own sigma, which would favour the low samples. A second
 fit with a free intercept is printed beside the first, and chi² a degree of
-freedom shows how well the law holds. The worst residual, in standard errors,
-is printed for each fit.
+freedom shows how well the law holds. The worst residual, in standard errors
+of its own sample, is printed for each fit.
 
 For the resistor a third fit splits the variance into the two terms of the
 model, sigma² = A_body² b² / (WL) + A_head² h² / W, where b and h are the body
 and head shares of the resistance (see below).
+
+Where chi² a degree of freedom of a fit exceeds 1, the standard errors of its
+constants and of its intercept are multiplied by the square root of chi² a
+degree of freedom (the Birge ratio). A law that the points do not follow then
+claims no more precision than their scatter about it allows. Below 1 the
+errors are kept as they are. Every standard error in ``constants.tsv``, in the
+report and on this page is scaled in this way, and the checks of a constant
+below use the scaled errors.
 
 The checks of the run are:
 
@@ -179,11 +190,16 @@ The checks of the run are:
   terms (their mean ratio within three standard errors of 1), and A_body and
   A_head each agree with sqrt(2) times the model's coefficient within three
   standard errors.
-* The held-out resistor lies within 15 % of A_R / sqrt(WL).
+* The held-out resistor lies within 15 % of the body and head model with the
+  fitted A_body and A_head, which is the model that sizes resistors. The
+  difference from A_R / sqrt(WL) is printed beside it and is not judged,
+  because the plain law's own residuals over the fit geometries come close to
+  the limit (see Resistor).
 * The pairs that the sizing procs size for 5 mV (MOS, 3 sigma) and for 1 %
   (resistor, 3 sigma) give a 3-sigma spread within 15 % of that budget.
 * In ``make mismatch-check``, each constant agrees with the committed table
-  within three combined standard errors.
+  within three combined standard errors. The check run has seeds of its own,
+  so the two estimates are independent.
 
 Results
 -------
@@ -191,6 +207,8 @@ Results
 ``mismatch/constants.tsv`` and ``mismatch/residuals.tsv`` are written by
 ``make mismatch`` (N = 1000 pairs a geometry) and are committed. ``make
 test`` runs ``make mismatch-check`` (N = 500) into ``build/mismatch/n500/``.
+The figures on this page are from ``make mismatch JOBS=3`` and ``make
+mismatch-check JOBS=3`` on this tree, except the last row of the speed table.
 
 .. list-table::
    :header-rows: 1
@@ -201,31 +219,34 @@ test`` runs ``make mismatch-check`` (N = 500) into ``build/mismatch/n500/``.
      - N = 500 (``make mismatch-check``)
      - sqrt(2) ``sw_mm_vth0``
    * - A_VT nfet (mV·um)
-     - 11.49 ± 0.10 (-1.0 standard errors)
+     - 11.49 ± 0.12 (-0.9 standard errors)
      - 11.61 ± 0.13, intercept -0.37 ± 0.22 mV²
-     - 11.78 ± 0.15 (+1.2 standard errors)
+     - 11.75 ± 0.16 (+0.9 standard errors)
      - 11.60
    * - A_VT pfet (mV·um)
-     - 17.11 ± 0.16 (+0.9 standard errors)
-     - 16.98 ± 0.19, intercept +0.61 ± 0.48 mV²
-     - 17.30 ± 0.22 (+1.5 standard errors)
+     - 17.11 ± 0.18 (+0.8 standard errors)
+     - 16.98 ± 0.21, intercept +0.61 ± 0.52 mV²
+     - 16.82 ± 0.22 (-0.7 standard errors)
      - 16.97
    * - A_beta nfet (%·um)
-     - 0.218 ± 0.002
-     - 0.251 ± 0.002
-     - 0.220 ± 0.003
+     - 0.218 ± 0.057
+     - 0.251 ± 0.061
+     - 0.226 ± 0.057
      -
    * - A_beta pfet (%·um)
-     - 0.664 ± 0.006
-     - 0.706 ± 0.007
-     - 0.640 ± 0.008
+     - 0.664 ± 0.098
+     - 0.706 ± 0.118
+     - 0.688 ± 0.127
      -
 
 For dVT, chi² a degree of freedom is 1.37 (nfet) and 1.27 (pfet) at
-N = 1000, and the worst residuals are +3.4 % (nfet, 1 by 1 um, +1.5 standard
-errors) and -4.5 % (pfet, 1 by 1 um, -2.1 standard errors). The intercepts are
-within two standard errors of zero, so the threshold follows the area law with
-no term beside it.
+N = 1000, which scales the errors by 1.17 and 1.13, and 1.13 and 0.57 at
+N = 500. The worst residuals at N = 1000 are +3.4 % (nfet, 1 by 1 um, +1.5
+standard errors) and -4.5 % (pfet, 1 by 1 um, -2.1 standard errors). The
+intercepts are within two standard errors of zero in both runs, so the
+threshold follows the area law with no term beside it. The errors of A_beta
+are 28.5 (nfet) and 16.1 (pfet) times the statistical ones at N = 1000,
+because its points do not follow the law (see What the models carry).
 
 The held-out geometry, 6 by 0.6 um:
 
@@ -249,14 +270,14 @@ The held-out geometry, 6 by 0.6 um:
      - -1.4 %
    * - nfet
      - ``make mismatch-check``
-     - 6.116
-     - 6.208
-     - -1.5 %
+     - 5.997
+     - 6.191
+     - -3.1 %
    * - pfet
      - ``make mismatch-check``
-     - 8.534
-     - 9.116
-     - -6.4 %
+     - 8.501
+     - 8.863
+     - -4.1 %
 
 Every geometry's sigma, prediction, residual, hand value and gain are in
 ``mismatch/residuals.tsv``.
@@ -287,70 +308,94 @@ residuals trend with length, not with area.
      - head share of the variance
      - sigma(dR/R) (%)
      - hand (%)
+     - body and head fit (%)
+     - residual of the fit
      - A_R / sqrt(WL) (%)
-     - residual
+     - residual of the law
    * - 1.41 by 2
      - 77 %
      - 2.593
      - 2.552
+     - 2.536
+     - +2.2 %
      - 2.224
      - +16.6 %
    * - 0.69 by 2
      - 74 %
      - 3.510
      - 3.483
+     - 3.466
+     - +1.3 %
      - 3.179
      - +10.4 %
    * - 2.85 by 4
      - 68 %
      - 1.194
      - 1.230
+     - 1.226
+     - -2.6 %
      - 1.106
      - +7.9 %
    * - 5.73 by 8
      - 54 %
      - 0.569
      - 0.565
+     - 0.566
+     - +0.7 %
      - 0.552
      - +3.2 %
    * - 1.41 by 8
      - 50 %
      - 1.085
      - 1.102
+     - 1.105
+     - -1.8 %
      - 1.112
      - -2.4 %
    * - 2.85 by 16
      - 37 %
      - 0.511
      - 0.510
+     - 0.514
+     - -0.6 %
      - 0.553
      - -7.6 %
    * - 5.73 by 20
      - 33 %
      - 0.309
      - 0.316
+     - 0.319
+     - -3.1 %
      - 0.349
      - -11.4 %
    * - 0.69 by 16
      - 30 %
      - 1.006
      - 0.994
+     - 1.004
+     - +0.2 %
      - 1.124
      - -10.5 %
    * - 1.41 by 32
      - 21 %
      - 0.497
      - 0.474
+     - 0.480
+     - +3.5 %
      - 0.556
      - -10.6 %
    * - 2.85 by 8 (held out)
      - 53 %
      - 0.771
      - 0.792
+     - 0.793
+     - -2.8 %
      - 0.782
      - -1.5 %
 
-All figures are from ``make mismatch`` (N = 1000). The constants:
+All figures are from ``make mismatch`` (N = 1000). The body and head fit
+column uses the fitted A_body and A_head below, and its residuals stay within
+±3.5 % where those of the plain law run from -11.4 to +16.6 %. The constants:
 
 .. list-table::
    :header-rows: 1
@@ -360,29 +405,55 @@ All figures are from ``make mismatch`` (N = 1000). The constants:
      - N = 500 (``make mismatch-check``)
      - from the model files
    * - A_R, through the origin (%·um)
-     - 3.735 ± 0.028 (chi² 22 a degree of freedom)
-     - 3.717 ± 0.039
+     - 3.735 ± 0.132 (chi² 22 a degree of freedom)
+     - 3.699 ± 0.153 (chi² 15 a degree of freedom)
      - 
    * - A_R, with an intercept (%·um)
-     - 3.941 ± 0.036, intercept -0.049 ± 0.006 %²
-     - 3.930 ± 0.051, intercept -0.051 ± 0.009 %²
+     - 3.941 ± 0.146, intercept -0.049 ± 0.025 %²
+     - 3.907 ± 0.182, intercept -0.049 ± 0.030 %²
      - 
    * - A_body (%·um)
-     - 2.972 ± 0.059
-     - 2.890 ± 0.084
+     - 2.972 ± 0.063
+     - 2.793 ± 0.085
      - sqrt(2) 2.06 = 2.913
    * - A_head (%·um^0.5)
-     - 8.787 ± 0.189
-     - 8.931 ± 0.263
+     - 8.787 ± 0.202
+     - 9.098 ± 0.258
      - sqrt(2) 6.3 = 8.910
 
-The measured sigmas are 1.003 ± 0.008 of the hand values over the nine fit
-geometries (``make mismatch``). The held-out 2.85 by 8 um pair lies 1.5 %
-below A_R / sqrt(WL) in ``make mismatch`` and 3.2 % below in ``make
+The body and head fit has a chi² a degree of freedom of 1.14 at N = 1000 and
+0.96 at N = 500. The measured sigmas are 1.003 ± 0.008 of the hand values over
+the nine fit geometries in ``make mismatch`` and 0.990 ± 0.010 in ``make
 mismatch-check``. The intercept of the second fit is negative, because the
 head term grows faster than 1/(WL) toward short resistors, and it is not a
 floor. A_R is the constant of the plain law in ``constants.tsv``, and A_body
-with A_head is the model that sizes a resistor.
+with A_head is the model that sizes a resistor and judges the held-out one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - sigma(dR/R) (%)
+     - body and head model (%)
+     - difference (limit 15 %)
+     - A_R / sqrt(WL) (%)
+     - difference (not judged)
+   * - ``make mismatch``
+     - 0.771
+     - 0.793
+     - -2.8 %
+     - 0.782
+     - -1.5 %
+   * - ``make mismatch-check``
+     - 0.793
+     - 0.785
+     - +0.9 %
+     - 0.775
+     - +2.3 %
+
+The model column of each run uses that run's own A_body and A_head. The
+column ``terms_fit`` of ``residuals.tsv`` holds the same model's sigma for
+every resistor pair.
 
 Sizing
 ------
@@ -395,7 +466,7 @@ can stand in for the models'.
 
    source mismatch/size.tcl
    oshmatch::size_offset -type n -budget3s 0.005 -l 1       ;# W in um, 47.53
-   oshmatch::size_ratio -type n -budget3s 0.01 -l 2 -gmid 10 ;# W in um of a mirror pair
+   oshmatch::size_ratio -type n -budget3s 0.01 -l 2 -gmid 10 ;# W in um of a mirror pair, 594.17
    oshmatch::size_ratio -res -width 1.41 -budget3s 0.01      ;# unit L in um, 61.71
 
 .. list-table::
@@ -409,13 +480,19 @@ can stand in for the models'.
      - W = (3 A_VT / V)² / L
    * - ``size_ratio -type n|p -budget3s R -l L -gmid G [-avt A] [-abeta B]``
      - W (um) of a pair of current sources with a 3-sigma current error R
-     - WL = 9 (A_beta² + G² A_VT²) / R²
+     - WL = 9 (A_beta² + G² A_VT²) / R², A_beta = 0 unless ``-abeta`` gives it
    * - ``size_ratio -res -width W -budget3s R``
      - unit length (um) of a resistor pair with a 3-sigma dR/R of R
      - the body and head terms, solved for L
    * - ``size_ratio -res -width W -budget3s R -ar A``
      - the same from the plain law
      - L = (3 A / R)² / W
+
+``size_ratio`` takes A_beta as 0 for the kit's models and never reads the
+table's A_beta, which comes from the threshold draw alone (see What the
+models carry). The threshold term then sets the whole current error. A
+current-factor constant of silicon is given with ``-abeta``, and with
+``-abeta 0.218`` the mirror pair above grows from 594.17 to 594.39 um.
 
 A_VT is in mV·um, A_beta and A_R in %·um, budgets are volts or fractions, and
 ``-width`` must be one of the PDK's widths (0.69, 1.41, 2.85, 5.73 um). The
@@ -429,7 +506,9 @@ A_VT = 5.4 mV·um and L = 1 um, and ``size_offset -type n -budget3s 0.010 -l 1
 -avt 5.4`` returns 2.6244 um, which the lecture rounds to 2.7 um.
 
 The end-to-end check sizes one pair of each kind from the committed table and
-simulates it with the study's decks:
+simulates it with the study's decks. It sizes the MOS pairs with
+``size_offset`` and the resistor with ``size_ratio -res``, so A_beta enters
+none of them:
 
 .. list-table::
    :header-rows: 1
@@ -441,15 +520,15 @@ simulates it with the study's decks:
    * - nfet 47.535 by 1 um
      - 5 mV
      - 4.952 mV
-     - 4.944 mV
+     - 5.057 mV
    * - pfet 105.435 by 1 um
      - 5 mV
      - 4.988 mV
-     - 5.036 mV
+     - 5.278 mV
    * - res_high_po 1.41 by 61.71 um
      - 1 %
      - 0.989 %
-     - 0.987 %
+     - 1.038 %
 
 The plain law with A_R = 3.735 %·um would have asked for 89 um at 1.41 um
 for the same 1 %, because at 61.71 um it predicts a sigma 21 % above the
@@ -468,8 +547,10 @@ draw alone, through the model's mobility term and the curvature of sqrt(Id)
 about the gate points. It does not follow the area law (chi² a degree of
 freedom of 814 nfet and 259 pfet at N = 1000, and residuals of -56 % to
 +84 %), so A_beta near zero is a property of the models and of this method,
-not a current-factor constant of silicon. A design that sizes for a current
-ratio must not take it as the process A_beta.
+not a current-factor constant of silicon. Its scaled standard error gives the
+scatter of the points about a law that does not hold, not the precision of a
+constant. A design that sizes for a current ratio must not take it as the
+process A_beta (see Sizing).
 
 The resistor models vary the body and the heads and nothing else, so their
 spread is that of the two terms above and carries no current or voltage
@@ -492,21 +573,22 @@ pair, and each deck records its seconds beside it in ``seconds.txt``.
    * - run
      - one pair a process
      - 250 pairs a deck
-   * - ``make mismatch``, 8 at a time on 8 cores
-     - 0.244 samples/s
-     - 23.7 samples/s
-   * - ``make mismatch-check``, 8 at a time on 8 cores
-     - 0.273 samples/s
-     - 23.5 samples/s
+   * - ``make mismatch JOBS=3``, 3 at a time on 8 cores
+     - 0.220 samples/s
+     - 19.7 samples/s
+   * - ``make mismatch-check JOBS=3``, 3 at a time on 8 cores
+     - 0.241 samples/s
+     - 19.8 samples/s
    * - ``make mismatch-check`` in ``.ci/run`` on a fresh clone, 2 at a time
-       (``taskset -c 0,1``)
+       (``taskset -c 0,1``), before the check run had seeds of its own
      - 0.294 samples/s
      - 26.3 samples/s
 
 The figures count MOS decks only. A one-pair process takes about 4 s, most of
-it in loading the model library, and a MOS deck of 250 pairs about 10 s
-(``seconds.txt`` of ``make mismatch-check``). A resistor deck of 250 pairs
-takes about 4 s.
+it in loading the model library, and a MOS deck of 250 pairs about 13 s
+(``seconds.txt`` of ``make mismatch-check JOBS=3``). A resistor deck of 250
+pairs takes about 5 s. ``make mismatch JOBS=3`` took 6.0 minutes and ``make
+mismatch-check JOBS=3`` 3.1 minutes, deck writing and the fit included.
 
 Commands
 --------

@@ -1,5 +1,6 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc extract/rc.tcl
-# with OSHMATCH_CELLS naming the cells; writes build/stress/CELL.spice
+# with OSHMATCH_CELLS naming the cells; writes build/stress/CELL.spice and
+# CELL.key, the key of its inputs (extract/changed.tcl)
 source [file join [file dirname [file normalize [info script]]] stress.tcl]
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -21,13 +22,13 @@ drc off
 set failed 0
 foreach cell $cells {
     set work [file join $build stress work $cell]
-    file delete -force $work [file join $build stress $cell.spice]
+    set key_path [file join $build stress $cell.key]
+    file delete -force $work [file join $build stress $cell.spice] $key_path
     file mkdir $work
     set gds [file join $build gds $cell.gds]
+    set reference [file join $build spice $cell.spice]
     if {[catch {
-        if {![file readable $gds]} {
-            stress::fail "cannot read the layout $gds"
-        }
+        set key [stress::input_key $gds $reference [stress::sources]]
         cd $work
         gds read $gds
         if {[cellname list exists $cell] eq "0"} {
@@ -51,10 +52,10 @@ foreach cell $cells {
         ext2spice -o $cell.rc.spice
 
         set scale [expr {round([cif scale out] * 1e6) / 1e6}]
-        lassign [stress::annotate $cell.rc.spice $cell.res.ext $cell.mag $scale \
-            [file join $build spice $cell.spice]] text devices
+        lassign [stress::annotate $cell.rc.spice $cell.res.ext $cell.mag $scale $reference] text devices
         set header "* $cell: magic rc extraction, sa and sb of every finger added by extract/stress.tcl"
         stress::write [file join $build stress $cell.spice] "$header\n$text"
+        stress::write $key_path $key
         puts "stress: $cell annotated, $devices devices"
     } message]} {
         puts [expr {[string match "stress: *" $message] ? $message : "stress: $cell: $message"}]

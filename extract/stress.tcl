@@ -337,3 +337,59 @@ proc stress::annotate {spice_path ext_path mag_path scale {reference ""}} {
     }
     return [list [join $out \n] $devices]
 }
+
+# a GDS stream with the dates of BGNLIB and BGNSTR cleared, so that two
+# drawings of the same layout compare equal
+proc stress::gds_undated {path} {
+    if {![file readable $path]} {
+        fail "cannot read the layout $path"
+    }
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set size [string length $data]
+    set out {}
+    set at 0
+    set type -1
+    while {$at < $size} {
+        if {$at + 4 > $size || ![binary scan $data @${at}Sucu length type] || $length < 4
+            || $at + $length > $size} {
+            fail "$path: garbled GDS record at byte $at"
+        }
+        set record [string range $data $at [expr {$at + $length - 1}]]
+        # BGNLIB and BGNSTR hold two dates of six 2-byte words
+        if {($type == 0x01 || $type == 0x05) && $length == 28} {
+            set record [string range $record 0 3][string repeat \0 24]
+        }
+        append out $record
+        incr at $length
+        # ENDLIB, then padding
+        if {$type == 0x04} {
+            break
+        }
+    }
+    if {$type != 0x04} {
+        fail "$path: no ENDLIB record"
+    }
+    return $out
+}
+
+# md5 of what a cell's extraction reads: its layout without dates, its
+# reference netlist and the extraction scripts
+proc stress::input_key {gds netlist sources} {
+    package require md5
+    set text "gds [md5::md5 -hex [gds_undated $gds]]\n"
+    foreach path [list $netlist {*}$sources] {
+        append text "[file tail $path] [md5::md5 -hex [read_text $path input]]\n"
+    }
+    return [md5::md5 -hex $text]
+}
+
+namespace eval stress {
+    variable folder [file dirname [file normalize [info script]]]
+}
+
+proc stress::sources {} {
+    variable folder
+    return [lsort [glob -directory $folder *.tcl]]
+}

@@ -20,6 +20,7 @@ namespace eval oshmatch {
         mirror {-type p -w 4 -l 1 -ratio {1 2 8} -body source}
         mirror {-type n -w 1 -l 0.5 -ratio {4 4} -rows 2 -dummies 2}
         mirror {-type p -w 2 -l 0.5 -ratio {2 4}}
+        mirror {-type p -w 1.5 -l 3 -ratio {4 8} -rows 4 -dummies 2}
         resarray {-width 1.41 -l 7.5 -groups {8 8}}
         resarray {-width 0.69 -l 3.5 -groups {1 4}}
         resarray {-width 1.41 -l 6.26 -groups {8 4 2 1 1} -wiring chain -half 1}

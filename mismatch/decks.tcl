@@ -1,5 +1,5 @@
 # tclsh mismatch/decks.tcl steep FOLDER BUDGET_MV
-# tclsh mismatch/decks.tcl pairs N FOLDER STEEP_OUTPUT SINGLE BUDGET_MV RATIO_PCT
+# tclsh mismatch/decks.tcl pairs N FOLDER STEEP_OUTPUT SINGLE BUDGET_MV RATIO_PCT SERIES
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root mismatch geometries.tcl]
@@ -225,12 +225,12 @@ if {$command eq "steep" && [llength $argv] == 3} {
     puts "decks: [llength $lines] steepest-point decks in $out"
     exit 0
 }
-if {$command ne "pairs" || [llength $argv] != 7} {
-    fail "usage: decks.tcl steep FOLDER BUDGET_MV | decks.tcl pairs N FOLDER STEEP_OUTPUT SINGLE BUDGET_MV RATIO_PCT"
+if {$command ne "pairs" || [llength $argv] != 8} {
+    fail "usage: decks.tcl steep FOLDER BUDGET_MV | decks.tcl pairs N FOLDER STEEP_OUTPUT SINGLE BUDGET_MV RATIO_PCT SERIES"
 }
-lassign $argv - pairs out steep_output single budget ratio
+lassign $argv - pairs out steep_output single budget ratio series
 add_sized $budget $ratio
-foreach {name value} [list N $pairs SINGLE $single] {
+foreach {name value} [list N $pairs SINGLE $single SERIES $series] {
     if {![string is integer -strict $value] || $value < 0} {
         fail "$name wants a count, got '$value'"
     }
@@ -238,10 +238,26 @@ foreach {name value} [list N $pairs SINGLE $single] {
 if {$pairs < 2} {
     fail "N must be at least 2 for a sigma"
 }
-set steep [read_steep $steep_output]
 
-# one seed a deck, fixed by the deck's place in the geometry list, so that a
-# run of N pairs repeats the first decks of a run of 2N
+# one seed a deck, 1000000 series + 1000 place in the geometry list + deck,
+# and 1000000 series + 900000 + deck for the single-pair decks, so runs of
+# different series share no seed
+set decks [expr {($pairs + $deck_pairs - 1) / $deck_pairs}]
+if {$decks > 999} {
+    fail "N wants at most [expr {999 * $deck_pairs}] pairs, so that each geometry keeps its own block of seeds"
+}
+if {[llength $geometries] / 4 > 899} {
+    fail "at most 899 geometries, so that their seeds stay below those of the single-pair decks"
+}
+if {$single > 99999} {
+    fail "SINGLE wants at most 99999 decks, got $single"
+}
+if {$series > 999} {
+    fail "SERIES wants at most 999, got $series"
+}
+set steep [read_steep $steep_output]
+set first [expr {1000000 * $series}]
+
 set lines {}
 set index 0
 foreach {type w l role} $geometries {
@@ -251,12 +267,11 @@ foreach {type w l role} $geometries {
     } else {
         lassign [gate_points $steep $type $w $l] vg1 vg2
     }
-    set decks [expr {($pairs + $deck_pairs - 1) / $deck_pairs}]
     set left $pairs
     for {set k 1} {$k <= $decks} {incr k} {
         set count [expr {min($left, $deck_pairs)}]
         set left [expr {$left - $count}]
-        set seed [expr {1000 * $index + $k}]
+        set seed [expr {$first + 1000 * $index + $k}]
         set name [name_of $type $w $l]_$k
         set folder [file join $out $role $name]
         set title "mismatch pairs $name, seed $seed"
@@ -273,7 +288,7 @@ foreach {type w l role} $geometries {
 lassign [lrange $geometries 0 2] type w l
 lassign [gate_points $steep $type $w $l] vg1 vg2
 for {set k 1} {$k <= $single} {incr k} {
-    set seed [expr {900000 + $k}]
+    set seed [expr {$first + 900000 + $k}]
     set folder [file join $out single one_$k]
     write_deck $folder [pairs_deck $type $w $l $vg1 $vg2 1 $seed "mismatch pair, one a process, seed $seed"]
     lappend lines [join [list $folder single $type $w $l 1 $seed $vg1 $vg2] \t]

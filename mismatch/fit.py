@@ -112,8 +112,15 @@ def fit_linear(columns, y, n):
     return values, covariance
 
 
+def scaled(se, chi2):
+    """A standard error times sqrt(chi^2 a degree of freedom) where that exceeds 1
+    (the Birge ratio), so that a law the points do not follow claims no more
+    precision than their scatter gives."""
+    return se * math.sqrt(max(1.0, chi2))
+
+
 def fit_origin(wl, sigma, pairs):
-    """A, its standard error and chi^2 a degree of freedom from sigma^2 = A^2 / WL."""
+    """A, its scaled standard error and chi^2 a degree of freedom from sigma^2 = A^2 / WL."""
     x = 1.0 / np.asarray(wl, float)
     y = np.asarray(sigma, float) ** 2
     n = np.asarray(pairs, float)
@@ -127,11 +134,11 @@ def fit_origin(wl, sigma, pairs):
     area_constant = math.sqrt(slope)
     spread = slope * x * np.sqrt(2.0 / (n - 1))
     chi2 = float(np.sum(((y - slope * x) / spread) ** 2)) / (len(x) - 1)
-    return area_constant, math.sqrt(covariance[0][0]) / (2 * area_constant), chi2
+    return area_constant, scaled(math.sqrt(covariance[0][0]) / (2 * area_constant), chi2), chi2
 
 
 def fit_intercept(wl, sigma, pairs, area_constant):
-    """A, intercept and their standard errors from sigma^2 = A^2 / WL + c."""
+    """A, intercept and their scaled standard errors from sigma^2 = A^2 / WL + c."""
     x = 1.0 / np.asarray(wl, float)
     y = np.asarray(sigma, float) ** 2
     n = np.asarray(pairs, float)
@@ -141,10 +148,11 @@ def fit_intercept(wl, sigma, pairs, area_constant):
     (slope, intercept), covariance = curve_fit(lambda u, a, c: a * u + c, x, y,
                                                p0=[area_constant ** 2, 0.0],
                                                sigma=spread, absolute_sigma=True)
-    slope_se = math.sqrt(covariance[0][0])
+    chi2 = float(np.sum(((y - slope * x - intercept) / spread) ** 2)) / (len(x) - 2)
+    slope_se = scaled(math.sqrt(covariance[0][0]), chi2)
     root = math.sqrt(abs(slope))
     return (math.copysign(root, slope), slope_se / (2 * root) if root > 0 else float("inf"),
-            float(intercept), math.sqrt(covariance[1][1]))
+            float(intercept), scaled(math.sqrt(covariance[1][1]), chi2))
 
 
 def residuals(stats, parameter, area_constant):
@@ -232,8 +240,9 @@ def resistor_hand(w, l, terms):
 
 def fit_resistor_terms(rows, terms):
     """Pair constants of the body (%*um) and of the head (%*um^0.5), with their
-    standard errors, from sigma^2 = A_body^2 b^2 / (WL) + A_head^2 h^2 / W, where
-    b and h are the body and head shares of the resistance."""
+    scaled standard errors and chi^2 a degree of freedom, from
+    sigma^2 = A_body^2 b^2 / (WL) + A_head^2 h^2 / W, where b and h are the body
+    and head shares of the resistance."""
     if len(rows) < 3:
         raise FitError("the body and head fit needs at least three resistor geometries")
     shares = [resistor_parts(float(row["w"]), float(row["l"]), terms) for row in rows]
@@ -244,9 +253,21 @@ def fit_resistor_terms(rows, terms):
     (a, c), covariance = fit_linear([body, head], y, n)
     if a <= 0 or c <= 0:
         raise FitError("the body and head fit gives a term that is not positive")
+    spread = (a * body + c * head) * np.sqrt(2.0 / (n - 1))
+    chi2 = float(np.sum(((y - a * body - c * head) / spread) ** 2)) / (len(rows) - 2)
     body_constant, head_constant = math.sqrt(a), math.sqrt(c)
-    return (body_constant, math.sqrt(covariance[0][0]) / (2 * body_constant),
-            head_constant, math.sqrt(covariance[1][1]) / (2 * head_constant))
+    return (body_constant, scaled(math.sqrt(covariance[0][0]), chi2) / (2 * body_constant),
+            head_constant, scaled(math.sqrt(covariance[1][1]), chi2) / (2 * head_constant), chi2)
+
+
+def resistor_predicted(w, l, body, head, terms):
+    """sigma(dR/R) of a pair in %, from fitted pair constants of the body (%*um)
+    and the head (%*um^0.5), the model that size_ratio -res sizes with."""
+    for name, value in (("A_R_body", body), ("A_R_head", head)):
+        if value is None or not math.isfinite(value) or value <= 0:
+            raise FitError(f"no usable {name} for the held-out resistor: {value}")
+    head_share, body_share = resistor_parts(w, l, terms)
+    return math.sqrt(body ** 2 * body_share ** 2 / (w * l) + head ** 2 * head_share ** 2 / w)
 
 
 def check_hand(rows, terms):
@@ -308,6 +329,7 @@ def check_reference(label, value, se, reference, source, unit):
 
 
 def check_held_out(row, area_constant):
+    """A held-out MOS pair against A_VT / sqrt(WL)."""
     parameter = HELD_PARAMETER[row["type"]]
     name = PARAMETERS[row["type"]][parameter][0]
     unit = HELD_UNIT[parameter]
@@ -318,6 +340,23 @@ def check_held_out(row, area_constant):
     return ok, (f"{word} held_out {row['type']} w={row['w']} l={row['l']}: {HELD_NAME[parameter]} "
                 f"{row[parameter]:.3f} {unit} against {name}/sqrt(WL) = {predicted:.3f} {unit} "
                 f"({100 * ratio:+.1f} %, limit {100 * HELD_OUT_TOLERANCE:g} %)")
+
+
+def check_held_out_resistor(row, area_constant, body, head, terms):
+    """A held-out resistor pair against the body and head model; the plain law
+    is printed beside it and not judged, because its own residuals reach 15 %."""
+    w, l = float(row["w"]), float(row["l"])
+    predicted = resistor_predicted(w, l, body, head, terms)
+    measured = row["dr"]
+    if not math.isfinite(measured) or measured <= 0:
+        raise FitError(f"held-out resistor w={row['w']} l={row['l']} has a sigma of {measured}")
+    ratio = measured / predicted - 1.0
+    plain = area_constant / math.sqrt(row["wl"])
+    ok = abs(ratio) <= HELD_OUT_TOLERANCE
+    word = "PASS" if ok else "FAIL"
+    return ok, (f"{word} held_out r w={row['w']} l={row['l']}: sigma(dR/R) {measured:.3f} % against "
+                f"the body and head model {predicted:.3f} % ({100 * ratio:+.1f} %, limit {100 * HELD_OUT_TOLERANCE:g} %); "
+                f"A_R/sqrt(WL) = {plain:.3f} % ({100 * (measured / plain - 1):+.1f} %, not judged)")
 
 
 def check_sized(row, budget):
@@ -419,7 +458,7 @@ def main(argv=None):
                 constants[(kind, parameter)] = value
                 fitted[(kind, name)] = (value, se)
                 report.append(f"{kind} {name}: {value:.4f} +- {se:.4f} {unit} through the origin "
-                              f"(chi^2 {chi2:.2f} a degree of freedom); "
+                              f"(chi^2 {chi2:.2f} a degree of freedom, errors scaled by {scaled(1.0, chi2):.2f}); "
                               f"with an intercept {free:.4f} +- {free_se:.4f} {unit} and "
                               f"{intercept:+.4g} +- {intercept_se:.3g} {sigma_unit}^2")
                 constant_rows.append([kind, name, unit, f"{value:.4f}", f"{se:.4f}", f"{free:.4f}",
@@ -440,15 +479,19 @@ def main(argv=None):
                 good, line = check_hand(rows, terms)
                 ok &= good
                 report.append(line)
-                body, body_se, head, head_se = fit_resistor_terms(rows, terms)
+                body, body_se, head, head_se, terms_chi2 = fit_resistor_terms(rows, terms)
                 fitted[(kind, "A_R_body")] = (body, body_se)
                 fitted[(kind, "A_R_head")] = (head, head_se)
+                report.append(f"{kind} A_R_body and A_R_head: {body:.4f} +- {body_se:.4f} %*um and "
+                              f"{head:.4f} +- {head_se:.4f} %*um^0.5 (chi^2 {terms_chi2:.2f} a degree of freedom, "
+                              f"errors scaled by {scaled(1.0, terms_chi2):.2f})")
                 # the sizing proc splits a resistance into head and body with these
-                for name, value, se, unit in (("A_R_body", body, body_se, "%*um"), ("A_R_head", head, head_se, "%*um^0.5"),
-                                              ("head_sheet", terms["head_sheet"], 0, "ohm*um"),
-                                              ("body_sheet", terms["body_sheet"], 0, "ohm")):
-                    constant_rows.append([kind, name, unit, f"{value:.4f}", f"{se:.4f}"] + ["-"] * 6 +
-                                         [str(len(rows)), str(args.pairs)])
+                for name, value, se, unit, chi2 in (("A_R_body", body, body_se, "%*um", f"{terms_chi2:.2f}"),
+                                                    ("A_R_head", head, head_se, "%*um^0.5", f"{terms_chi2:.2f}"),
+                                                    ("head_sheet", terms["head_sheet"], 0, "ohm*um", "-"),
+                                                    ("body_sheet", terms["body_sheet"], 0, "ohm", "-")):
+                    constant_rows.append([kind, name, unit, f"{value:.4f}", f"{se:.4f}"] + ["-"] * 5 +
+                                         [chi2, str(len(rows)), str(args.pairs)])
                 good, line = check_reference("terms_r A_R_body", body, body_se, 100 * math.sqrt(2) * terms["body"],
                                              "sqrt(2) sw_mm_sky130_fd_pr__res_high_po", "%*um")
                 ok &= good
@@ -467,7 +510,11 @@ def main(argv=None):
             if not rows:
                 raise FitError(f"{args.held_out} holds no {kind} geometry")
             for row in rows:
-                good, line = check_held_out(row, constants[(kind, HELD_PARAMETER[kind])])
+                if kind == "r":
+                    good, line = check_held_out_resistor(row, constants[(kind, "dr")], fitted[(kind, "A_R_body")][0],
+                                                         fitted[(kind, "A_R_head")][0], terms)
+                else:
+                    good, line = check_held_out(row, constants[(kind, HELD_PARAMETER[kind])])
                 ok &= good
                 report.append(line)
             for parameter in PARAMETERS[kind]:
@@ -498,10 +545,10 @@ def main(argv=None):
               "intercept", "intercept_se", "intercept_unit", "chi2_dof", "geometries", "pairs"]
     Path(args.constants).write_text(table(header, constant_rows, first))
     header = ["type", "role", "w", "l", "wl", "pairs", "parameter", "sigma", "se",
-              "predicted", "residual_pct", "z", "hand", "gain", "head_pct"]
+              "predicted", "residual_pct", "z", "hand", "gain", "head_pct", "terms_fit"]
     rows = []
     for role, row in residual_rows:
-        hand = head_part = ""
+        hand = head_part = terms_fit = ""
         if row["parameter"] == "dvt":
             hand = f"{references[row['type']] / math.sqrt(row['wl']):.4f}"
         elif row["parameter"] == "dr":
@@ -509,10 +556,11 @@ def main(argv=None):
             hand = f"{resistor_hand(w, l, terms):.4f}"
             head_variance, body_variance = resistor_variances(w, l, terms)
             head_part = f"{100 * head_variance / (head_variance + body_variance):.1f}"
+            terms_fit = f"{resistor_predicted(w, l, fitted[('r', 'A_R_body')][0], fitted[('r', 'A_R_head')][0], terms):.4f}"
         rows.append([row["type"], role, row["w"], row["l"], f"{row['wl']:.4g}", str(row["pairs"]),
                      row["parameter"], f"{row['sigma']:.4f}", f"{row['se']:.4f}",
                      f"{row['predicted']:.4f}", f"{100 * row['residual']:+.2f}", f"{row['z']:+.2f}",
-                     hand, f"{row['gain']:.4f}" if row["parameter"] == "dvt" else "", head_part])
+                     hand, f"{row['gain']:.4f}" if row["parameter"] == "dvt" else "", head_part, terms_fit])
     Path(args.residuals).write_text(table(header, rows, first))
     print("\n".join(report))
     return 0 if ok else 1

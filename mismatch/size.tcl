@@ -42,8 +42,7 @@ proc oshmatch::read_constants {caller path} {
     return $found
 }
 
-# an option's number, from the table unless given; silicon data may give an
-# A_beta of zero
+# an option's number, from the table unless given; A_beta may be zero
 proc oshmatch::constant {caller o option key} {
     set value [dict get $o $option]
     if {$value eq ""} {
@@ -129,7 +128,9 @@ proc oshmatch::size_offset {args} {
 
 # W in um of a pair of current sources whose 3-sigma current ratio error is
 # budget3s (a fraction), or with -res the unit length in um of a resistor pair:
-# from the body and head terms of the table, or from the plain law with -ar
+# from the body and head terms of the table, or from the plain law with -ar.
+# A_beta is 0 unless -abeta gives it: the table's A_beta comes from the kit's
+# models, which vary the threshold alone, and is not a current-factor constant
 proc oshmatch::size_ratio {args} {
     variable constants_table
     variable resistor_widths
@@ -172,7 +173,10 @@ proc oshmatch::size_ratio {args} {
     need_positive $caller gmid [dict get $o gmid]
     set type [dict get $o type]
     set avt [expr {[constant $caller $o avt "$type A_VT"] / 1000.0}]
-    set abeta [expr {[constant $caller $o abeta "$type A_beta"] / 100.0}]
+    set abeta 0.0
+    if {[dict get $o abeta] ne ""} {
+        set abeta [expr {[constant $caller $o abeta "$type A_beta"] / 100.0}]
+    }
     set gmid [dict get $o gmid]
     set area [expr {($abeta ** 2 + ($gmid * $avt) ** 2) / $sigma ** 2}]
     return [expr {$area / [dict get $o l]}]

@@ -135,8 +135,8 @@ test range-forced {the pfet pair with its gate at vdd/2 fails alone} -body {
 } -match glob -result "1 {{bias out of range: $p_cell has V(S) = 3.5* V, allowed 2.7 to 2.9 V}}"
 
 # the mirror deck on the reference netlists at tt: the diode with the largest
-# VGS, then the headroom 1 mV either side of what it leaves
-proc mirror_deck {headroom {skip ""}} {
+# VGS, then the supply 1 mV either side of it
+proc mirror_deck {{supply ""} {skip ""}} {
     set channel [open bench/prim/mirrors.sp]
     set text [read $channel]
     close $channel
@@ -147,42 +147,63 @@ proc mirror_deck {headroom {skip ""}} {
         }
     }
     regsub {\n} $text "\n$models" text
-    if {$headroom ne ""} {
-        regsub -line {^let headroom = .*$} $text "let headroom = $headroom" text
+    if {$supply ne ""} {
+        regsub -line {^\.param vdd=\S+} $text ".param vdd=$supply" text
     }
     return $text
 }
 
-proc headroom_lines {log} {
-    return [regexp -all -inline -line {^headroom too small: .*$} $log]
+proc refused {log} {
+    return [regexp -all -inline -line {^bias not set: .*$} $log]
 }
 
-lassign [finish [start mirrors [mirror_deck ""]]] mirror_status mirror_log
+proc short {log} {
+    return [lmap line [regexp -all -inline -line {^headroom short: .*$} $log] {lindex $line 2}]
+}
+
+set outputs 0
+foreach {generator arguments} $::oshmatch::sweep {
+    if {$generator eq "mirror"} {
+        incr outputs [expr {[llength [dict get [oshmatch::options mirror [oshmatch::mirror_defaults] $arguments] ratio]] - 1}]
+    }
+}
+
+lassign [finish [start mirrors [mirror_deck]]] mirror_status mirror_log
 set vgs [values $mirror_log diode_vgs_v]
 set widest [lindex [lsort -real -decreasing -index 1 [lmap name [oshmatch::sweep_cells mirror] value $vgs {list $name $value}]] 0]
-set room [expr {3.3 - [lindex $widest 1]}]
 set runs {}
-dict set runs inside [start mirrors_inside [mirror_deck [format %.4f [expr {$room - 0.001}]]]]
-dict set runs past [start mirrors_past [mirror_deck [format %.4f [expr {$room + 0.001}]]]]
+dict set runs inside [start mirrors_inside [mirror_deck [format %.4f [expr {[lindex $widest 1] + 0.001}]]]]
+dict set runs past [start mirrors_past [mirror_deck [format %.4f [expr {[lindex $widest 1] - 0.001}]]]]
 dict set runs missing [start mirrors_missing [mirror_deck "" [lindex [oshmatch::sweep_cells mirror] 0]]]
 dict for {name channel} $runs {
     dict set runs $name [finish $channel]
 }
 
-test mirror-deck-reference {on reference netlists every output reads 0 and every diode leaves the headroom} -body {
+test mirror-deck-reference {on reference netlists every output reads 0 and every bias is set} -body {
     set off [lmap value [values $mirror_log ratio_err_pct] {expr {abs($value) < 1e-6 ? [continue] : $value}}]
-    list $mirror_status [llength $vgs] $off [headroom_lines $mirror_log]
-} -result [list 0 [llength [oshmatch::sweep_cells mirror]] {} {}]
+    list $mirror_status [llength $vgs] [llength [values $mirror_log ratio_err_pct]] $off [refused $mirror_log]
+} -result [list 0 [llength [oshmatch::sweep_cells mirror]] $outputs {} {}]
 
-test mirror-headroom-inside {headroom 1 mV inside what the widest diode leaves passes} -body {
+test mirror-headroom-printed {a diode that leaves less than the headroom is named, and the deck passes} -body {
+    set expected {}
+    foreach name [oshmatch::sweep_cells mirror] value $vgs {
+        if {3.3 - $value < 1.5} {
+            lappend expected $name
+        }
+    }
+    list $mirror_status [expr {[llength $expected] > 0}] [expr {[short $mirror_log] eq $expected}]
+} -result {0 1 1}
+
+test mirror-bias-inside {a supply 1 mV above the widest diode sets every bias} -body {
     lassign [dict get $runs inside] status log
-    list $status [headroom_lines $log]
-} -result {0 {}}
+    list $status [refused $log] [llength [values $log ratio_err_pct]]
+} -result [list 0 {} $outputs]
 
-test mirror-headroom-past {headroom 1 mV past it fails, naming that mirror alone} -body {
+test mirror-bias-past {a supply 1 mV below it refuses that mirror alone, after every value is printed} -body {
     lassign [dict get $runs past] status log
-    list $status [headroom_lines $log]
-} -match glob -result [list 1 [list "headroom too small: [lindex $widest 0] has |VGS| = * V, which leaves * V of the supply, at least * V needed"]]
+    list $status [refused $log] [llength [values $log ratio_err_pct]] [llength [values $log diode_vgs_v]]
+} -match glob -result [list 1 [list "bias not set: [lindex $widest 0] needs |VGS| of * V for the unit current, at or past the supply of * V"] \
+    $outputs [llength [oshmatch::sweep_cells mirror]]]
 
 # second simulation of the diode voltage: one finger of the cell at its share
 # of the unit current, on its own, for one cell of each type
@@ -282,27 +303,49 @@ test resarray-selftest-no-length {a resistor line without l= is refused} -body {
         [string match "no l= in *" $message] [file exists [file join $folder bare_res.sp]]
 } -result {1 1 0}
 
-# the self-test deck refuses netlists it cannot widen
+# the self-test deck refuses netlists it cannot extend
 test mirror-selftest-no-folder {the self-test deck needs the reference netlists} -body {
     list [catch {exec tclsh bench/prim/mirrors.tcl -selftest [file join $folder self.sp] [file join $folder none]} message] \
         [string match "*couldn't open*" $message] [file exists [file join $folder self.sp]]
 } -result {1 1 0}
 
-test mirror-selftest-no-width {a finger line without w= is refused} -body {
+test mirror-selftest-no-finger {a netlist with no finger of the first output is refused} -body {
     set bare [file join $folder bare]
     file mkdir $bare
     foreach name [oshmatch::sweep_cells mirror] {
         set channel [open build/spice/$name.spice]
         set text [read $channel]
         close $channel
-        regsub -all { w=\S+} $text {} text
+        regsub -all -line {^XB\d+ .*$} $text {* lost} text
         set channel [open [file join $bare $name.spice] w]
         puts -nonewline $channel $text
         close $channel
     }
     list [catch {exec tclsh bench/prim/mirrors.tcl -selftest [file join $folder bare.sp] $bare} message] \
-        [string match "no w= in *" $message] [file exists [file join $folder bare.sp]]
+        [string match "*holds no finger of group B*" $message] [file exists [file join $folder bare.sp]]
 } -result {1 1 0}
+
+# the extra finger lands in its group only, once
+test mirror-selftest-extended {one line of group B or of group A is added, under the new name} -body {
+    set name [lindex [oshmatch::sweep_cells mirror] 0]
+    set path build/spice/$name.spice
+    set channel [open $path]
+    set lines [lsearch -all -inline -not [split [read $channel] \n] {}]
+    close $channel
+    set result {}
+    foreach {group letter} {2 B 1 A} {
+        # -expected keeps the script from writing the committed deck, and
+        # prints the hand values on the first line
+        set out [exec tclsh << "set argv -expected
+            source bench/prim/mirrors.tcl
+            puts \[extended $path $name $group _x\]"]
+        set out [lsearch -all -inline -not [lrange [split $out \n] 1 end] {}]
+        lappend result [expr {[llength $out] - [llength $lines]}] \
+            [llength [lsearch -all -regexp $out "^X$letter\\S* "]] [llength [lsearch -all -regexp $lines "^X$letter\\d+ "]] \
+            [lsearch -inline -regexp $out "^\\.subckt "]
+    }
+    set result
+} -match glob -result {1 3 2 {.subckt *_x *} 1 3 2 {.subckt *_x *}}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

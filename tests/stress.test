@@ -207,6 +207,158 @@ test stress-drawn-no-layout {a cell with no layout fails with one line} -body {
     list $status [lsearch -inline -all [split $output \n] stress:*]
 } -match glob -result {1 {{stress: cannot read the layout *empty/gds/pair_abba_n_w1_l0p5_f2.gds}}}
 
+# the key of a cell's extraction inputs, on a drawn cell: the dates of a GDS
+# are cleared, and any other byte, the netlist or a script changes the key
+proc gds_records {data} {
+    set found {}
+    set at 0
+    while {$at < [string length $data]} {
+        binary scan $data @${at}Sucu length type
+        lappend found $at $type
+        incr at $length
+        if {$type == 0x04} {
+            break
+        }
+    }
+    return $found
+}
+
+proc write_bytes {path data} {
+    set channel [open $path wb]
+    puts -nonewline $channel $data
+    close $channel
+}
+
+exec make -s -C $root cells 2>@1
+set keys [file join $work keys]
+file mkdir $keys
+set gds [file join $root build gds $small.gds]
+set netlist [file join $root build spice $small.spice]
+set channel [open $gds rb]
+set data [read $channel]
+close $channel
+set records [gds_records $data]
+
+test stress-key-dates {a GDS whose dates differ has the key of the original} -body {
+    set moved $data
+    foreach {at type} $records {
+        if {$type == 0x01 || $type == 0x05} {
+            set moved [string replace $moved [expr {$at + 4}] [expr {$at + 27}] [string repeat \x07 24]]
+        }
+    }
+    write_bytes [file join $keys dates.gds] $moved
+    list [expr {$moved eq $data}] \
+        [expr {[stress::input_key [file join $keys dates.gds] $netlist {}] eq [stress::input_key $gds $netlist {}]}]
+} -result {0 1}
+
+test stress-key-layout {one coordinate moved changes the key} -body {
+    foreach {at type} $records {
+        if {$type == 0x10} {
+            break
+        }
+    }
+    binary scan $data @${at}Su length
+    set last [expr {$at + $length - 1}]
+    binary scan $data @${last}cu byte
+    write_bytes [file join $keys moved.gds] [string replace $data $last $last [binary format c [expr {$byte ^ 1}]]]
+    expr {[stress::input_key [file join $keys moved.gds] $netlist {}] eq [stress::input_key $gds $netlist {}]}
+} -result 0
+
+test stress-key-netlist-and-scripts {another netlist or another script changes the key} -body {
+    set other [file join $keys other.spice]
+    set channel [open $other w]
+    puts -nonewline $channel [string map {w=1 w=1.01} [read_text $netlist]]
+    close $channel
+    set base [stress::input_key $gds $netlist [stress::sources]]
+    list [expr {[stress::input_key $gds $other [stress::sources]] eq $base}] \
+        [expr {[stress::input_key $gds $netlist [lrange [stress::sources] 1 end]] eq $base}] \
+        [expr {[stress::input_key $gds $netlist [stress::sources]] eq $base}]
+} -result {0 0 1}
+
+test stress-key-truncated {a GDS cut inside a record fails} -body {
+    write_bytes [file join $keys cut.gds] [string range $data 0 end-3]
+    stress::input_key [file join $keys cut.gds] $netlist {}
+} -returnCodes error -match glob -result {stress: *cut.gds: garbled GDS record at byte *}
+
+test stress-key-no-end {a GDS that stops at a record boundary before ENDLIB fails} -body {
+    write_bytes [file join $keys open.gds] [string range $data 0 [lindex $records end-1]-1]
+    stress::input_key [file join $keys open.gds] $netlist {}
+} -returnCodes error -match glob -result {stress: *open.gds: no ENDLIB record}
+
+test stress-key-missing {a missing GDS or netlist fails} -body {
+    list [catch {stress::input_key [file join $keys none.gds] $netlist {}} one] $one \
+        [catch {stress::input_key $gds [file join $keys none.spice] {}} two] $two
+} -match glob -result {1 {stress: cannot read the layout *none.gds} 1 {stress: cannot read the input *none.spice}}
+
+# extract/changed.tcl on a build folder of its own: a cell whose key is kept
+# and equal is left out, every other is listed, largest layout first
+proc changed_cells {build cells} {
+    set ::env(OSHMATCH_BUILD) $build
+    set status [catch {exec tclsh [file join $::root extract changed.tcl] {*}$cells 2>/dev/null} output]
+    unset ::env(OSHMATCH_BUILD)
+    if {$status} {
+        error $output
+    }
+    return $output
+}
+
+set listing [file join $work listing]
+foreach folder {gds spice stress} {
+    file mkdir [file join $listing $folder]
+}
+set large pair_abba_n_w4_l2_f4
+foreach cell [list $small $large] {
+    file copy [file join $root build gds $cell.gds] [file join $listing gds]
+    file copy [file join $root build spice $cell.spice] [file join $listing spice]
+}
+
+test stress-changed-new {cells never extracted are listed, the larger first in either order} -body {
+    list [changed_cells $listing [list $small $large]] [changed_cells $listing [list $large $small]]
+} -result [list "$large\n$small" "$large\n$small"]
+
+test stress-changed-kept {a cell with its netlist and equal key is left out; a stale key, a missing netlist or a missing layout is listed} -body {
+    foreach cell [list $small $large] {
+        write_bytes [file join $listing stress $cell.spice] "* annotated\n"
+        write_bytes [file join $listing stress $cell.key] [stress::input_key [file join $listing gds $cell.gds] \
+            [file join $listing spice $cell.spice] [stress::sources]]\n
+    }
+    set result [list [changed_cells $listing [list $small $large]]]
+    write_bytes [file join $listing stress $large.key] 0123\n
+    lappend result [changed_cells $listing [list $small $large]]
+    file delete [file join $listing stress $large.key] [file join $listing stress $small.spice]
+    lappend result [changed_cells $listing [list $small $large]]
+    file delete [file join $listing gds $small.gds]
+    lappend result [changed_cells $listing [list $large $small]]
+} -result [list {} $large "$large\n$small" "$large\n$small"]
+
+# a fault patch on a copy: the cells listed are exactly those whose reference
+# netlist the patch changed, since half_width_output narrows drawing and
+# netlist alike
+test stress-changed-fault {after half_width_output only the mirrors it narrows are listed} -setup {
+    set tree [file join $work fault]
+    file mkdir [file join $tree build]
+    foreach folder {gen extract} {
+        file copy [file join $root $folder] $tree
+    }
+    file copy [file join $root build stress] [file join $tree build]
+    exec patch -s -d $tree -p1 < [file join $root tests faults half_width_output.patch]
+    set mos [concat [oshmatch::sweep_cells pair] [oshmatch::sweep_cells mirror]]
+    set ::env(OSHMATCH_BUILD) [file join $tree build]
+    set ::env(OSHMATCH_CELLS) $mos
+    catch {exec {*}$magic [file join $tree gen make_cells.tcl] << {} 2>@1}
+    unset ::env(OSHMATCH_CELLS)
+    set listed [lsort [split [exec tclsh [file join $tree extract changed.tcl] {*}$mos] \n]]
+    unset ::env(OSHMATCH_BUILD)
+} -body {
+    set narrowed {}
+    foreach cell $mos {
+        if {[read_text [file join $root build spice $cell.spice]] ne [read_text [file join $tree build spice $cell.spice]]} {
+            lappend narrowed $cell
+        }
+    }
+    list [expr {[llength $listed] > 0}] [expr {$listed eq [lsort $narrowed]}] [lsearch -all -inline $listed pair_*]
+} -result {1 1 {}}
+
 # second simulation: the old single diffusion (the shared_diffusion patch on
 # a copy) against a deck of the same row with sa and sb typed by hand
 proc offset {deck} {

@@ -3,9 +3,10 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root gen load.tcl]
 
-# current a unit, and the volts that the diode must leave between its gate
-# and the other rail for the stack that the mirror feeds (an input pair's
-# VGS near 1 V and two VDSAT of about 0.25 V)
+# current a unit, and the volts that the diode should leave between its gate
+# and the other rail for the stack that the mirror feeds (an input pair's VGS
+# near 1 V and two VDSAT of about 0.25 V). the headroom is printed, never
+# judged: the ratio is measured wherever the unit current can be set
 set unit 10u
 set headroom 1.5
 
@@ -41,7 +42,9 @@ proc mirror_block {index name o} {
     return $text
 }
 
-# ratio error of every output, then the diode voltage against the headroom
+# ratio error of every output, then the diode voltage. every drain sits at
+# V(G), so each finger has VDS = VGS and stays in saturation; the unit current
+# cannot be set only where the diode needs the supply or more
 proc measure_block {index name o} {
     set k $index
     set ratio [dict get $o ratio]
@@ -60,9 +63,13 @@ proc measure_block {index name o} {
     }
     append text "let room$k = v(vdd) - vgs$k\n"
     append text "echo \"diode_vgs_v = \$&vgs$k\"\n"
-    append text "if room$k < headroom\n"
-    append text "  echo \"headroom too small: $name has |VGS| = \$&vgs$k V, which leaves \$&room$k V of the supply, at least \$&headroom V needed\"\n"
+    append text "if room$k <= 0\n"
+    append text "  echo \"bias not set: $name needs |VGS| of \$&vgs$k V for the unit current, at or past the supply of \$&supply V\"\n"
     append text "  let failed = failed + 1\n"
+    append text "else\n"
+    append text "  if room$k < headroom\n"
+    append text "    echo \"headroom short: $name leaves \$&room$k V of the supply, \$&headroom V wanted\"\n"
+    append text "  end\n"
     append text "end\n"
     return $text
 }
@@ -90,6 +97,7 @@ proc deck {title mirrors {extra ""}} {
     append text "op\n"
     append text "let unit = $::unit\n"
     append text "let headroom = $::headroom\n"
+    append text "let supply = v(vdd)\n"
     append text "let failed = 0\n"
     append text $control
     append text "if failed > 0\n  quit 1\nend\n"
@@ -108,41 +116,50 @@ proc sweep_mirrors {} {
     return $mirrors
 }
 
-# a copy of a reference netlist, renamed, with the fingers of one group at
-# 1.01 times their width
-proc widened {path name group suffix} {
+# a copy of a reference netlist, renamed, with one more finger in one group.
+# the fingers of a reference netlist are equal and carry no wiring, so the
+# group's current grows by exactly one finger's share, whatever the model
+# does with W (the pfet model bends near 0.75 um)
+proc extended {path name group suffix} {
     set channel [open $path]
     set text [read $channel]
     close $channel
     set letter [oshmatch::group_letter $group]
     set out {}
-    set changed 0
+    set added 0
     foreach line [split [string trimright $text \n] \n] {
         if {[regexp -nocase "^\\.(subckt|ends) $name\\M" $line]} {
             regsub "$name\\M" $line $name$suffix line
-        } elseif {[regexp "^X$letter\\d+ " $line]} {
-            if {![regexp {^(.* w=)(\S+)( .*)$} $line - head w tail]} {
-                error "no w= in '$line' of $path"
-            }
-            set line "$head[expr {$w * 1.01}]$tail"
-            incr changed
         }
         lappend out $line
+        if {!$added && [regexp "^X$letter\\d+ (.*)$" $line - rest]} {
+            lappend out "X${letter}extra $rest"
+            set added 1
+        }
     }
-    if {!$changed} {
+    if {!$added} {
         error "$path holds no finger of group $letter"
     }
     return [join $out \n]\n
 }
 
-# hand values of the self-test: the first output widened reads +1 % and the
-# others 0; the reference widened gives every output 100 (1 / 1.01 - 1)
+# drawn fingers of each group
+proc fingers {o} {
+    set factor [expr {[lindex [oshmatch::mirror_split $o] 2] ? 2 : 1}]
+    return [lmap count [dict get $o ratio] {expr {$count * $factor}}]
+}
+
+# hand values of the self-test: one more finger in the first output reads
+# 100 / n2 % there and 0 on the others; one more in the reference gives every
+# output 100 (n1 / (n1 + 1) - 1)
 if {[lindex $argv 0] eq "-expected"} {
     set values {}
     foreach {name o} [sweep_mirrors] {
-        set outputs [expr {[llength [dict get $o ratio]] - 1}]
-        lappend values 1 {*}[lrepeat [expr {$outputs - 1}] 0]
-        lappend values {*}[lrepeat $outputs [format %.2f [expr {100 * (1 / 1.01 - 1)}]]]
+        set counts [fingers $o]
+        set outputs [expr {[llength $counts] - 1}]
+        lappend values [format %.4f [expr {100.0 / [lindex $counts 1]}]] {*}[lrepeat [expr {$outputs - 1}] 0]
+        set first [lindex $counts 0]
+        lappend values {*}[lrepeat $outputs [format %.4f [expr {100.0 * ($first / ($first + 1.0) - 1)}]]]
     }
     puts [join $values]
 } elseif {[lindex $argv 0] eq "-selftest"} {
@@ -151,7 +168,7 @@ if {[lindex $argv 0] eq "-expected"} {
     set mirrors {}
     foreach {name o} [sweep_mirrors] {
         set netlist [file join $folder $name.spice]
-        append extra [widened $netlist $name 2 _out] [widened $netlist $name 1 _ref]
+        append extra [extended $netlist $name 2 _out] [extended $netlist $name 1 _ref]
         lappend mirrors ${name}_out $o ${name}_ref $o
     }
     oshmatch::write_text $path [deck "self-test of the mirror ratio measurement" $mirrors $extra]

@@ -72,15 +72,15 @@ def test_sized_pairs_in_steep(tmp_path):
 
 def test_seeds_and_folders(tmp_path):
     steep = fake_steep(tmp_path / "steep.txt")
-    assert tcl("pairs", 500, "small", steep, 2, 5, 1, cwd=tmp_path).returncode == 0
-    assert tcl("pairs", 1000, "large", steep, 0, 5, 1, cwd=tmp_path).returncode == 0
+    assert tcl("pairs", 500, "small", steep, 2, 5, 1, 1, cwd=tmp_path).returncode == 0
+    assert tcl("pairs", 1000, "large", steep, 0, 5, 1, 0, cwd=tmp_path).returncode == 0
     small = deck_list(tmp_path / "small" / "decks.tsv")
     large = deck_list(tmp_path / "large" / "decks.tsv")
     seeds = [row[6] for row in large]
     assert len(seeds) == len(set(seeds))
-    # a run of N repeats the first decks of a run of 2N
-    tails = {(Path(row[0]).name, row[6]) for row in large}
-    assert all((Path(row[0]).name, row[6]) in tails for row in small if row[1] != "single")
+    # the same deck names on seeds a million apart
+    by_name = {Path(row[0]).name: int(row[6]) for row in large}
+    assert all(int(row[6]) == by_name[Path(row[0]).name] + 1000000 for row in small if row[1] != "single")
     for row in large:
         assert Path(row[0]).parent.name == row[1]
         assert int(row[5]) <= 250
@@ -100,16 +100,50 @@ def test_seeds_and_folders(tmp_path):
     assert (resistor[3], float(resistor[4])) == ("1.41", pytest.approx(length, abs=0.0025))
 
 
+def make_pairs_arguments(target):
+    """Arguments of the decks.tcl pairs line that make TARGET runs, from a dry run."""
+    result = subprocess.run(["make", "-n", "--no-print-directory", target, "JOBS=1"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = [line.split() for line in result.stdout.splitlines()
+             if line.startswith("tclsh mismatch/decks.tcl pairs ")]
+    assert len(lines) == 1, result.stdout
+    return lines[0][3:]
+
+
+def test_make_runs_share_no_seed(tmp_path):
+    steep = fake_steep(tmp_path / "steep.txt")
+    seeds = {}
+    for target in ("mismatch", "mismatch-check"):
+        pairs, folder, _, single, budget, ratio, series = make_pairs_arguments(target)
+        result = tcl("pairs", pairs, target, steep, single, budget, ratio, series, cwd=tmp_path)
+        assert result.returncode == 0, result.stderr
+        rows = deck_list(tmp_path / target / "decks.tsv")
+        seeds[target] = [int(row[6]) for row in rows]
+        assert len(seeds[target]) == len(set(seeds[target]))
+        assert sum(int(row[5]) for row in rows if row[1] == "single") == int(single) > 0
+        for row in rows:
+            assert f".option seed={row[6]}\n" in (tmp_path / row[0] / "deck.sp").read_text()
+    assert make_pairs_arguments("mismatch")[0] == "1000"
+    assert make_pairs_arguments("mismatch-check")[0] == "500"
+    assert not set(seeds["mismatch"]) & set(seeds["mismatch-check"])
+
+
 @pytest.mark.parametrize("args, message", [
-    (["pairs", 1, "out", "steep.txt", 0, 5, 1], "at least 2"),
-    (["pairs", "many", "out", "steep.txt", 0, 5, 1], "wants a count"),
-    (["pairs", 10, "out", "steep.txt", -1, 5, 1], "wants a count"),
-    (["pairs", 10, "out", "absent.txt", 0, 5, 1], "no steepest-point output"),
-    (["pairs", 10, "out", "steep.txt", 0, 0, 1], "BUDGET_MV wants a number above 0"),
-    (["pairs", 10, "out", "steep.txt", 0, "5mV", 1], "BUDGET_MV wants a number above 0"),
-    (["pairs", 10, "out", "steep.txt", 0, 5, 0], "RATIO_PCT wants a number above 0"),
-    (["pairs", 10, "out", "steep.txt", 0, 5, -1], "RATIO_PCT wants a number above 0"),
-    (["pairs", 10, "out", "steep.txt", 0, 5], "usage"),
+    (["pairs", 1, "out", "steep.txt", 0, 5, 1, 0], "at least 2"),
+    (["pairs", "many", "out", "steep.txt", 0, 5, 1, 0], "wants a count"),
+    (["pairs", 10, "out", "steep.txt", -1, 5, 1, 0], "wants a count"),
+    (["pairs", 10, "out", "absent.txt", 0, 5, 1, 0], "no steepest-point output"),
+    (["pairs", 10, "out", "steep.txt", 0, 0, 1, 0], "BUDGET_MV wants a number above 0"),
+    (["pairs", 10, "out", "steep.txt", 0, "5mV", 1, 0], "BUDGET_MV wants a number above 0"),
+    (["pairs", 10, "out", "steep.txt", 0, 5, 0, 0], "RATIO_PCT wants a number above 0"),
+    (["pairs", 10, "out", "steep.txt", 0, 5, -1, 0], "RATIO_PCT wants a number above 0"),
+    (["pairs", 10, "out", "steep.txt", 0, 5, 1, -1], "SERIES wants a count"),
+    (["pairs", 10, "out", "steep.txt", 0, 5, 1, "check"], "SERIES wants a count"),
+    (["pairs", 10, "out", "steep.txt", 0, 5, 1, 1000], "SERIES wants at most 999"),
+    (["pairs", 249751, "out", "steep.txt", 0, 5, 1, 0], "N wants at most 249750 pairs"),
+    (["pairs", 10, "out", "steep.txt", 100000, 5, 1, 0], "SINGLE wants at most 99999"),
+    (["pairs", 10, "out", "steep.txt", 0, 5, 1], "usage"),
     (["steep", "out"], "usage"),
     (["speed", "out", 5], "usage"),
 ])
@@ -124,7 +158,7 @@ def test_steep_missing_geometry(tmp_path):
     rows, _ = geometries()
     skip = rows[3][:3]
     fake_steep(tmp_path / "steep.txt", skip=skip)
-    result = tcl("pairs", 10, "out", "steep.txt", 0, 5, 1, cwd=tmp_path)
+    result = tcl("pairs", 10, "out", "steep.txt", 0, 5, 1, 0, cwd=tmp_path)
     assert result.returncode != 0
     assert f"no steepest point for {skip[0]} w={skip[1]} l={skip[2]}" in result.stderr
 
@@ -132,7 +166,7 @@ def test_steep_missing_geometry(tmp_path):
 @pytest.mark.parametrize("value, good", [("0.51", False), ("0.53", True), ("1.97", True), ("1.99", False)])
 def test_steep_at_sweep_end(tmp_path, value, good):
     fake_steep(tmp_path / "steep.txt", value=value)
-    result = tcl("pairs", 10, "out", "steep.txt", 0, 5, 1, cwd=tmp_path)
+    result = tcl("pairs", 10, "out", "steep.txt", 0, 5, 1, 0, cwd=tmp_path)
     assert (result.returncode == 0) == good
     if not good:
         assert "at the sweep's end" in result.stderr
@@ -141,7 +175,7 @@ def test_steep_at_sweep_end(tmp_path, value, good):
 def test_steep_garbled(tmp_path):
     path = fake_steep(tmp_path / "steep.txt")
     path.write_text(path.read_text() + "steep n 1 1 1.0x\n")
-    result = tcl("pairs", 10, "out", "steep.txt", 0, 5, 1, cwd=tmp_path)
+    result = tcl("pairs", 10, "out", "steep.txt", 0, 5, 1, 0, cwd=tmp_path)
     assert result.returncode != 0
     assert "garbled line" in result.stderr
 
@@ -161,7 +195,7 @@ def measured(tmp_path_factory):
         steep += subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder / "out" / "steep" / kind,
                                 capture_output=True, text=True, check=True).stdout
     (folder / "steep.txt").write_text(steep)
-    result = tcl("pairs", 3, "out", "steep.txt", 0, 5, 1, cwd=folder)
+    result = tcl("pairs", 3, "out", "steep.txt", 0, 5, 1, 0, cwd=folder)
     assert result.returncode == 0, result.stderr
     found = {}
     for kind in "np":

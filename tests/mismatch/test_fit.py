@@ -101,6 +101,58 @@ def test_chi2_by_hand():
     assert chi2 == pytest.approx((5 / 169 + 25 / 169) * 499 / 2 / 5, rel=1e-9)
 
 
+# one of six sigma^2 (1 + e) times the law at N = 500: A^2 comes out (1 + e / 6)
+# times it, chi^2 a degree of freedom is 30 e^2 / 36 / (1 + e / 6)^2 * 499 / 2 / 5,
+# and the standard error of A is A / 2 sqrt(2 / (499 * 6)) before scaling
+def one_high(e):
+    wl = [0.21, 0.5, 1, 4, 8, 32]
+    sigma = [11.6 / math.sqrt(x) for x in wl]
+    sigma[2] *= math.sqrt(1 + e)
+    value = 11.6 * math.sqrt(1 + e / 6)
+    chi2 = 30 * e ** 2 / 36 / (1 + e / 6) ** 2 * 499 / 2 / 5
+    return fit.fit_origin(wl, sigma, [500] * 6), value, chi2, value / 2 * math.sqrt(2 / (499 * 6))
+
+
+def test_errors_scaled_where_chi2_above_one():
+    (value, se, chi2), hand_value, hand_chi2, hand_se = one_high(0.5)
+    assert hand_chi2 == pytest.approx(8.858, abs=1e-3)
+    assert (value, chi2) == (pytest.approx(hand_value, rel=1e-9), pytest.approx(hand_chi2, rel=1e-9))
+    assert se == pytest.approx(hand_se * math.sqrt(hand_chi2), rel=1e-6)
+    assert se == pytest.approx(0.15603 * 2.9762, rel=1e-4)
+
+
+def test_errors_kept_where_chi2_below_one():
+    (value, se, chi2), hand_value, hand_chi2, hand_se = one_high(0.05)
+    assert hand_chi2 == pytest.approx(0.1022, abs=1e-4)
+    assert chi2 == pytest.approx(hand_chi2, rel=1e-9)
+    assert se == pytest.approx(hand_se, rel=1e-6)
+
+
+def test_scaled_by_hand():
+    assert fit.scaled(0.1, 4.0) == pytest.approx(0.2)
+    assert fit.scaled(0.1, 1.0) == pytest.approx(0.1)
+    assert fit.scaled(0.1, 0.25) == pytest.approx(0.1)
+
+
+def test_intercept_errors_scaled():
+    # a scatter of 20 % in sigma^2, about three times its error at N = 500
+    wl = [0.21, 0.5, 1, 4, 8, 32]
+    sigma = [math.sqrt(100 / x + 4) for x in wl]
+    plain = fit.fit_intercept(wl, sigma, [500] * 6, 10)
+    wiggle = [1, -1, 1, -1, 1, -1]
+    bent = [s * math.sqrt(1 + 0.2 * k) for s, k in zip(sigma, wiggle)]
+    free, free_se, intercept, intercept_se = fit.fit_intercept(wl, bent, [500] * 6, 10)
+    x = np.array([1 / v for v in wl])
+    y = np.array(bent) ** 2
+    slope, offset = free ** 2, intercept
+    spread = 100 * x * math.sqrt(2 / 499)
+    chi2 = float(np.sum(((y - slope * x - offset) / spread) ** 2)) / 4
+    assert chi2 > 1
+    # the error of A^2 is 2 A times that of A
+    assert free_se * free / (plain[1] * plain[0]) == pytest.approx(math.sqrt(chi2), rel=1e-6)
+    assert intercept_se / plain[3] == pytest.approx(math.sqrt(chi2), rel=1e-6)
+
+
 def test_intercept_found():
     wl = [0.21, 0.5, 1, 4, 8, 32]
     sigma = [math.sqrt(100 / x + 4) for x in wl]
@@ -121,7 +173,7 @@ def test_random_samples_within_three_errors(tmp_path):
                                      [r["pairs"] for r in stats])
     assert abs(value - 11.6) < 3 * se
     assert chi2 < 4
-    assert se == pytest.approx(11.6 / 2 * math.sqrt(2 / 999) / math.sqrt(6), rel=0.05)
+    assert se == pytest.approx(11.6 / 2 * math.sqrt(2 / 999) / math.sqrt(6) * math.sqrt(max(1, chi2)), rel=0.05)
 
 
 def test_main_writes_tables(tmp_path, capsys):
@@ -162,6 +214,48 @@ def test_fifteen_percent_limit(check, scale, word):
         ok, line = fit.check_sized(row, 1)
     assert line.startswith(f"{word} {check}")
     assert ok == (word == "PASS")
+
+
+# w = 2.85, l = 8: head 345.8312 / (2.849 + 0.1558) = 115.09 ohm, body 325 * 8.247 / 2.849
+# = 940.77 ohm; with A_body 3 %um and A_head 9 %um^0.5 the pair sigma is
+# sqrt(3^2 b^2 / 22.8 + 9^2 h^2 / 2.85) = 0.8069 %
+def held_resistor_by_hand():
+    head = 345.8312 / (2.849 + 0.1558)
+    body = 325 * (8 + 0.247) / 2.849
+    h, b = head / (head + body), body / (head + body)
+    return math.sqrt(9 * b ** 2 / 22.8 + 81 * h ** 2 / 2.85)
+
+
+@pytest.mark.parametrize("scale, word", [(1.149, "PASS"), (1.151, "FAIL"), (0.851, "PASS"), (0.849, "FAIL")])
+def test_held_out_resistor_limit(scale, word):
+    predicted = held_resistor_by_hand()
+    assert predicted == pytest.approx(0.8069, abs=1e-4)
+    row = {"type": "r", "w": "2.85", "l": "8", "wl": 22.8, "dr": scale * predicted}
+    # a plain law 30 % below the measured sigma, which the judgement ignores
+    plain = scale * predicted / 1.3 * math.sqrt(22.8)
+    ok, line = fit.check_held_out_resistor(row, plain, 3.0, 9.0, fit.resistor_terms(CASES))
+    assert line.startswith(f"{word} held_out r w=2.85 l=8")
+    assert ok == (word == "PASS")
+    assert f"body and head model {predicted:.3f} %" in line
+    assert "A_R/sqrt(WL) = " in line and "(+30.0 %, not judged)" in line
+
+
+@pytest.mark.parametrize("body, head, sigma", [(None, 9.0, 0.76), (3.0, float("nan"), 0.76), (3.0, 0.0, 0.76),
+                                               (3.0, 9.0, float("nan")), (3.0, 9.0, 0.0)])
+def test_held_out_resistor_unusable(body, head, sigma):
+    row = {"type": "r", "w": "2.85", "l": "8", "wl": 22.8, "dr": sigma}
+    with pytest.raises(fit.FitError):
+        fit.check_held_out_resistor(row, 3.7, body, head, fit.resistor_terms(CASES))
+
+
+def test_held_out_resistor_garbled_fails_main(tmp_path, capsys):
+    fit_file, held_file = synthetic(tmp_path, count=20)
+    lines = held_file.read_text().splitlines()
+    index = next(k for k, line in enumerate(lines) if line.startswith("sample r "))
+    lines[index] = lines[index].replace("sample r 2.85 8", "sample r 2.85 8x")
+    assert run_main(tmp_path, fit_file, write(held_file, lines), count=20) == 1
+    assert "FAIL fit: " in capsys.readouterr().out
+    assert not (tmp_path / "constants.tsv").exists()
 
 
 def test_held_out_past_limit_fails_main(tmp_path, capsys):
@@ -333,10 +427,17 @@ def test_resistor_terms_recovered():
     # sigma of the hand model with body and head constants of 3 and 9, exactly
     terms = {"body": 0.03 / math.sqrt(2), "head": 0.09 / math.sqrt(2), "head_sheet": 345.8312, "body_sheet": 325.0}
     rows = [{"w": w, "l": l, "dr": fit.resistor_hand(float(w), float(l), terms), "pairs": 1000} for w, l in RESISTORS]
-    body, body_se, head, head_se = fit.fit_resistor_terms(rows, fit.resistor_terms(CASES))
+    body, body_se, head, head_se, chi2 = fit.fit_resistor_terms(rows, fit.resistor_terms(CASES))
     assert body == pytest.approx(3.0, rel=1e-6)
     assert head == pytest.approx(9.0, rel=1e-6)
     assert 0 < body_se < 0.2 and 0 < head_se < 0.6
+    assert chi2 == pytest.approx(0, abs=1e-9)
+    # every sigma 5 % off the model in turn, so the errors grow by sqrt(chi^2) a degree of freedom
+    bent = [{**row, "dr": row["dr"] * (1.05 if k % 2 else 0.95)} for k, row in enumerate(rows)]
+    _, bent_body_se, _, bent_head_se, bent_chi2 = fit.fit_resistor_terms(bent, fit.resistor_terms(CASES))
+    assert bent_chi2 > 1
+    assert bent_body_se / body_se == pytest.approx(math.sqrt(bent_chi2), rel=0.1)
+    assert bent_head_se / head_se == pytest.approx(math.sqrt(bent_chi2), rel=0.1)
 
 
 def test_resistor_terms_too_few():
