@@ -498,6 +498,12 @@ cell                                    tt -40  tt 125  ss_hi -40 ss_hi 125 ff_l
 The four-row pfet mirror of 1.5 by 3 um units (review G1) runs its 0.75 um
 fingers at 5 uA, deep in strong inversion, and leaves 1.09 to 1.35 V. It is
 measured like every other cell.
+
+The generator sets no upper bound on L, so it accepts mirrors whose unit
+cannot carry 10 uA below the supply. One pfet finger of 0.42 by 5 um at 5 uA
+needs 2.92 V at ss, -40 C, and one of 0.42 by 8 um 3.49 V (ngspice, one
+diode-connected finger). A sweep cell of such a unit would void the mirrors
+run at that corner, and with it the row for every mirror.
 ``tests/bench.test`` compares the diode voltage of the deck on the reference
 netlists with one finger at its 5 uA on its own, for one nfet and one pfet
 cell (1.1004 and 1.4169 V at tt, 27 C), within 1 mV.

@@ -405,6 +405,9 @@ present tree unless the entry names another.
        value, only where the diode needs the supply or more. The 1.5 V
        headroom is printed as ``headroom short`` and tabulated with
        ``diode_vgs_v`` in ``doc/design.rst``, and never voids the row.
+       Still open: the generator accepts a long narrow unit that needs the
+       supply or more at 10 uA (a pfet of 0.42 um fingers from L of about
+       7 um at ss, -40 C), and such a cell would void the row.
      - The set is in the sweep as ``mirror_p_w1p5_l3_r4x8_rows4_d2_half``
        and reads 0.0032 to 0.0052 % (diode 1.95 to 2.21 V).
        ``tests/bench.test``: the supply 1 mV above the largest diode sets
