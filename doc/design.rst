@@ -501,8 +501,8 @@ measured like every other cell.
 
 The generator sets no upper bound on L, so it accepts mirrors whose unit
 cannot carry 10 uA below the supply. One pfet finger of 0.42 by 5 um at 5 uA
-needs 2.92 V at ss, -40 C, and one of 0.42 by 8 um 3.49 V (ngspice, one
-diode-connected finger). A sweep cell of such a unit would void the mirrors
+needs 2.92 V at ss, -40 C, and one of 0.42 by 8 um 3.49 V (``tests/bench.test``,
+``mirror-long-unit``). A sweep cell of such a unit would void the mirrors
 run at that corner, and with it the row for every mirror.
 ``tests/bench.test`` compares the diode voltage of the deck on the reference
 netlists with one finger at its 5 uA on its own, for one nfet and one pfet
@@ -517,11 +517,13 @@ reference fingers and n2 in the first output the first reads exactly
 0.01 about these values, and the deck reads them to the six digits that
 ngspice prints (``build/selftest/expect.txt``).
 
-The self-test first widened the fingers by 1 %, which the models turn into
-+0.76 to +1.10 %. It read +7.26 % on the four-row pfet mirror, whose fingers
-are 0.75 um wide: in one pfet finger of L 3 um at a VGS of -2.08 V in ngspice at
-tt, 27 C, the current a um of width is 6.665 uA at 0.75 um, 7.115 uA at
-0.76 um and 6.780 uA at 0.8 um. Equal fingers cancel this in a mirror, but a
+The self-test of the previous landing widened the fingers by 1 %, which the
+models turned into +0.76 to +1.10 % on the first six mirrors. On this tree,
+before the self-test was changed, ``make selftest`` read +7.26 % on the
+four-row pfet mirror, whose fingers are 0.75 um wide. In one pfet finger of
+L 3 um at a VGS of -2.08 V at tt, 27 C, the current a um of width is
+6.665 uA at 0.75 um, 7.115 uA at 0.76 um and 6.780 uA at 0.8 um
+(``tests/bench.test``, ``mirror-width-bend``). Equal fingers cancel this in a mirror, but a
 drawn width near 0.75 um is best avoided where fingers of two widths must
 track.
 

@@ -208,7 +208,8 @@ Results
 ``make mismatch`` (N = 1000 pairs a geometry) and are committed. ``make
 test`` runs ``make mismatch-check`` (N = 500) into ``build/mismatch/n500/``.
 The figures on this page are from ``make mismatch JOBS=3`` and ``make
-mismatch-check JOBS=3`` on this tree, except the last row of the speed table.
+mismatch-check JOBS=3`` on this tree, except the last row of the speed table,
+which is from ``.ci/run`` on a fresh clone of it.
 
 .. list-table::
    :header-rows: 1
@@ -580,15 +581,17 @@ pair, and each deck records its seconds beside it in ``seconds.txt``.
      - 0.241 samples/s
      - 19.8 samples/s
    * - ``make mismatch-check`` in ``.ci/run`` on a fresh clone, 2 at a time
-       (``taskset -c 0,1``), before the check run had seeds of its own
-     - 0.294 samples/s
-     - 26.3 samples/s
+       (``taskset -c 0,1``)
+     - 0.216 samples/s
+     - 20.0 samples/s
 
 The figures count MOS decks only. A one-pair process takes about 4 s, most of
 it in loading the model library, and a MOS deck of 250 pairs about 13 s
 (``seconds.txt`` of ``make mismatch-check JOBS=3``). A resistor deck of 250
 pairs takes about 5 s. ``make mismatch JOBS=3`` took 6.0 minutes and ``make
-mismatch-check JOBS=3`` 3.1 minutes, deck writing and the fit included.
+mismatch-check JOBS=3`` 3.1 minutes, deck writing and the fit included, both
+beside other simulations on the same machine. The stage ``mismatch`` of the
+two-core ``.ci/run`` took 4.7 minutes.
 
 Commands
 --------

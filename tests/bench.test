@@ -207,10 +207,11 @@ test mirror-bias-past {a supply 1 mV below it refuses that mirror alone, after e
 
 # second simulation of the diode voltage: one finger of the cell at its share
 # of the unit current, on its own, for one cell of each type
-proc one_finger {type w l current} {
+proc one_finger {type w l current {corner tt} {temp 27}} {
     set model [oshmatch::layer $type model]
     set text "* one diode-connected finger\n"
-    append text ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
+    append text ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" $corner\n"
+    append text ".temp $temp\n"
     append text "vdd vdd 0 3.3\n"
     if {$type eq "n"} {
         append text "i1 vdd g $current\nx1 g g 0 0 $model w=$w l=$l nf=1\n"
@@ -235,6 +236,31 @@ test mirror-diode-second {the diode voltage of an nfet and a pfet mirror equals 
     }
     set wrong
 } -result {}
+
+# the figures of doc/design.rst on the kit's pfet: the current a um of width
+# bends near 0.75 um, and a long narrow unit needs more than the supply
+proc finger_current {w l vgs} {
+    set text "* one pfet finger at a fixed VGS\n"
+    append text ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
+    append text "vdd vdd 0 3.3\nvg g 0 [expr {3.3 - $vgs}]\n"
+    append text "x1 g g vdd vdd [oshmatch::layer p model] w=$w l=$l nf=1\n"
+    append text ".control\nop\nlet i = -i(vdd) / $w\necho \"finger_ua_um = \$&i\"\n.endc\n.end\n"
+    return $text
+}
+
+test mirror-width-bend {one pfet finger of L 3 um at |VGS| 2.08 V: uA a um at 0.75, 0.76 and 0.8 um} -body {
+    lmap w {0.75 0.76 0.8} {
+        lassign [finish [start bend_$w [finger_current $w 3 2.08]]] status log
+        format %.3f [expr {[values $log finger_ua_um] * 1e6}]
+    }
+} -result {6.665 7.115 6.780}
+
+test mirror-long-unit {a pfet finger of 0.42 um at 5 uA, ss, -40 C: L 5 um stays below 3.3 V, L 8 um does not} -body {
+    lmap l {5 8} {
+        lassign [finish [start long_$l [one_finger p 0.42 $l 5u ss -40]]] status log
+        format %.2f [values $log finger_vgs_v]
+    }
+} -result {2.92 3.49}
 
 test mirror-missing-netlist {a mirror with no netlist fails the deck} -body {
     lassign [dict get $runs missing] status log
