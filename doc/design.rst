@@ -199,17 +199,20 @@ cell                                             row
 ``resarray_w1p41_l6p26_a8b4c2d1e1_chain_half``   dABACABAABACABADEEDABACABAABACABAd
 ``resarray_w5p73_l10_a1b2``                      dBABd
 ``resarray_w2p85_l5_a4b4_rows2``                 dABBAd (two rows)
+``resarray_w5p73_l2p81_a2b1c8d1_half``           dCCACCCCACCBDDBCCACCCCACCd
+``resarray_w2p85_l17p17_a8b6c3d8e8_chain_half``  dADEBCADEBADEBADECADEBADEBCADEBADEEDABEDACBEDABEDACEDABEDABEDACBEDAd
 ================================================ ====================================
 
 Every head has exactly one connection: a metal1 column of the head's width
-down or up to a metal2 track (1.6 um wide, 0.3 um apart) in the band below or
-above its row, with a via array over the track. A group's elements are joined
-in series from left to right, each link a track between the two heads it
-joins. The two ends of a group end on short track stubs that hold its pins.
-Every unit thus has two heads, two vias and two half-links, and a group of K
-units has K times the wiring of one unit apart from the lengths of its tracks.
-Tracks are given out left to right, each to the first track of its band that
-is free. With ``-wiring chain`` the groups run in series in the order given,
+down or up to a metal2 track (0.3 um apart) in the band below or above its
+row, with a via array 0.68 um deep along the track's edge that faces the row.
+A group's elements are joined in series from left to right, each link a track
+between the two heads it joins. The two ends of a group end on short track
+stubs that hold its pins, each label half a pitch from the middle of its
+head. Every unit thus has two heads, two vias and two half-links. How wide
+each track is and which track it takes are chosen so that every group
+carries about the same wiring a unit (see below). With ``-wiring chain`` the
+groups run in series in the order given,
 each from the end where the one before stopped, and each tap sits halfway
 along the track between two groups, so that both share that link. Taps are
 named by the units below them (T8, T4, T2 and T1 for the amplifier's string).
@@ -228,6 +231,179 @@ Magic's resistance extraction gives a pin on the lower head of an element
 a test cell), because it places the contact and the device terminal unlike
 in the two heads. That alone put the 1:4 array at +0.24 %. With mcon along
 the outer end of both heads, each reads 5.34 ohm.
+
+Wiring of a resistor array
+--------------------------
+
+A group of K units reads K units plus its wiring, so its ratio to group 1 is
+off by the difference of the two groups' wiring a unit over the unit. The
+heads (li from the contact to the mcon band, mcon and via1) are the same for
+every element and cancel. What differs is the metal2 of the links and pins
+and the metal1 columns, whose length depends on the track. By hand, with
+the sheet resistance of Magic's extraction (0.125 ohm/sq for metal1 and
+metal2, 0.047 for metal3, 3.41 ohm a via2 cut), a link of length L between
+the middles of its heads on a track of width W is 0.125 L / W, a pin is the
+same over half a pitch, and a column is 0.125 over the head width for each
+um from the head's outer end to the middle of the via band. A link between
+two rows adds its metal3 jump and two via2 arrays. A chain's tap link is
+shared half and half by the segments on either side.
+
+``resarray_layout`` draws the tracks in two orders, left to right or for the
+groups of fewest units first (so that their columns stay short), and with
+three kinds of width: 1.6 um for every track; 0.8 um for each pitch that a
+link spans, so that every link has the same squares; and every link
+widened until it carries the same ohms with its columns as the lowest link at
+0.8 um, and every pin half of that, repeated until no width moves. Of the
+six, it takes the lowest whose hand spread (the greatest less the least
+wiring a unit over the groups) is below 0.05 % of the unit at the lowest
+corner, or within 0.025 % of the least spread of the six. Where columns
+dominate, as at 1.41 um and narrower, the equal-ohm widths spread the band
+and lengthen the columns, so the plain layout often stays the lowest good
+one.
+
+The lowest unit is taken as 0.829 of the kit's value at tt and 27 C. At ff
+with low resistors and -40 C, the lowest point of the specification, the
+kit's element keeps 0.8296 (5.73 um) to 0.8766 of that over the four widths
+(``tests/wiring.test``, ``wiring-lowest-corner``, on ngspice with the kit's
+``ll`` section). The generator refuses an array whose least spread exceeds
+0.15 % of that unit and names the shortest ``-l`` that would hold it, so
+that the row keeps 0.05 % for what the hand model leaves out. For example
+``-width 1.41 -groups {32 1 2 1} -wiring chain -half 1`` differs by at least
+4.81 ohm a unit, which needs ``-l 14.35`` or more. Drawn by hand past the
+refusal at ``-l 1.02`` it read 0.654 %, and at ``-l 14.35`` 0.141 % (Magic's
+``extresist`` as signoff runs it and ``resarrays.sp`` at six points, a
+throw-away run). Both sweep strings and a string of 2.85 by 7.5 um
+half-units (0.052 % by hand) are taken.
+
+Each group's wiring from the extraction (``tclsh tools/res_wiring.tcl CELL
+NETLIST FOLDER`` on signoff's rc netlist, at tt and 27 C: the group's ohms
+less its ohms with every wiring resistor at 0.1 mohm) beside the hand value
+of the generator. The extraction holds the heads as well, 2.76 ohm a head at
+5.73 um, 5.69 at 1.41 um and 3.55 at 2.85 um, which is the same in every
+group. What sets the ratio is the spread of the columns a unit.
+
+.. list-table:: ``resarray_w5p73_l2p81_a2b1c8d1_half``, wiring of each group in ohm
+   :header-rows: 1
+
+   * - group
+     - units
+     - extracted
+     - a unit
+     - hand
+     - a unit
+   * - A
+     - 2
+     - 26.23
+     - 13.117
+     - 4.13
+     - 2.065
+   * - B
+     - 1
+     - 13.13
+     - 13.126
+     - 2.06
+     - 2.065
+   * - C
+     - 8
+     - 104.89
+     - 13.112
+     - 16.51
+     - 2.064
+   * - D
+     - 1
+     - 13.16
+     - 13.158
+     - 2.06
+     - 2.063
+
+.. list-table:: ``resarray_w1p41_l6p26_a8b4c2d1e1_chain_half``, wiring of each group in ohm
+   :header-rows: 1
+
+   * - group
+     - units
+     - extracted
+     - a unit
+     - hand
+     - a unit
+   * - A
+     - 8
+     - 193.32
+     - 24.165
+     - 11.23
+     - 1.404
+   * - B
+     - 4
+     - 99.44
+     - 24.860
+     - 8.40
+     - 2.099
+   * - C
+     - 2
+     - 52.36
+     - 26.178
+     - 6.83
+     - 3.417
+   * - D
+     - 1
+     - 25.71
+     - 25.708
+     - 2.95
+     - 2.947
+   * - E
+     - 1
+     - 24.78
+     - 24.777
+     - 2.02
+     - 2.016
+
+.. list-table:: ``resarray_w2p85_l17p17_a8b6c3d8e8_chain_half``, wiring of each group in ohm
+   :header-rows: 1
+
+   * - group
+     - units
+     - extracted
+     - a unit
+     - hand
+     - a unit
+   * - A
+     - 8
+     - 139.95
+     - 17.494
+     - 26.43
+     - 3.303
+   * - B
+     - 6
+     - 106.86
+     - 17.809
+     - 21.74
+     - 3.623
+   * - C
+     - 3
+     - 52.67
+     - 17.557
+     - 10.09
+     - 3.362
+   * - D
+     - 8
+     - 141.10
+     - 17.637
+     - 27.06
+     - 3.382
+   * - E
+     - 8
+     - 141.52
+     - 17.690
+     - 27.81
+     - 3.477
+
+In ``resarray_w5p73_l2p81_a2b1c8d1_half`` the extraction spreads 0.046 ohm
+a unit against 0.002 by hand, 0.018 % of the lowest unit. Before the widths
+were chosen so, every track was 1.6 um and group A, whose four halves lie
+up to nine pitches apart, carried 3.7 ohm a unit more than D, which read
+-1.35 % at ff_lo, -40 C. The cell is now 31.66 um high instead of 18.77 um,
+164 um long. In the string the extraction spreads 2.01 ohm a unit and the
+hand value 2.01, with C highest in both, and the plain layout of 24.29 um
+is drawn. In the 2.85 um chain both spread 0.32 ohm a unit.
 
 The reference netlist holds every element on its own line as the kit's
 ``sky130_fd_pr__res_high_po_W`` subcircuit at the element's l, with the inner
@@ -636,25 +812,37 @@ Results of ``make signoff`` on Magic's rc extraction, in %, from
 cell and group                                   tt -40    tt 125    ss_hi -40 ss_hi 125 ff_lo -40 ff_lo 125
 ================================================ ========= ========= ========= ========= ========= =========
 resarray_w1p41_l7p5_a8b8 B                       0.0001    0.0001    0.0001    0.0001    0.0002    0.0002
-resarray_w0p69_l3p5_a1b4 B                       0.0199    0.0185    0.0178    0.0166    0.0228    0.0212
-resarray_w1p41_l6p26_a8b4c2d1e1_chain_half B     0.0352    0.0329    0.0313    0.0292    0.0407    0.0380
-resarray_w1p41_l6p26_a8b4c2d1e1_chain_half C     0.1019    0.0952    0.0906    0.0845    0.1177    0.1100
+resarray_w0p69_l3p5_a1b4 B                       0.0092    0.0086    0.0083    0.0077    0.0106    0.0099
+resarray_w1p41_l6p26_a8b4c2d1e1_chain_half B     0.0352    0.0329    0.0313    0.0292    0.0406    0.0380
+resarray_w1p41_l6p26_a8b4c2d1e1_chain_half C     0.1018    0.0951    0.0905    0.0845    0.1176    0.1099
 resarray_w1p41_l6p26_a8b4c2d1e1_chain_half D     0.0781    0.0729    0.0694    0.0648    0.0902    0.0843
-resarray_w1p41_l6p26_a8b4c2d1e1_chain_half E     0.0310    0.0290    0.0276    0.0257    0.0358    0.0335
-resarray_w5p73_l10_a1b2 B                        0.0402    0.0371    0.0354    0.0327    0.0468    0.0433
-resarray_w2p85_l5_a4b4_rows2 B                   -0.0062   -0.0057   -0.0055   -0.0051   -0.0072   -0.0067
+resarray_w1p41_l6p26_a8b4c2d1e1_chain_half E     0.0310    0.0290    0.0275    0.0257    0.0358    0.0335
+resarray_w5p73_l10_a1b2 B                        0.0010    0.0009    0.0008    0.0008    0.0011    0.0010
+resarray_w2p85_l5_a4b4_rows2 B                   0.0236    0.0219    0.0209    0.0194    0.0274    0.0255
+resarray_w5p73_l2p81_a2b1c8d1_half B             0.0030    0.0028    0.0026    0.0025    0.0034    0.0033
+resarray_w5p73_l2p81_a2b1c8d1_half C             -0.0016   -0.0015   -0.0014   -0.0013   -0.0018   -0.0017
+resarray_w5p73_l2p81_a2b1c8d1_half D             0.0132    0.0125    0.0117    0.0111    0.0152    0.0145
+resarray_w2p85_l17p17_a8b6c3d8e8_chain_half B    0.0142    0.0131    0.0126    0.0116    0.0166    0.0153
+resarray_w2p85_l17p17_a8b6c3d8e8_chain_half C    0.0027    0.0025    0.0024    0.0022    0.0032    0.0030
+resarray_w2p85_l17p17_a8b6c3d8e8_chain_half D    0.0063    0.0058    0.0056    0.0052    0.0074    0.0068
+resarray_w2p85_l17p17_a8b6c3d8e8_chain_half E    0.0087    0.0080    0.0077    0.0071    0.0101    0.0094
 ================================================ ========= ========= ========= ========= ========= =========
 
-What remains is the length of the tracks. A group whose elements lie further
-apart has longer links for each unit. The string's C segment, two units whose
-four halves are spread over the row, is the largest at 0.118 %, at ff_lo
-where the units are lowest. With 0.8 um tracks a trial extraction of the same
-placement read 0.19 % at tt (``signoff extract`` and the deck by hand, not
-kept), so the tracks were widened to 1.6 um. The errors scale with the wiring over the unit
-resistance and so are largest at ff_lo, -40 C.
+The string's C segment, two units whose four halves are spread over the row,
+is the largest at 0.118 %, at ff_lo where the units are lowest. Its columns,
+not its links, set it (see the wiring above). The errors scale with the
+wiring over the unit resistance and so are largest at ff_lo, -40 C. The
+low-ohm array of 305 ohm a unit stays within 0.016 %.
 
-The unit resistance from the same runs against the hand value of the kit's
-model, which adds the corner's sheet resistance (370 ohm/sq at ss_hi, 277 at
+A throw-away draw of 40 sets that the generator takes (seed 20261225 over
+the four widths, l of 0.51 to 21 um, two to four groups of 1 to 8 units,
+either wiring, half-units or not, one or two rows) was drawn clean by Magic
+on every set and read at most 0.077 % (``-width 0.69 -l 1.52 -groups {8 4 4}
+-wiring chain -half 1``) on the same extraction and deck at all six points.
+No set of that draw met the wiring bound.
+
+The unit resistance of the first five arrays from the same runs against the
+hand value of the kit's model, which adds the corner's sheet resistance (370 ohm/sq at ss_hi, 277 at
 ff_lo), head resistance (1.125 and 0.875 times) and poly width (``sw_polycd``
 of +5.5 nm at ss and -5.5 nm at ff, which widens the body by 0.011 um or
 narrows it by that) and the body's temperature terms (0.514e-3/K and
@@ -663,16 +851,16 @@ narrows it by that) and the body's temperature terms (0.514e-3/K and
 ================================================ ========= ========= ========= ========= ========= =========
 cell, ohm a unit, extracted / hand               tt -40    tt 125    ss_hi -40 ss_hi 125 ff_lo -40 ff_lo 125
 ================================================ ========= ========= ========= ========= ========= =========
-resarray_w1p41_l7p5_a8b8                         1966/1954 2126/2115 2216/2205 2398/2386 1695/1684 1833/1822
-resarray_w0p69_l3p5_a1b4                         2146/2124 2304/2283 2397/2376 2575/2554 1870/1848 2007/1985
-resarray_w1p41_l6p26_a8b4c2d1e1_chain_half       1976/1953 2116/2093 2224/2201 2382/2359 1711/1688 1831/1808
-resarray_w5p73_l10_a1b2                          629/623   681/675   713/707   772/766   539/533   584/578
-resarray_w2p85_l5_a4b4_rows2                     703/696   757/749   795/787   856/848   605/598   651/644
+resarray_w1p41_l7p5_a8b8                         1966/1954 2127/2115 2217/2205 2398/2386 1696/1684 1834/1822
+resarray_w0p69_l3p5_a1b4                         2148/2124 2307/2283 2400/2376 2578/2554 1872/1848 2009/1985
+resarray_w1p41_l6p26_a8b4c2d1e1_chain_half       1977/1953 2117/2093 2225/2201 2383/2359 1712/1688 1832/1808
+resarray_w5p73_l10_a1b2                          629/623   681/675   713/707   773/766   540/533   584/578
+resarray_w2p85_l5_a4b4_rows2                     703/696   757/749   795/787   856/848   606/598   652/644
 ================================================ ========= ========= ========= ========= ========= =========
 
-The extraction reads 6 to 23 ohm a unit above the model at every corner,
-about 5.5 ohm for each head with its via and half a link, which is the
-wiring that the reference netlist does not hold.
+The extraction reads 6 to 24 ohm a unit above the model at every corner,
+which is the wiring that the reference netlist does not hold (heads, vias,
+columns and links, see the wiring tables above).
 
 ``tests/faults/long_string_unit.patch`` draws the first unit of the first
 group of every chain (both halves of one unit of the string's 8-unit segment)
@@ -682,8 +870,10 @@ clean. Group 1 is the lengthened segment, so every other segment reads low.
 By hand the unit adds 2 x 325 x 2.97 / 1.409 = 1370 ohm to about 16.2 kohm,
 so the others read 100 (1 / 1.085 - 1) = -7.8 %. The row read, in the same run
 (``build/signoff/primitives/faults/long_string_unit/run/spec/resarrays/``),
--7.59 to -7.90 % on every other segment at every corner and temperature, and
-left the arrays without a chain as they were. The issue's +12.5 % is the
+-7.58 to -7.89 % on every other segment at every corner and temperature, and
+left the arrays without a chain as they were. The patch lengthens the 2.85 um
+chain's first unit as well, 2 x 325 x 8.425 / 2.849 = 1922 ohm on about
+17.6 kohm by hand, -9.8 %, and its other segments read -9.51 to -9.66 %. The issue's +12.5 % is the
 reading of that segment against the others with no heads, the opposite sense
 of the row's reference to group 1.
 

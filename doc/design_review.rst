@@ -474,9 +474,24 @@ present tree unless the entry names another.
      - ``resarray {-width 5.73 -l 2.81 -groups {2 1 8 1} -half 1}`` (unit
        274 ohm) reads -0.72 to -1.35 % against ±0.2 %, because a few ohms of
        unequal wiring between groups are a percent of a low-ohm unit.
-     - Not fixed yet: equal wiring resistance a unit for every group, or a
-       stated lower bound on the unit resistance, refused with one line.
-     - Open, in the next repair issue. The set is not in the sweep yet.
+     - Fixed. The generator draws six layouts (two track orders, three
+       kinds of track width, one of them every link and pin at the same
+       ohms with its columns) and takes the lowest whose hand spread of
+       wiring a unit between groups is below 0.05 % of the lowest unit, or
+       near the least. An array whose least spread exceeds 0.15 % of the
+       unit at ff, low resistors, -40 C is refused with one line that names
+       the shortest ``-l`` that holds it (``doc/design.rst``, "Wiring of a
+       resistor array").
+     - The set and ``resarray {-width 2.85 -l 17.17 -groups {8 6 3 8 8}
+       -wiring chain -half 1}`` are in the sweep. ``make signoff``: 0.015 %
+       and 0.017 % at worst (was -1.35 % and 0.166 %), every array within
+       0.118 %. ``tests/resarray.test``: ``wiring-bound-below`` and
+       ``wiring-bound-at`` one grid step either side of ``-l 14.35``,
+       ``wiring-bound-string``, ``wiring-low-ohm-equal``,
+       ``wiring-drawn-enough``, ``tracks-rank``. ``tests/wiring.test``:
+       the kit's lowest corner and the hand element against ngspice, and
+       ``tools/res_wiring.tcl`` on known and garbled netlists. Each group's
+       extracted wiring beside the hand value in ``doc/design.rst``.
    * - G8
      - medium
      - The pair deck holds every pair in one circuit, and its time grows

@@ -26,6 +26,8 @@ namespace eval oshmatch {
         resarray {-width 1.41 -l 6.26 -groups {8 4 2 1 1} -wiring chain -half 1}
         resarray {-width 5.73 -l 10 -groups {1 2}}
         resarray {-width 2.85 -l 5 -groups {4 4} -rows 2}
+        resarray {-width 5.73 -l 2.81 -groups {2 1 8 1} -half 1}
+        resarray {-width 2.85 -l 17.17 -groups {8 6 3 8 8} -wiring chain -half 1}
         ring {-type ptap -w 2 -h 2}
         ring {-type ptap -w 6 -h 3}
         ring {-type ptap -w 20 -h 12}

@@ -23,6 +23,7 @@ set suites [list \
     nets.test [list [info nameofexecutable] tests/nets.test] \
     bench.test [list [info nameofexecutable] tests/bench.test] \
     size.test [list [info nameofexecutable] tests/size.test] \
+    wiring.test [list [info nameofexecutable] tests/wiring.test] \
     draw.test [list $magic -dnull -noconsole -rcfile $rcfile tests/draw.tcl]]
 
 set summary {}

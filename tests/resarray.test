@@ -228,6 +228,56 @@ test tracks-none {no spans, no tracks} -body {
     oshmatch::assign_tracks {}
 } -result {{} 0}
 
+test tracks-rank {a span of lower rank takes the first track, in either order of the spans} -body {
+    list [oshmatch::assign_tracks {{0 2} {1 3}} {1 0}] [oshmatch::assign_tracks {{1 3} {0 2}} {0 1}] \
+        [oshmatch::assign_tracks {{0 2} {1 3}} {0 1}]
+} -result {{{1 0} 2} {{0 1} 2} {{0 1} 2}}
+
+test tracks-rank-gap {a span of higher rank fills a gap between spans already placed} -body {
+    oshmatch::assign_tracks {{0 1} {4 5} {1.5 3.5}} {0 0 1}
+} -result {{0 0 0} 1}
+
+# hand wiring: each group's ohms a unit, most less least
+proc spread {arguments} {
+    set o [options {*}$arguments]
+    set each [lmap ohms [oshmatch::resarray_wiring_ohms $o] units [dict get $o groups] {expr {$ohms / $units}}]
+    return [expr {[tcl::mathfunc::max {*}$each] - [tcl::mathfunc::min {*}$each]}]
+}
+
+test wiring-low-ohm-equal {the 274 ohm array of the review: every group within 0.01 ohm a unit by hand} -body {
+    expr {[spread {-width 5.73 -l 2.81 -groups {2 1 8 1} -half 1}] < 0.01}
+} -result 1
+
+test wiring-drawn-enough {every set draws a layout whose spread is below the goal, near the least, and within the bound} -body {
+    set wrong {}
+    foreach arguments [concat [sweep_sets] $more] {
+        set o [options {*}$arguments]
+        set layout [oshmatch::resarray_layout $o]
+        set low [oshmatch::res_unit_low $o]
+        set enough [expr {min($::oshmatch::res_wiring_bound * $low, max($::oshmatch::res_wiring_goal * $low,
+            [dict get $layout least] + $::oshmatch::res_wiring_slack * $low))}]
+        if {[dict get $layout spread] > $enough + 1e-9 || abs([spread $arguments] - [dict get $layout spread]) > 1e-9} {
+            lappend wrong $arguments
+        }
+    }
+    set wrong
+} -result {}
+
+# a 32:1:2:1 chain of 1.41 um half-units is 4.81 ohm a unit apart at best,
+# which is 0.15 % of a unit at -l 14.35 and the lowest corner
+test wiring-bound-below {one grid step below the bound is refused, naming it} -body {
+    refusal {oshmatch::resarray_check resarray [options -width 1.41 -l 14.34 -groups {32 1 2 1} -wiring chain -half 1]}
+} -match refusal -result {-l {14.35 um or more}}
+
+test wiring-bound-at {at the bound the array is taken} -body {
+    oshmatch::resarray_check resarray [options -width 1.41 -l 14.35 -groups {32 1 2 1} -wiring chain -half 1]
+} -result {}
+
+test wiring-bound-string {the sweep string and a string of 2.85 by 7.5 um half-units are taken} -body {
+    list [oshmatch::resarray_check resarray [options -width 1.41 -l 6.26 -groups {8 4 2 1 1} -wiring chain -half 1]] \
+        [oshmatch::resarray_check resarray [options -width 2.85 -l 15 -groups {8 4 2 1 1} -wiring chain -half 1]]
+} -result {{} {}}
+
 test netlist-small {netlist of resarray_w0p69_l3p5_a1b2 matches the hand-written deck} -body {
     set o [options -width 0.69 -l 3.5 -groups {1 2}]
     set channel [open [file join $cases resarray_w0p69_l3p5_a1b2.spice]]
@@ -260,13 +310,11 @@ test netlist-elements {every sweep netlist holds each group at its count of elem
 
 # the kit's res_high_po at tt (bench/prim/resarrays.tcl)
 proc unit_ohm {o} {
-    set w [dict get $o width]
-    set l [oshmatch::res_element_l $o]
-    set element [expr {345.8312 / ($w - 0.001 + 0.1558) + 325.0 * ($l + 0.247) / ($w - 0.001)}]
+    set element [oshmatch::res_element_ohms [dict get $o width] [oshmatch::res_element_l $o]]
     return [expr {$element * ([dict get $o half] ? 2 : 1)}]
 }
 
-test sweep-resarray-sets {1:1 of 8 at 1.41, 1:4 at 0.69, the string near 2 kohm, one at 5.73 and one in two rows} -body {
+test sweep-resarray-sets {1:1 of 8 at 1.41, 1:4 at 0.69, the string near 2 kohm, one at 5.73, one in two rows, one below 400 ohm a unit} -body {
     set has {}
     foreach arguments [sweep_sets] {
         set o [options {*}$arguments]
@@ -277,9 +325,10 @@ test sweep-resarray-sets {1:1 of 8 at 1.41, 1:4 at 0.69, the string near 2 kohm,
             && abs([unit_ohm $o] - 2000) < 100} {lappend has string}
         if {$width == 5.73} {lappend has wide}
         if {$rows == 2} {lappend has rows}
+        if {[unit_ohm $o] < 400} {lappend has low}
     }
     list [expr {[llength [sweep_sets]] >= 5}] [lsort -unique $has]
-} -result {1 {1:1 1:4 rows string wide}}
+} -result {1 {1:1 1:4 low rows string wide}}
 
 test sweep-resarray-names {sweep_cells names every array} -body {
     llength [oshmatch::sweep_cells resarray]

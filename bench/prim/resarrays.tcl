@@ -3,16 +3,6 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root gen load.tcl]
 
-# the kit's res_high_po at tt: a body of 325 ohm/sq over l + 0.247 um and
-# w - 0.001 um, and one head of 345.83 ohm um over w + 0.155 um
-proc head_ohm {w} {
-    return [expr {345.8312 / ($w - 0.001 + 0.1558)}]
-}
-
-proc body_ohm {w l} {
-    return [expr {325.0 * ($l + 0.247) / ($w - 0.001)}]
-}
-
 # one array: every group of a separate array across 1 V, or a chain across
 # 1 V from TOP to BOT with its taps open
 proc array_block {index name o} {
@@ -132,13 +122,18 @@ proc lengthened {path name o group suffix} {
 # hand values of the self-test at tt: the last group's first unit lengthened
 # reads the body added over the group's resistance, and group 1's first unit
 # lengthened lowers every other group by as much
+# the procs alone when another script sources this one
+if {[file normalize [info script]] ne [file normalize $::argv0]} {
+    return
+}
+
 if {[lindex $argv 0] eq "-expected"} {
     set values {}
     foreach {name o} [sweep_arrays] {
         set w [dict get $o width]
         set l [oshmatch::res_element_l $o]
-        set element [expr {[head_ohm $w] + [body_ohm $w $l]}]
-        set added [expr {[body_ohm $w [expr {2 * $l}]] - [body_ohm $w $l]}]
+        set element [oshmatch::res_element_ohms $w $l]
+        set added [expr {[oshmatch::res_element_ohms $w [expr {2 * $l}]] - $element}]
         set groups [dict get $o groups]
         set share [expr {$added / $element}]
         lappend values {*}[lrepeat [expr {[llength $groups] - 2}] 0.00]

@@ -153,6 +153,8 @@ of 7.5 um is about 2 kohm at tt.
 | `resarray_w1p41_l6p26_a8b4c2d1e1_chain_half` | 1.41 | 6.26 | 8, 4, 2, 1, 1 | chain | 1 | 32 | 2000 | the amplifier's gain string in half-units |
 | `resarray_w5p73_l10_a1b2` | 5.73 | 10 | 1, 2 | separate | 1 | 3 | 640 | widest unit |
 | `resarray_w2p85_l5_a4b4_rows2` | 2.85 | 5 | 4, 4 | separate | 2 | 8 | 714 | two rows |
+| `resarray_w5p73_l2p81_a2b1c8d1_half` | 5.73 | 2.81 | 2, 1, 8, 1 | separate | 1 | 24 | 305 | low-ohm unit, where the wiring is a percent unless balanced |
+| `resarray_w2p85_l17p17_a8b6c3d8e8_chain_half` | 2.85 | 17.17 | 8, 6, 3, 8, 8 | chain | 1 | 66 | 2245 | long chain of five segments |
 
 Each element is an `xhrpoly` body between two poly contact heads, with li
 over the head and mcon along its outer end. The elements stand side by side
@@ -162,7 +164,11 @@ has one via to a metal2 track in the band above or below its row, and the
 tracks link the elements of a group in series, so that every unit has the
 same heads and vias. With `-wiring chain` the groups run in series in the
 order given, and each tap sits halfway along the link between two groups.
-Details and letter maps are in `doc/design.rst`.
+Long links are widened so that every group carries about the same wiring
+ohms a unit. The generator refuses an array whose groups would still differ
+by more than 0.15 % of the unit at the lowest corner (ff, low resistors,
+-40 C) and names the shortest `-l` that it would take. Details, the hand
+model of the wiring and letter maps are in `doc/design.rst`.
 
 | pin | pair |
 |---|---|
