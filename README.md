@@ -36,6 +36,10 @@ mismatch-check` (the mismatch study at N = 500, as `make test` runs it) and
 `make signoff`. `make nets` writes `build/nets.rst`
 from the netlists of `make stress`: the junction area and wiring capacitance of
 DA, DB, GA and GB with the cell and gate areas. It is not part of `make test`.
+`tclsh tools/res_wiring.tcl CELL NETLIST FOLDER` prints, for a resistor array
+of the sweep and an rc netlist of it (for example signoff's in
+`build/signoff/primitives/netlists/`), each group's wiring ohms at tt beside
+the generator's hand value, as rst table rows.
 
 ## Sign-off
 
