@@ -102,12 +102,10 @@ mismatch-check: venv
 # committed files that a generator writes must equal a fresh run
 generated:
 	mkdir -p build/generated
-	cp bench/prim/pairs.sp bench/prim/mirrors.sp bench/prim/resarrays.sp signoff/primitives.toml build/generated/
-	tclsh bench/prim/pairs.tcl
-	tclsh bench/prim/mirrors.tcl
+	cp bench/prim/resarrays.sp signoff/primitives.toml build/generated/
 	tclsh bench/prim/resarrays.tcl
 	tclsh gen/config.tcl
-	status=0; for file in bench/prim/pairs.sp bench/prim/mirrors.sp bench/prim/resarrays.sp signoff/primitives.toml; do \
+	status=0; for file in bench/prim/resarrays.sp signoff/primitives.toml; do \
 	  cmp -s $$file build/generated/$$(basename $$file) || { echo "$$file is stale: commit the regenerated file"; status=1; }; \
 	done; tools/count generated $$((1 - status)) $$status; exit $$status
 

@@ -1,4 +1,4 @@
-# tclsh tests/bench.test: bias search and range check of bench/prim/pairs.sp
+# tclsh tests/bench.test: the pair, mirror and resistor benches and the command that runs a deck a cell
 package require tcltest 2.5
 namespace import ::tcltest::*
 configure {*}$argv
@@ -10,41 +10,58 @@ if {[catch {exec make -s cells 2>@1} message]} {
     exit 2
 }
 source gen/load.tcl
+source bench/prim/command.tcl
 
-set folder [file join build test-bench]
+set folder [file normalize [file join build test-bench]]
 file delete -force $folder
 file mkdir $folder
 
-# the committed deck on the reference netlists at tt
-proc reference_deck {} {
-    set channel [open bench/prim/pairs.sp]
+proc write {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc contents {path} {
+    set channel [open $path]
     set text [read $channel]
     close $channel
-    set models ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
-    foreach name [oshmatch::sweep_cells pair] {
-        append models ".include \"[file normalize build/spice/$name.spice]\"\n"
+    return $text
+}
+
+proc reference {name} {
+    return [contents build/spice/$name.spice]
+}
+
+# the header that signoff writes: the kit's section of the corner, expanded,
+# then the temperature and the supply
+proc header {{vdd 3.3} {corner tt} {temp 27}} {
+    set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set channel [open [file join $kit sky130.lib.spice]]
+    set text [read $channel]
+    close $channel
+    if {![regexp "\n\\.lib $corner\n(.*?)\n\\.endl $corner" $text - section]} {
+        error "no section $corner in the kit's library"
     }
-    regsub {\n} $text "\n$models" text
-    return $text
+    regsub -all -line {^\.include (\S+)$} $section ".include \"$kit/\\1\"" section
+    return "* $corner temp=$temp\n$section\n.temp $temp\n.param vdd=$vdd\n"
 }
 
-proc index_of {name} {
-    return [expr {[lsearch -exact [oshmatch::sweep_cells pair] $name] + 1}]
-}
-
-# the search of one pair aims at another headroom
-proc retarget {text name headroom} {
-    set k [index_of $name]
-    regsub -line "^(alter vga$k dc = .*)\\(headroom " $text "\\1($headroom " text
-    return $text
+# a command bench as signoff starts it, in a folder of its own that holds
+# its header and netlist
+proc command {run script names header netlist} {
+    set path [file join $::folder $run]
+    file mkdir $path
+    write [file join $path header.spice] $header
+    write [file join $path cells.spice] $netlist
+    return [list env SIGNOFF_HEADER=$path/header.spice SIGNOFF_NETLIST=$path/cells.spice \
+        SIGNOFF_DIR=$path tclsh $script -run {*}$names]
 }
 
 # decks run side by side, one thread each
 proc start {name text} {
     set path [file join $::folder $name.sp]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    write $path $text
     return [open |[list ngspice -b $path 2>@1] r]
 }
 
@@ -56,6 +73,22 @@ proc finish {channel} {
         set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
     }
     return [list $status $log]
+}
+
+# runs commands three at a time and gives each name its status and output
+proc run_all {commands} {
+    set results [dict create]
+    set names [dict keys $commands]
+    for {set first 0} {$first < [llength $names]} {incr first 3} {
+        set running [dict create]
+        foreach name [lrange $names $first [expr {$first + 2}]] {
+            dict set running $name [open |[concat [dict get $commands $name] [list 2>@1]] r]
+        }
+        dict for {name channel} $running {
+            dict set results $name [finish $channel]
+        }
+    }
+    return $results
 }
 
 proc values {log name} {
@@ -72,83 +105,220 @@ proc out_of_range {log} {
     return [regexp -all -inline -line {^bias out of range: .*$} $log]
 }
 
+# lines that name a cell other than its figures
+proc naming {log name} {
+    return [lsearch -all -inline -regexp [split $log \n] "\\m$name\\M"]
+}
+
+# the pieces of the command on their own
+
+test command-parts {each cell gets its own subcircuit and the lines outside every subcircuit} -body {
+    set path [file join $folder parts.spice]
+    write $path "* head\n.subckt one A B\n.subckt inner X\nR1 X 0 1\n.ends inner\nXI A inner\n.ends one\n.param shared=1\n.SUBCKT two A\nR2 A 0 1\n.ENDS two\n.subckt other A\nR3 A 0 1\n.ends\n"
+    set parts [netlist_parts $path {one two absent}]
+    list [dict keys $parts] [dict get $parts one] [dict get $parts two]
+} -result [list {one two} \
+    "* head\n.param shared=1\n.subckt other A\nR3 A 0 1\n.ends\n\n.subckt one A B\n.subckt inner X\nR1 X 0 1\n.ends inner\nXI A inner\n.ends one\n" \
+    "* head\n.param shared=1\n.subckt other A\nR3 A 0 1\n.ends\n\n.SUBCKT two A\nR2 A 0 1\n.ENDS two\n"]
+
+test command-parts-cut {a netlist that ends inside a subcircuit is refused} -body {
+    set path [file join $folder cut.spice]
+    write $path ".subckt one A\nR1 A 0 1\n"
+    list [catch {netlist_parts $path one} message] $message
+} -match glob -result {1 {* ends inside the subcircuit one}}
+
+test command-result {a log passes with every figure as a number as often as wanted, no error, exit 0} -body {
+    set counts {offset_sys_mv 1 tail_headroom_v 1}
+    set good "offset_sys_mv = 1.2E-07\ntail_headroom_v = 0.5\n"
+    lmap {log status} [list \
+        $good 0 \
+        "offset_sys_mv = 1.2E-07\n" 0 \
+        "offset_sys_mv = 1.2E-07\noffset_sys_mv = 3\ntail_headroom_v = 0.5\n" 0 \
+        "offset_sys_mv = \ntail_headroom_v = 0.5\n" 0 \
+        "${good}Error: RHS \"x1 * 1000\" invalid\n" 0 \
+        $good 1 \
+        "${good}bias out of range: cell has V(S) = 0.39 V\n" 1 \
+        $good "ngspice did not run: no such file"] {
+        lindex [deck_result $log $status $counts {^bias out of range: } ""] 2
+    }
+} -result [list {} {0 values of tail_headroom_v, 1 wanted} {2 values of offset_sys_mv, 1 wanted} \
+    {no number in 'offset_sys_mv = '} {ngspice: Error: RHS "x1 * 1000" invalid} {ngspice exited with 1} \
+    {bias out of range: cell has V(S) = 0.39 V} {ngspice did not run: no such file}]
+
+test command-environment {without the paths that signoff sets the command fails and prints no figure} -body {
+    set status [catch {exec env -u SIGNOFF_DIR SIGNOFF_HEADER=x SIGNOFF_NETLIST=y tclsh bench/prim/pairs.tcl -run 2>@1} log]
+    list $status [string match "*SIGNOFF_DIR is not set*" $log] [values $log offset_sys_mv]
+} -result {1 1 {}}
+
+test command-unknown-cell {a cell that is no pair of the sweep is refused} -body {
+    set status [catch {exec {*}[command unknown bench/prim/pairs.tcl pair_none [header] ""] 2>@1} log]
+    list $status $log
+} -match glob -result {1 {pairs.tcl: pair_none is no pair of the sweep*}}
+
+# the pair command at tt on the reference netlists: every pair of the sweep,
+# n and p from 0.84 to 200 um a side, each with the gate voltage of its own
+# search, then four pairs with one fault each
+set pairs [oshmatch::sweep_cells pair]
 set n_cell pair_abba_n_w1_l0p5_f2
 set p_cell pair_abba_p_w0p955_l3p345_f2
 set n_other pair_abba_n_w4_l2_f4
 set p_other pair_abba_p_w5_l1_f6
+set four [list $n_cell $n_other $p_cell $p_other]
 
-# the range is 0.4 to 0.6 V of headroom, and each case lands 1 mV from one limit
+proc pair_netlist {names {changes {}}} {
+    set text ""
+    foreach name $names {
+        set cell [reference $name]
+        if {[dict exists $changes $name]} {
+            lassign [dict get $changes $name] pattern replacement
+            if {![regsub -line $pattern $cell $replacement cell]} {
+                error "no '$pattern' in $name"
+            }
+        }
+        append text $cell
+    }
+    return $text
+}
+
+# the tail shorted by 1 ohm inside the cell, a device of an unknown model, the
+# cell left out, and a third finger on A that puts the offset past the sweep
+set faulty [dict create \
+    shorted [list $n_other [pair_netlist $four [dict create $n_other [list {^(\.subckt .*)$} "\\1\nRshort S 0 1"]]]] \
+    garbled [list $p_other [pair_netlist $four [dict create $p_other [list {^(XA\S* .*) sky130_fd_pr__pfet_g5v0d10v5 } "\\1 no_such_model "]]]] \
+    missing [list $p_cell [pair_netlist [lsearch -all -inline -not -exact $four $p_cell]]] \
+    unmeasured [list $n_cell [pair_netlist $four [dict create $n_cell [list {^(XA\S*) (.*)$} "\\1 \\2\nXAextra \\2"]]]]]
+
+set commands [dict create pairs [command pairs bench/prim/pairs.tcl {} [header] [pair_netlist $pairs]]]
+dict for {run case} $faulty {
+    dict set commands $run [command $run bench/prim/pairs.tcl $four [header] [lindex $case 1]]
+}
+set pair_runs [run_all $commands]
+
+test pair-run-bands {every pair of one run ends with 0.5 V across its tail, and the run passes} -body {
+    lassign [dict get $pair_runs pairs] status log
+    set off [lmap value [values $log tail_headroom_v] {expr {abs($value - 0.5) > 1e-4 ? $value : [continue]}}]
+    set offsets [values $log offset_sys_mv]
+    set large [lmap value $offsets {expr {abs($value) > 1e-3 ? $value : [continue]}}]
+    list $status [llength $offsets] [llength [values $log tail_headroom_v]] $off $large [out_of_range $log]
+} -result [list 0 [llength $pairs] [llength $pairs] {} {} {}]
+
+test pair-run-decks {the run leaves a deck, a netlist and a log of each pair, the deck holding that pair alone} -body {
+    set wrong {}
+    foreach name $pairs {
+        set path [file join $folder pairs $name]
+        set instances [regexp -all -inline -line {^x\d+ .*$} [contents $path.sp]]
+        set subcircuits [regexp -all -inline -line {^\.subckt \S+} [contents $path.spice]]
+        if {![file exists $path.log] || [llength $instances] != 1 || [lindex $instances 0 end] ne $name
+                || $subcircuits ne [list ".subckt $name"]} {
+            lappend wrong $name
+        }
+    }
+    set wrong
+} -result {}
+
+foreach {run test about} {
+    shorted pair-run-shorted {a pair whose tail cannot reach the range is named by its bias line after the figures}
+    garbled pair-run-garbled {a pair whose deck ngspice refuses is named, and the other pairs are measured}
+    missing pair-run-missing {a pair missing from the netlist is named, and the other pairs are measured}
+    unmeasured pair-run-unmeasured {a pair whose offset lies past the sweep prints no number and is named}
+} {
+    set measured [expr {$run eq "shorted" ? 4 : 3}]
+    test $test $about -body {
+        lassign [dict get $faulty $run] failed
+        lassign [dict get $pair_runs $run] status log
+        set named [naming $log $failed]
+        list $status [llength [values $log offset_sys_mv]] [llength [values $log tail_headroom_v]] \
+            [llength $named] [expr {[lindex [split [string trimright $log \n] \n] end] eq [lindex $named 0]}] \
+            [lmap name [lsearch -all -inline -not -exact $four $failed] {llength [naming $log $name]}]
+    } -result [list 1 $measured $measured 1 1 {0 0 0}]
+}
+
+test pair-run-failure-lines {each failed pair is named with its cause} -body {
+    lmap run {shorted garbled missing unmeasured} {
+        lindex [split [string trimright [lindex [dict get $pair_runs $run] 1] \n] \n] end
+    }
+} -match glob -result [list "bias out of range: $n_other has V(S) = 0.01* V, allowed 0.4 to 0.6 V" \
+    "deck failed: $p_other: ngspice: Error: unknown subckt: *no_such_model* (see $p_other.log)" \
+    "deck failed: $p_cell: no subcircuit $p_cell in *cells.spice" \
+    "deck failed: $n_cell: ngspice: Error: measure *out of interval (see $n_cell.log)"]
+
+# the decks of that run, the search of one aimed 1 mV inside or past a limit
+# of the range, which is 0.4 to 0.6 V of headroom
+proc retarget {name headroom} {
+    set channel [open [file join $::folder pairs $name.sp]]
+    set text [read $channel]
+    close $channel
+    if {![regsub -line {^(alter vga1 dc = .*)\(headroom } $text "\\1($headroom " text]} {
+        error "no search in the deck of $name"
+    }
+    return $text
+}
+
 set cases [list $n_cell 0.401 0.399 $n_other 0.599 0.601 $p_cell 0.401 0.399 $p_other 0.599 0.601]
-set inside [reference_deck]
-set past $inside
-set targets [lrepeat [llength [oshmatch::sweep_cells pair]] 0.5]
+set decks [dict create]
 foreach {name near beyond} $cases {
-    set inside [retarget $inside $name $near]
-    set past [retarget $past $name $beyond]
-    lset targets [index_of $name]-1 $near
+    foreach {run target} [list inside $near past $beyond] {
+        file mkdir [file join $folder $run]
+        set path [file join $folder $run $name.sp]
+        write $path [retarget $name $target]
+        dict set decks $run/$name [list ngspice -b $path]
+    }
 }
 
 # the pfet set of review F2 keeps its gate at vdd/2, so its common source rises past the well
-set forced [reference_deck]
-regsub -line "^alter vga[index_of $p_cell] .*\n" $forced {} forced
-
-set runs {}
-foreach name {inside past forced} {
-    dict set runs $name [start $name [set $name]]
-}
-dict for {name channel} $runs {
-    dict set runs $name [finish $channel]
-}
+set forced [retarget $p_cell 0.5]
+regsub -line {^alter vga1 .*\n} $forced {} forced
+write [file join $folder forced.sp] $forced
+dict set decks forced [list ngspice -b [file join $folder forced.sp]]
+set deck_runs [run_all $decks]
 
 test search-lands {every search lands within 0.1 mV of its target} -body {
-    lassign [dict get $runs inside] status log
     set off {}
-    foreach value [values $log tail_headroom_v] target $targets {
-        if {abs($value - $target) > 1e-4} {
-            lappend off "$value against $target"
+    foreach {name near beyond} $cases {
+        lassign [dict get $deck_runs inside/$name] status log
+        set value [values $log tail_headroom_v]
+        if {$status || [llength $value] != 1 || abs($value - $near) > 1e-4} {
+            lappend off "$name: $value against $near"
         }
     }
-    list $status [llength [values $log tail_headroom_v]] $off
-} -result [list 0 [llength $targets] {}]
+    set off
+} -result {}
 
 test range-inside {headroom 1 mV inside either limit passes} -body {
-    lassign [dict get $runs inside] status log
-    list $status [out_of_range $log] [llength [values $log offset_sys_mv]]
-} -result [list 0 {} [llength $targets]]
+    lmap {name near beyond} $cases {
+        lassign [dict get $deck_runs inside/$name] status log
+        list $status [out_of_range $log] [llength [values $log offset_sys_mv]]
+    }
+} -result [lrepeat 4 {0 {} 1}]
 
-test range-past {headroom 1 mV past either limit fails, naming exactly those pairs} -body {
-    lassign [dict get $runs past] status log
-    set named [lmap line [out_of_range $log] {lindex $line 4}]
-    list $status [lsort $named]
-} -result [list 1 [lsort [list $n_cell $n_other $p_cell $p_other]]]
+test range-past {headroom 1 mV past either limit fails, naming its pair} -body {
+    lmap {name near beyond} $cases {
+        lassign [dict get $deck_runs past/$name] status log
+        list $status [lmap line [out_of_range $log] {expr {[lindex $line 4] eq $name}}]
+    }
+} -result [lrepeat 4 {1 1}]
 
 test range-past-line {the line names the cell and gives V(S) and the range in volts} -body {
-    lassign [dict get $runs past] status log
-    set lines [out_of_range $log]
-    list [lsearch -inline -glob $lines "*: $n_cell *"] [lsearch -inline -glob $lines "*: $p_other *"]
-} -match glob -result [list "bias out of range: $n_cell has V(S) = 0.399* V, allowed 0.4 to 0.6 V" \
-    "bias out of range: $p_other has V(S) = 2.699* V, allowed 2.7 to 2.9 V"]
+    list [out_of_range [lindex [dict get $deck_runs past/$n_cell] 1]] \
+        [out_of_range [lindex [dict get $deck_runs past/$p_other] 1]]
+} -match glob -result [list "{bias out of range: $n_cell has V(S) = 0.399* V, allowed 0.4 to 0.6 V}" \
+    "{bias out of range: $p_other has V(S) = 2.699* V, allowed 2.7 to 2.9 V}"]
 
-test range-forced {the pfet pair with its gate at vdd/2 fails alone} -body {
-    lassign [dict get $runs forced] status log
+test range-forced {the pfet pair with its gate at vdd/2 fails} -body {
+    lassign [dict get $deck_runs forced] status log
     list $status [out_of_range $log]
 } -match glob -result "1 {{bias out of range: $p_cell has V(S) = 3.5* V, allowed 2.7 to 2.9 V}}"
 
-# the mirror deck on the reference netlists at tt: the diode with the largest
-# VGS, then the supply 1 mV either side of it
-proc mirror_deck {{supply ""} {skip ""}} {
-    set channel [open bench/prim/mirrors.sp]
-    set text [read $channel]
-    close $channel
-    set models ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
-    foreach name [oshmatch::sweep_cells mirror] {
+# the mirror command on the reference netlists at tt: the diode with the
+# largest VGS, then the supply 1 mV either side of it
+set mirrors [oshmatch::sweep_cells mirror]
+
+proc mirror_netlist {{skip ""}} {
+    set text ""
+    foreach name $::mirrors {
         if {$name ne $skip} {
-            append models ".include \"[file normalize build/spice/$name.spice]\"\n"
+            append text [reference $name]
         }
-    }
-    regsub {\n} $text "\n$models" text
-    if {$supply ne ""} {
-        regsub -line {^\.param vdd=\S+} $text ".param vdd=$supply" text
     }
     return $text
 }
@@ -161,32 +331,34 @@ proc short {log} {
     return [lmap line [regexp -all -inline -line {^headroom short: .*$} $log] {lindex $line 2}]
 }
 
-set outputs 0
-foreach {generator arguments} $::oshmatch::sweep {
-    if {$generator eq "mirror"} {
-        incr outputs [expr {[llength [dict get [oshmatch::options mirror [oshmatch::mirror_defaults] $arguments] ratio]] - 1}]
-    }
+proc outputs {name} {
+    set index [lsearch -exact $::mirrors $name]
+    set arguments [lindex [lmap {kind arguments} $::oshmatch::sweep {expr {$kind eq "mirror" ? $arguments : [continue]}}] $index]
+    return [expr {[llength [dict get [oshmatch::options mirror [oshmatch::mirror_defaults] $arguments] ratio]] - 1}]
 }
 
-lassign [finish [start mirrors [mirror_deck]]] mirror_status mirror_log
-set vgs [values $mirror_log diode_vgs_v]
-set widest [lindex [lsort -real -decreasing -index 1 [lmap name [oshmatch::sweep_cells mirror] value $vgs {list $name $value}]] 0]
-set runs {}
-dict set runs inside [start mirrors_inside [mirror_deck [format %.4f [expr {[lindex $widest 1] + 0.001}]]]]
-dict set runs past [start mirrors_past [mirror_deck [format %.4f [expr {[lindex $widest 1] - 0.001}]]]]
-dict set runs missing [start mirrors_missing [mirror_deck "" [lindex [oshmatch::sweep_cells mirror] 0]]]
-dict for {name channel} $runs {
-    dict set runs $name [finish $channel]
+set outputs 0
+foreach name $mirrors {
+    incr outputs [outputs $name]
 }
+
+lassign [finish [open |[concat [command mirrors bench/prim/mirrors.tcl {} [header] [mirror_netlist]] [list 2>@1]] r]] \
+    mirror_status mirror_log
+set vgs [values $mirror_log diode_vgs_v]
+set widest [lindex [lsort -real -decreasing -index 1 [lmap name $mirrors value $vgs {list $name $value}]] 0]
+set mirror_runs [run_all [dict create \
+    inside [command mirrors_inside bench/prim/mirrors.tcl {} [header [format %.4f [expr {[lindex $widest 1] + 0.001}]]] [mirror_netlist]] \
+    past [command mirrors_past bench/prim/mirrors.tcl {} [header [format %.4f [expr {[lindex $widest 1] - 0.001}]]] [mirror_netlist]] \
+    missing [command mirrors_missing bench/prim/mirrors.tcl {} [header] [mirror_netlist [lindex $mirrors 0]]]]]
 
 test mirror-deck-reference {on reference netlists every output reads 0 and every bias is set} -body {
     set off [lmap value [values $mirror_log ratio_err_pct] {expr {abs($value) < 1e-6 ? [continue] : $value}}]
     list $mirror_status [llength $vgs] [llength [values $mirror_log ratio_err_pct]] $off [refused $mirror_log]
-} -result [list 0 [llength [oshmatch::sweep_cells mirror]] $outputs {} {}]
+} -result [list 0 [llength $mirrors] $outputs {} {}]
 
-test mirror-headroom-printed {a diode that leaves less than the headroom is named, and the deck passes} -body {
+test mirror-headroom-printed {a diode that leaves less than the headroom is named, and the run passes} -body {
     set expected {}
-    foreach name [oshmatch::sweep_cells mirror] value $vgs {
+    foreach name $mirrors value $vgs {
         if {3.3 - $value < 1.5} {
             lappend expected $name
         }
@@ -195,15 +367,23 @@ test mirror-headroom-printed {a diode that leaves less than the headroom is name
 } -result {0 1 1}
 
 test mirror-bias-inside {a supply 1 mV above the widest diode sets every bias} -body {
-    lassign [dict get $runs inside] status log
+    lassign [dict get $mirror_runs inside] status log
     list $status [refused $log] [llength [values $log ratio_err_pct]]
 } -result [list 0 {} $outputs]
 
-test mirror-bias-past {a supply 1 mV below it refuses that mirror alone, after every value is printed} -body {
-    lassign [dict get $runs past] status log
-    list $status [refused $log] [llength [values $log ratio_err_pct]] [llength [values $log diode_vgs_v]]
+test mirror-bias-past {a supply 1 mV below it refuses that mirror alone, on the last line, after every value} -body {
+    lassign [dict get $mirror_runs past] status log
+    list $status [refused $log] [lindex [split [string trimright $log \n] \n] end] \
+        [llength [values $log ratio_err_pct]] [llength [values $log diode_vgs_v]]
 } -match glob -result [list 1 [list "bias not set: [lindex $widest 0] needs |VGS| of * V for the unit current, at or past the supply of * V"] \
-    $outputs [llength [oshmatch::sweep_cells mirror]]]
+    "bias not set: [lindex $widest 0] *" $outputs [llength $mirrors]]
+
+test mirror-missing-netlist {a mirror with no netlist is named, and the other mirrors are measured} -body {
+    lassign [dict get $mirror_runs missing] status log
+    set first [lindex $mirrors 0]
+    list $status [llength [values $log ratio_err_pct]] [llength [values $log diode_vgs_v]] [naming $log $first]
+} -match glob -result [list 1 [expr {$outputs - [outputs [lindex $mirrors 0]]}] [expr {[llength $mirrors] - 1}] \
+    [list "deck failed: [lindex $mirrors 0]: no subcircuit [lindex $mirrors 0] in *"]]
 
 # second simulation of the diode voltage: one finger of the cell at its share
 # of the unit current, on its own, for one cell of each type
@@ -261,11 +441,6 @@ test mirror-long-unit {a pfet finger of 0.42 um at 5 uA, ss, -40 C: L 5 um stays
         format %.2f [values $log finger_vgs_v]
     }
 } -result {2.92 3.49}
-
-test mirror-missing-netlist {a mirror with no netlist fails the deck} -body {
-    lassign [dict get $runs missing] status log
-    list $status [llength [values $log ratio_err_pct]]
-} -result {1 0}
 
 # the resistor deck on the reference netlists at tt: no error, and the unit
 # resistance of the kit's model by hand
