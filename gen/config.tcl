@@ -21,7 +21,7 @@ schematic = \"build/spice/{cell}.spice\"
 parasitics = \"rc\"
 $stressed
 # one ngspice run a cell, because the time of one deck of many pairs or
-# mirrors grew near the 1.7th power of its element count
+# mirrors grew with about the 1.7th to 2nd power of its element count
 \[\[bench\]\]
 name = \"pairs\"
 command = \"tclsh bench/prim/pairs.tcl -run\"

@@ -1,6 +1,6 @@
-# one ngspice run a cell, for a bench that signoff runs as a command. one
-# deck of many extracted cells took about the 1.7th power of its element
-# count, while a deck of one cell grows with that cell alone
+# one ngspice run a cell, for a bench that signoff runs as a command. the
+# time of one deck of many extracted cells grew with about the 1.7th to 2nd
+# power of its element count, while a deck of one cell depends on that cell
 
 proc signoff_paths {} {
     set paths {}

@@ -55,7 +55,8 @@ from the header of `signoff` and that cell's part of the extracted netlist,
 runs the decks one after another on one ngspice thread, and prints the
 figures of every cell in the order of the sweep. A cell whose deck fails is
 named on one line after the figures, and the command then exits with status 1.
-One deck of all the cells took about the 1.7th power of their element count.
+In one deck of all the cells the time grew with about the 1.7th to 2nd power
+of their element count.
 The resistor arrays, whose deck is small, are measured in one deck,
 `bench/prim/resarrays.sp`.
 
