@@ -467,8 +467,9 @@ deck within 10 %.
 Systematic offset
 -----------------
 
-``bench/prim/pairs.sp`` holds every pair of the sweep at 10 uA a side (an
-ideal 20 uA tail) with both drains on one source, 0.8 VDD for nfets and 0.2 VDD
+``tclsh bench/prim/pairs.tcl -run``, which signoff starts as a command at
+each corner and temperature, writes and runs one deck a pair (see "Bench
+time" below). Each pair runs at 10 uA a side (an ideal 20 uA tail) with both drains on one source, 0.8 VDD for nfets and 0.2 VDD
 for pfets. A DC sweep of the gate difference V(GB) - V(GA) from -10 to +10 mV
 in 0.1 mV steps gives the drain-current difference, and ``offset_sys_mv`` is
 the sweep value where it crosses zero. Magic names the p substrate under a
@@ -633,8 +634,8 @@ in a cc2d pair, the strap columns, not by their devices.
 Mirror ratio
 ------------
 
-``bench/prim/mirrors.sp`` is written by ``bench/prim/mirrors.tcl`` from the
-sweep. Each mirror's reference takes K1 times 10 uA at G (from VDD into G for
+``tclsh bench/prim/mirrors.tcl -run`` writes and runs one deck a mirror of
+the sweep, as the pairs do. Each mirror's reference takes K1 times 10 uA at G (from VDD into G for
 an nfet mirror, out of G to ground for a pfet mirror), S sits on the rail, and
 every output drain is held at V(G) by a VCVS through a 0 V ammeter, so that
 output and reference see one drain voltage. ``ratio_err_pct`` of output k is
@@ -782,6 +783,35 @@ four-row cell two of 16 output fingers go from 0.75 to 0.42 um, -5.5 % by
 hand. The narrower fingers carry more than their share of width in the
 models, so the row reads somewhat less, and the fault is caught 9.7 to 45
 times over the limit.
+
+Bench time
+----------
+
+The pair and mirror benches are signoff commands. At each corner and
+temperature ``bench/prim/command.tcl`` cuts each cell's subcircuit out of the
+netlist that signoff writes, writes one deck a cell from signoff's header and
+that part, and runs the decks one after another on one ngspice thread each,
+because signoff already runs the corners and temperatures side by side. It
+prints every cell's figures in the order of the sweep. A cell whose deck
+fails (a non-zero exit, an ngspice error, a value that is not a number, a
+count of values other than the deck prints, or no subcircuit) is named on
+one line after all the figures, the deck's own ``bias out of range:`` or
+``bias not set:`` line where it printed one, and the command exits with 1.
+
+One deck of every pair took about the 1.7th to 2nd power of its element
+count. ``signoff sim signoff/primitives.toml pairs --corner tt`` (both
+temperatures side by side, 8 cores) took 45.8 s for the 12 sweep pairs in one
+deck and 21.2 s with one deck a pair. A throw-away sweep of 64 random pairs
+(316,284 R and C; Tcl ``srand(8)`` over n and p, abba and cc2d, w 0.42 to
+10 um, l 0.5 to 4 um, 2 to 20 fingers) ended in signoff's 30-minute
+time-out in one deck, after 7 to 8 of the 10 bias passes, and took 372 s
+with one deck a pair, the largest pair (12,369 R and C) 14.6 s. The values
+of both forms agree to 1e-8 mV. One deck holding the mirror sweep k times
+took 1.6, 3.8, 11.6, 43.6 and 323 s for k = 1, 2, 4, 8 and 16 (ngspice
+alone, tt, -40 C), so the mirrors run one deck a cell as well. The resistor
+arrays grew from 0.31 to 19.9 s for k = 1 to 64, so at about 0.3 s to start
+an ngspice a cell one deck stays the faster until about a thousand arrays,
+and ``bench/prim/resarrays.sp`` remains one deck.
 
 Resistor ratio
 --------------

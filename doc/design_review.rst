@@ -15,10 +15,10 @@ run signoff/primitives.toml`` takes through DRC, LVS and extraction (the eight
 lone rings stay open under LVS, which refuses a cell with no device, and
 ``make rings`` checks their ports instead). The pairs are signed off on the
 netlists of ``make stress``, Magic's rc extraction with ``sa`` and ``sb`` of
-every finger, and so are the mirrors. The testbench ``bench/prim/pairs.sp`` gives
+every finger, and so are the mirrors. The bench ``bench/prim/pairs.tcl -run`` gives
 ``pair_offset_sys``, and its self-test in ``bench/selftest/`` must read +1 mV
 with a 1 mV source in series with one gate and -1 mV with the source in series
-with the other. ``bench/prim/mirrors.sp`` gives ``mirror_ratio_err``, and its
+with the other. ``bench/prim/mirrors.tcl -run`` gives ``mirror_ratio_err``, and its
 self-test must read exactly 100 / n2 % with one more finger in the first
 output and 100 (n1 / (n1 + 1) - 1) % with one more in the reference. ``bench/prim/resarrays.sp``
 gives ``res_ratio_err``, and its self-test must read the hand value, from the
@@ -497,8 +497,19 @@ present tree unless the entry names another.
      - The pair deck holds every pair in one circuit, and its time grows
        about as the 1.7th power of the element count. A deck of 90 pairs did
        not finish within 30 minutes.
-     - Not fixed yet: one corner's run must grow with the number of cells.
-     - Open, in the next repair issue.
+     - Fixed. The pair and mirror benches are signoff commands that run one
+       deck a cell, one after another on one ngspice thread, print every
+       cell's figures and name each failed cell on one line after them
+       (``doc/design.rst``, "Bench time"). The resistor arrays keep one deck,
+       which stays faster up to about a thousand arrays.
+     - ``signoff sim ... pairs --corner tt``: 45.8 s before and 21.2 s after
+       for the 12 sweep pairs; a throw-away sweep of 64 pairs timed out at
+       30 minutes before and took 372 s after. ``make signoff`` faults
+       307 s before, 116 s after (4 jobs). ``tests/bench.test``:
+       ``pair-run-bands`` (all 12 pairs, n and p, end at 0.5 V within
+       0.1 mV), ``pair-run-shorted``, ``-garbled``, ``-missing`` and
+       ``-unmeasured`` (one bad cell in four is named on the last line and
+       the others' values are printed), ``command-*``.
 
 Review of the plan for the capacitor array, the checker and the amplifier
 --------------------------------------------------------------------------
