@@ -498,7 +498,7 @@ run without a value, so the row fails.
 
 Results of ``make signoff`` on the annotated netlists of ``make stress`` (R, C,
 ``sa`` and ``sb``), in uV, read from
-``build/signoff/primitives/spec/pairs/*/run.log``. Every tail sat at 0.5 V
+``build/signoff/primitives/spec/pairs/*/command.log``. Every tail sat at 0.5 V
 within 0.1 mV. The tables of this note were read from that run and read the
 same in the run of ``.ci/run`` on a fresh clone.
 
@@ -657,7 +657,7 @@ mirror alone is named, every cell's values are still printed, and ngspice exits
 with status 1.
 
 The diode voltage in V of every sweep mirror in ``make signoff``, from
-``build/signoff/primitives/spec/mirrors/*/run.log``. A star marks a diode that
+``build/signoff/primitives/spec/mirrors/*/command.log``. A star marks a diode that
 leaves less than 1.5 V of the 3.3 V supply.
 
 ======================================= ======= ======= ========= ========= ========= =========
