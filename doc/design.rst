@@ -261,11 +261,11 @@ dominate, as at 1.41 um and narrower, the equal-ohm widths spread the band
 and lengthen the columns, so the plain layout often stays the lowest good
 one.
 
-The lowest unit is taken as 0.829 of the kit's value at tt and 27 C. At ff
-with low resistors and -40 C, the lowest point of the specification, the
-kit's element keeps 0.8296 (5.73 um) to 0.8766 of that over the four widths
-(``tests/wiring.test``, ``wiring-lowest-corner``, on ngspice with the kit's
-``ll`` section). The generator refuses an array whose least spread exceeds
+The lowest unit is taken as 0.829 of the kit's value at tt and 27 C. At low
+resistors and -40 C, the lowest point of the specification, every element of
+the four widths at l of 1 and 21 um keeps 0.829 or more of its tt value, and
+the least is within 0.005 of it (``tests/wiring.test``,
+``wiring-lowest-corner``, on ngspice with the kit's ``ll`` section). The generator refuses an array whose least spread exceeds
 0.15 % of that unit and names the shortest ``-l`` that would hold it, so
 that the row keeps 0.05 % for what the hand model leaves out. For example
 ``-width 1.41 -groups {32 1 2 1} -wiring chain -half 1`` differs by at least
@@ -400,8 +400,9 @@ In ``resarray_w5p73_l2p81_a2b1c8d1_half`` the extraction spreads 0.046 ohm
 a unit against 0.002 by hand, 0.018 % of the lowest unit. Before the widths
 were chosen so, every track was 1.6 um and group A, whose four halves lie
 up to nine pitches apart, carried 3.7 ohm a unit more than D, which read
--1.35 % at ff_lo, -40 C. The cell is now 31.66 um high instead of 18.77 um,
-164 um long. In the string the extraction spreads 2.01 ohm a unit and the
+-1.35 % at ff_lo, -40 C. The cell is now 31.66 um high instead of 18.77 um
+(the ``height`` of ``resarray_layout`` in tclsh on this tree and on the one
+before the change) and 164 um long, 5471 um² in ``make signoff``. In the string the extraction spreads 2.01 ohm a unit and the
 hand value 2.01, with C highest in both, and the plain layout of 24.29 um
 is drawn. In the 2.85 um chain both spread 0.32 ohm a unit.
 

@@ -110,8 +110,10 @@ proc oshmatch::resarray_check_wiring {caller o} {
     }
     set w [dict get $o width]
     set count [expr {[dict get $o half] ? 2 : 1}]
-    set head [expr {345.8312 / ($w - 0.001 + 0.1558)}]
-    set element [expr {(($least / $res_wiring_bound) / ($res_low * $count) - $head) * ($w - 0.001) / 325.0 - 0.247}]
+    # an element's ohms are linear in its l
+    set base [res_element_ohms $w 0]
+    set slope [expr {[res_element_ohms $w 1] - $base}]
+    set element [expr {(($least / $res_wiring_bound) / ($res_low * $count) - $base) / $slope}]
     set step [expr {$count * [rule grid]}]
     set shortest [expr {$step * ceil($count * $element / $step - 1e-6)}]
     error "$caller: -l [dict get $o l] gives a unit of [format %.0f $low] ohm at the lowest corner, where the wiring of -groups {[dict get $o groups]} differs by [format %.2f $least] ohm a unit between groups, more than [fmt [expr {100 * $res_wiring_bound}]] %; allowed [fmt $shortest] um or more"

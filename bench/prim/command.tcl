@@ -13,6 +13,21 @@ proc signoff_paths {} {
     return $paths
 }
 
+# the cells named on the command line, or every cell of options; a name
+# that options does not hold ends the command
+proc chosen_cells {script kind options names} {
+    if {![llength $names]} {
+        return [dict keys $options]
+    }
+    foreach name $names {
+        if {![dict exists $options $name]} {
+            puts stderr "$script: $name is no $kind of the sweep"
+            exit 2
+        }
+    }
+    return $names
+}
+
 # the subcircuit of each named cell, with every line that lies outside them,
 # so that a deck parses its own cell and none of the others
 proc netlist_parts {path names} {

@@ -183,16 +183,8 @@ if {[lindex $argv 0] eq "-expected"} {
     oshmatch::write_text $path [deck "self-test of the mirror ratio measurement" $mirrors $extra]
 } elseif {[lindex $argv 0] eq "-run"} {
     set options [dict create {*}[sweep_mirrors]]
-    set names [lrange $argv 1 end]
-    if {![llength $names]} {
-        set names [dict keys $options]
-    }
     set cells [dict create]
-    foreach name $names {
-        if {![dict exists $options $name]} {
-            puts stderr "mirrors.tcl: $name is no mirror of the sweep"
-            exit 2
-        }
+    foreach name [chosen_cells mirrors.tcl mirror $options [lrange $argv 1 end]] {
         set outputs [expr {[llength [dict get $options $name ratio]] - 1}]
         dict set cells $name [list ratio_err_pct $outputs diode_vgs_v 1]
     }

@@ -165,16 +165,8 @@ switch -- [lindex $argv 0] {
         foreach {name o -} [sweep_pairs] {
             dict set options $name $o
         }
-        set names [lrange $argv 1 end]
-        if {![llength $names]} {
-            set names [dict keys $options]
-        }
         set cells [dict create]
-        foreach name $names {
-            if {![dict exists $options $name]} {
-                puts stderr "pairs.tcl: $name is no pair of the sweep"
-                exit 2
-            }
+        foreach name [chosen_cells pairs.tcl pair $options [lrange $argv 1 end]] {
             dict set cells $name {offset_sys_mv 1 tail_headroom_v 1}
         }
         exit [run_cells $cells [list cell_deck $options] {^bias out of range: }]
