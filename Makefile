@@ -102,10 +102,11 @@ mismatch-check: venv
 # committed files that a generator writes must equal a fresh run
 generated:
 	mkdir -p build/generated
-	cp bench/prim/resarrays.sp signoff/primitives.toml build/generated/
+	cp bench/prim/resarrays.sp bench/prim/caparrays.sp signoff/primitives.toml build/generated/
 	tclsh bench/prim/resarrays.tcl
+	tclsh bench/prim/caparrays.tcl
 	tclsh gen/config.tcl
-	status=0; for file in bench/prim/resarrays.sp signoff/primitives.toml; do \
+	status=0; for file in bench/prim/resarrays.sp bench/prim/caparrays.sp signoff/primitives.toml; do \
 	  cmp -s $$file build/generated/$$(basename $$file) || { echo "$$file is stale: commit the regenerated file"; status=1; }; \
 	done; tools/count generated $$((1 - status)) $$status; exit $$status
 
@@ -115,21 +116,28 @@ generated:
 # hand 100 / n2 % and 100 (n1 / (n1 + 1) - 1) % (bench/prim/mirrors.tcl
 # -expected, exact on equal fingers without wiring); the first unit of the last group, then of group 1,
 # of every resistor array at twice its length, by hand from the kit's sheet
-# and head resistance (bench/prim/resarrays.tcl -expected)
+# and head resistance (bench/prim/resarrays.tcl -expected); the first plate
+# of the last group, then of group 1, of every capacitor array at 1.02 times
+# its width, by hand from the kit's area model (bench/prim/caparrays.tcl
+# -expected)
 selftest: cells
 	mkdir -p build/selftest
 	tclsh bench/prim/pairs.tcl -selftest build/selftest/pairs.sp ../spice
 	tclsh bench/prim/mirrors.tcl -selftest build/selftest/mirrors.sp build/spice
 	tclsh bench/prim/resarrays.tcl -selftest build/selftest/resarrays.sp build/spice
+	tclsh bench/prim/caparrays.tcl -selftest build/selftest/caparrays.sp build/spice
 	cd build/selftest && ngspice -b pairs.sp > pairs.txt 2>&1 || { cat pairs.txt; exit 1; }
 	cd build/selftest && ngspice -b mirrors.sp > mirrors.txt 2>&1 || { cat mirrors.txt; exit 1; }
 	cd build/selftest && ngspice -b resarrays.sp > resarrays.txt 2>&1 || { cat resarrays.txt; exit 1; }
+	cd build/selftest && ngspice -b caparrays.sp > caparrays.txt 2>&1 || { cat caparrays.txt; exit 1; }
 	{ tclsh bench/selftest/expect.tcl build/selftest/pairs.txt offset_sys_mv 0.002 \
 	    $(foreach cell,$(PAIRS),1 -1); s1=$$?; \
 	  tclsh bench/selftest/expect.tcl build/selftest/mirrors.txt ratio_err_pct 0.01 \
 	    $$(tclsh bench/prim/mirrors.tcl -expected); s2=$$?; \
 	  tclsh bench/selftest/expect.tcl build/selftest/resarrays.txt ratio_err_pct 0.1 \
-	    $$(tclsh bench/prim/resarrays.tcl -expected); s3=$$?; exit $$((s1 | s2 | s3)); } | tee build/selftest/expect.txt; \
+	    $$(tclsh bench/prim/resarrays.tcl -expected); s3=$$?; \
+	  tclsh bench/selftest/expect.tcl build/selftest/caparrays.txt ratio_err_pct 0.002 \
+	    $$(tclsh bench/prim/caparrays.tcl -expected); s4=$$?; exit $$((s1 | s2 | s3 | s4)); } | tee build/selftest/expect.txt; \
 	  status=$${PIPESTATUS[0]}; tools/count selftest $$(grep -c '^PASS' build/selftest/expect.txt) \
 	  $$(grep -c '^FAIL' build/selftest/expect.txt); exit $$status
 

@@ -36,6 +36,10 @@ cell = [quoted [oshmatch::sweep_cells mirror]]
 name = \"resarrays\"
 deck = \"bench/prim/resarrays.sp\"
 
+\[\[bench\]\]
+name = \"caparrays\"
+deck = \"bench/prim/caparrays.sp\"
+
 # fingers grouped instead of interleaved: seen only through wiring resistance
 \[\[fault\]\]
 name = \"grouped_fingers\"
@@ -63,6 +67,13 @@ name = \"long_string_unit\"
 patch = \"tests/faults/long_string_unit.patch\"
 build = \"make cells\"
 fails = \"spec:res_ratio_err\"
+
+# the first plate of the last group a tenth wider, drawn and written
+\[\[fault\]\]
+name = \"wide_cap_unit\"
+patch = \"tests/faults/wide_cap_unit.patch\"
+build = \"make cells\"
+fails = \"spec:cap_ratio_err\"
 
 # the same unit long in the layout alone: the merged series length differs
 \[\[fault\]\]

@@ -39,14 +39,19 @@ proc oshmatch::port {name layer x0 y0 x1 y1 index} {
     magic::port make $index
 }
 
-# via1 square centred on a crossing of metal1 and metal2
+# via1 square centred on a crossing of metal1 and metal2; a centre between
+# grid points would round one edge and not the other, so it is snapped first
 proc oshmatch::via1 {x y} {
+    set x [snap $x]
+    set y [snap $y]
     set half [expr {([rule via.1a] + 2 * [rule via.4a]) / 2.0}]
     rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # via2 square centred on a crossing of metal2 and metal3
 proc oshmatch::via2 {x y} {
+    set x [snap $x]
+    set y [snap $y]
     set half [expr {[via2_size] / 2.0}]
     rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }

@@ -73,6 +73,28 @@ proc oshmatch::netlist_resarray {name o} {
     return $text
 }
 
+# top plate first, every element and every dummy on a line of its own
+proc oshmatch::netlist_caparray {name o} {
+    set grid [caparray_grid $o]
+    dict with grid {}
+    set size "w=[fmt $ew] l=[fmt $el]"
+    set text "* $name: written by gen/netlist.tcl from the parameters of gen/caparray.tcl\n"
+    append text ".subckt $name [join [caparray_ports $o]]\n"
+    set k 0
+    foreach plate [caparray_plates $o] {
+        set group [lindex $plate 2]
+        incr k
+        if {!$group} {
+            append text "XDUM$k VSUB VSUB sky130_fd_pr__cap_mim_m3_1 $size\n"
+        } else {
+            set letter [group_letter $group]
+            append text "X$letter$k $letter BOT sky130_fd_pr__cap_mim_m3_1 $size\n"
+        }
+    }
+    append text ".ends $name\n"
+    return $text
+}
+
 proc oshmatch::netlist_ring {name net} {
     return "* $name: written by gen/netlist.tcl, a guard ring holds no device\n.subckt $name $net\n.ends $name\n"
 }

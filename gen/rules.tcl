@@ -1,4 +1,5 @@
-# sky130A rule values in um, under the PDK rule name (mv values where a rule has them)
+# sky130A rule values in um, under the PDK rule name (mv values where a rule has them).
+# capm.11 is magic's value; the kit's klayout deck asks 0.5
 
 namespace eval oshmatch {
     variable rules
@@ -52,6 +53,18 @@ namespace eval oshmatch {
 
         via2.1a       0.20
         via2.4        0.04
+
+        met3.3d       0.40
+
+        via3.1        0.20
+        via3.4        0.06
+        via3.5        0.065
+
+        capm.1        1.00
+        capm.2b       1.20
+        capm.3        0.14
+        capm.4        0.14
+        capm.11       1.34
 
         nwell.1       0.84
         nwell.2a      1.27

@@ -28,6 +28,12 @@ namespace eval oshmatch {
         resarray {-width 2.85 -l 5 -groups {4 4} -rows 2}
         resarray {-width 5.73 -l 2.81 -groups {2 1 8 1} -half 1}
         resarray {-width 2.85 -l 17.17 -groups {8 6 3 8 8} -wiring chain -half 1}
+        caparray {-w 1 -l 1 -groups {2 2}}
+        caparray {-w 10 -l 10 -groups {4 4}}
+        caparray {-w 4 -l 4 -groups {1 2 4 8} -half 1}
+        caparray {-w 6 -l 6 -groups {8 8}}
+        caparray {-w 3 -l 7 -groups {1 3} -half 1}
+        caparray {-w 5 -l 5 -groups {2 3 2} -dummies 2}
         ring {-type ptap -w 2 -h 2}
         ring {-type ptap -w 6 -h 3}
         ring {-type ptap -w 20 -h 12}
@@ -50,6 +56,9 @@ proc oshmatch::sweep_name {generator arguments} {
         }
         resarray {
             return [resarray_name [options resarray [resarray_defaults] $arguments]]
+        }
+        caparray {
+            return [caparray_name [options caparray [caparray_defaults] $arguments]]
         }
         ring {
             variable ring_width

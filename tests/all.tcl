@@ -18,6 +18,7 @@ set suites [list \
     gen.test [list [info nameofexecutable] tests/gen.test] \
     mirror.test [list [info nameofexecutable] tests/mirror.test] \
     resarray.test [list [info nameofexecutable] tests/resarray.test] \
+    caparray.test [list [info nameofexecutable] tests/caparray.test] \
     checks.test [list [info nameofexecutable] tests/checks.test] \
     stress.test [list [info nameofexecutable] tests/stress.test] \
     nets.test [list [info nameofexecutable] tests/nets.test] \

@@ -11,6 +11,7 @@ if {[catch {exec make -s cells 2>@1} message]} {
 }
 source gen/load.tcl
 source bench/prim/command.tcl
+source tools/cap_wiring.tcl
 
 set folder [file normalize [file join build test-bench]]
 file delete -force $folder
@@ -502,6 +503,104 @@ test resarray-selftest-no-length {a resistor line without l= is refused} -body {
     }
     list [catch {exec tclsh bench/prim/resarrays.tcl -selftest [file join $folder bare_res.sp] $bare} message] \
         [string match "no l= in *" $message] [file exists [file join $folder bare_res.sp]]
+} -result {1 1 0}
+
+# the capacitor deck on the reference netlists at tt: every group reads 0,
+# and one unit reads the kit's area model by hand. Then one cell through
+# signoff's extraction: a unit of group 1 reads the model plus the wiring
+# between group 1 and the shared plate, summed from the netlist
+proc caparray_deck {folder {skip ""}} {
+    set text [contents bench/prim/caparrays.sp]
+    set models ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
+    foreach name [oshmatch::sweep_cells caparray] {
+        if {$name ne $skip} {
+            append models ".include \"[file normalize [file join $folder $name.spice]]\"\n"
+        }
+    }
+    regsub {\n} $text "\n$models" text
+    return $text
+}
+
+proc cap_sets {} {
+    return [lmap {kind arguments} $::oshmatch::sweep {if {$kind ne "caparray"} continue; set arguments}]
+}
+
+# one unit by hand: 2 fF/um2 over w and l each grown by 0.15 um
+proc cap_hand_ff {o} {
+    set split [expr {[dict get $o half] ? 2 : 1}]
+    return [expr {$split * 2.0 * ([dict get $o w] + 0.15) * ([dict get $o l] / double($split) + 0.15)}]
+}
+
+set extracted [file normalize build/extracted]
+set cap_cells {caparray_w1_l1_a2b2 caparray_w10_l10_a4b4}
+set cap_extract [catch {exec signoff extract signoff/primitives.toml {*}$cap_cells 2>@1} cap_extract_log]
+set runs {}
+dict set runs caps [start caps [caparray_deck build/spice]]
+dict set runs caps_missing [start caps_missing [caparray_deck build/spice [lindex [oshmatch::sweep_cells caparray] 0]]]
+if {!$cap_extract} {
+    set deck [contents bench/prim/caparrays.sp]
+    set models ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
+    foreach name [oshmatch::sweep_cells caparray] {
+        set source [expr {$name in $cap_cells ? $extracted : [file normalize build/spice]}]
+        append models ".include \"[file join $source $name.spice]\"\n"
+    }
+    regsub {\n} $deck "\n$models" deck
+    dict set runs caps_extracted [start caps_extracted $deck]
+}
+dict for {name channel} $runs {
+    dict set runs $name [finish $channel]
+}
+
+test caparray-deck-reference {on reference netlists every group reads 0 and a unit the model by hand within 0.5 %} -body {
+    lassign [dict get $runs caps] status log
+    set off [lmap value [values $log ratio_err_pct] {expr {abs($value) < 1e-6 ? [continue] : $value}}]
+    set units {}
+    foreach arguments [cap_sets] value [values $log unit_ff] {
+        set o [oshmatch::options caparray [oshmatch::caparray_defaults] $arguments]
+        set hand [cap_hand_ff $o]
+        if {$value eq "" || abs($value / $hand - 1) > 0.005} {
+            lappend units "[oshmatch::caparray_name $o]: $value against $hand"
+        }
+    }
+    list $status $off $units [expr {[llength [values $log unit_ff]] == [llength [cap_sets]]}]
+} -result {0 {} {} 1}
+
+test caparray-deck-extracted {extracted: a unit of group 1 reads the model plus its wiring to BOT within 2 %} -body {
+    if {$cap_extract} {
+        error "signoff extract failed: $cap_extract_log"
+    }
+    lassign [dict get $runs caps_extracted] status log
+    set wrong {}
+    foreach arguments [cap_sets] value [values $log unit_ff] {
+        set o [oshmatch::options caparray [oshmatch::caparray_defaults] $arguments]
+        set name [oshmatch::caparray_name $o]
+        if {$name ni $cap_cells} {
+            continue
+        }
+        set wiring [coupling_ff [contents [file join $extracted $name.spice]] A BOT]
+        set hand [expr {[cap_hand_ff $o] + $wiring / [lindex [dict get $o groups] 0]}]
+        if {$wiring <= 0 || abs($value / $hand - 1) > 0.02} {
+            lappend wrong "$name: $value against $hand"
+        }
+    }
+    list $status $wrong
+} -result {0 {}}
+
+test caparray-missing-netlist {an array with no netlist fails the deck} -body {
+    lassign [dict get $runs caps_missing] status log
+    list $status [llength [values $log ratio_err_pct]]
+} -result {1 0}
+
+test caparray-selftest-no-width {a capacitor line without w= is refused} -body {
+    set bare [file join $folder bare_cap]
+    file mkdir $bare
+    foreach name [oshmatch::sweep_cells caparray] {
+        set text [contents build/spice/$name.spice]
+        regsub -all { w=\S+} $text {} text
+        write [file join $bare $name.spice] $text
+    }
+    list [catch {exec tclsh bench/prim/caparrays.tcl -selftest [file join $folder bare_cap.sp] $bare} message] \
+        [string match "no w= in *" $message] [file exists [file join $folder bare_cap.sp]]
 } -result {1 1 0}
 
 # the self-test deck refuses netlists it cannot extend

@@ -70,6 +70,8 @@ foreach {label generator arguments option name} {
     mirror-rows  mirror {-type n -w 1 -l 1 -ratio {1 4} -rows 2}  -rows   mirror_n_w1_l1_r1x4_rows2_half
     mirror-ratio mirror {-type n -w 1 -l 1 -ratio {1 0}}          -ratio  mirror_n_w1_l1_r1x0_half
     resarray-odd resarray {-width 1.41 -l 4 -groups {1 3}}       -half   resarray_w1p41_l4_a1b3
+    caparray-odd caparray {-w 4 -l 4 -groups {1 3}}              -groups caparray_w4_l4_a1b3
+    caparray-w   caparray {-w 30.5 -l 4 -groups {2 2}}           -w      caparray_w30p5_l4_a2b2
 } {
     test refused-$label "$generator $arguments draws and writes nothing" -body {
         set before [magic::cellname list allcells]
@@ -150,6 +152,35 @@ foreach {label arguments} {
 } {
     test resarray-drc-$label "resarray $arguments is clean in magic drc" -body {
         drc_total [oshmatch::resarray {*}$arguments]
+    } -result 0
+}
+
+test caparray-draws {caparray writes its four files} -body {
+    set name [oshmatch::caparray -w 1 -l 1 -groups {2 2}]
+    list $name [magic::cellname list exists $name] [files_of $name]
+} -result {caparray_w1_l1_a2b2 caparray_w1_l1_a2b2 {gds/caparray_w1_l1_a2b2.gds mag/caparray_w1_l1_a2b2.mag roles/caparray_w1_l1_a2b2.tcl spice/caparray_w1_l1_a2b2.spice}}
+
+test caparray-spice {the written capacitor netlist is the hand-written deck} -body {
+    expr {[read_text [file join $::oshmatch::build spice caparray_w1_l1_a2b2.spice]] eq
+        [read_text [file join [configure -testdir] cases caparray_w1_l1_a2b2.spice]]}
+} -result 1
+
+# the widest and longest plates, a tall and a flat one, five groups, three
+# dummy rings and half-units of an odd count beside the sweep, and two sets
+# of a random draw whose plate centres fall between grid points
+foreach {label arguments} {
+    least       {-w 1 -l 1 -groups {2 2}}
+    widest      {-w 30 -l 30 -groups {2 2}}
+    tall        {-w 1 -l 30 -groups {2 2}}
+    flat        {-w 30 -l 1 -groups {2 1 2}}
+    five        {-w 2 -l 3 -groups {2 2 2 2 2}}
+    dummies-3   {-w 3 -l 3 -groups {1 2 2 2} -dummies 3}
+    half-odd    {-w 2 -l 2 -groups {3 1} -half 1}
+    odd-steps   {-w 11.385 -l 2.63 -groups {8 1}}
+    odd-length  {-w 6.885 -l 26.625 -groups {2 2 4 2 4}}
+} {
+    test caparray-drc-$label "caparray $arguments is clean in magic drc" -body {
+        drc_total [oshmatch::caparray {*}$arguments]
     } -result 0
 }
 

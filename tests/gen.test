@@ -479,9 +479,9 @@ proc sweep_count {generator {key ""}} {
     return $values
 }
 
-test sweep-generators {the sweep holds pair, mirror, resarray and ring} -body {
+test sweep-generators {the sweep holds pair, mirror, resarray, caparray and ring} -body {
     lsort -unique [dict keys $oshmatch::sweep]
-} -result {mirror pair resarray ring}
+} -result {caparray mirror pair resarray ring}
 
 test sweep-size {at least four parameter sets per generator} -body {
     list [expr {[llength [sweep_count pair]] >= 4}] [expr {[llength [sweep_count ring]] >= 4}]

@@ -1,4 +1,4 @@
-# tclsh tests/wiring.test: tools/res_wiring.tcl and the kit figures behind the wiring bound
+# tclsh tests/wiring.test: tools/res_wiring.tcl, tools/cap_wiring.tcl and the kit figures behind the wiring bound
 package require tcltest 2.5
 namespace import ::tcltest::*
 configure {*}$argv
@@ -47,6 +47,36 @@ test wiring-other-cell {a netlist without the cell's subcircuit fails} -body {
 
 test wiring-not-swept {a cell that is no array of the sweep fails} -body {
     lindex [wiring resarray_nokit [file join $cases resarray_w0p69_l3p5_a1b4.spice]] 0
+} -result 1
+
+proc cap_wiring {cell netlist} {
+    set status [catch {exec tclsh tools/cap_wiring.tcl $cell $netlist 2>@1} output]
+    return [list $status $output]
+}
+
+# plates by hand (2 fF/um2 over 1.15 by 1.15 um a plate), then A with 0.1,
+# 0.15 and 0.2 fF to pieces of BOT in both orders and B with 0.5 and 0.1 fF
+test cap-wiring-known {wiring of A and B from capacitors in f, a and p, read back beside the plates} -body {
+    lassign [cap_wiring caparray_w1_l1_a2b2 [file join $cases caparray_w1_l1_a2b2.spice]] status output
+    list $status [rows $output]
+} -result {0 {{A 2 5.3 0.45} {B 2 5.3 0.60}}}
+
+test cap-wiring-garbled {a capacitor line without a number fails, naming the line} -body {
+    lassign [cap_wiring caparray_w1_l1_a2b2 [file join $cases garbled_caps.spice]] status output
+    list $status [string match "*'C6 B BOT__p2 lots'*" $output]
+} -result {1 1}
+
+test cap-wiring-missing {a missing netlist fails} -body {
+    lindex [cap_wiring caparray_w1_l1_a2b2 [file join $cases none.spice]] 0
+} -result 1
+
+test cap-wiring-other-cell {a netlist without the cell's subcircuit fails} -body {
+    lassign [cap_wiring caparray_w10_l10_a4b4 [file join $cases caparray_w1_l1_a2b2.spice]] status output
+    list $status [string match "*holds no subcircuit*" $output]
+} -result {1 1}
+
+test cap-wiring-not-swept {a cell that is no array of the sweep fails} -body {
+    lindex [cap_wiring caparray_nokit [file join $cases caparray_w1_l1_a2b2.spice]] 0
 } -result 1
 
 # the kit's res_high_po at l of 1 and 21 um of every width, at tt and 27 C
