@@ -412,6 +412,145 @@ nodes of each group numbered, and every dummy. LVS merges series elements on
 both sides alike, and signoff compares the merged length, which the planted
 faults below show.
 
+The capacitor array
+-------------------
+
+``oshmatch::caparray -w W -l L -groups {K1 K2 ..} -half 0|1 -dummies D``
+draws K1 to Kn units of ``cap_mim_m3_1``. Each plate is ``mimcap`` of W by L
+on a ``metal3`` island 0.14 um wider on every side (capm.3), with a ``mimcc``
+contact inset from the plate edge and ``metal4`` over the contact. The inset
+is 0.08 um (capm.4 less the via3 border of the contact) on a 1 um plate and
+grows by a quarter of the plate's shorter side beyond 1 um, up to 1 um, so
+that most of the fringe of the top metal lands on its own plate. W and L run
+from 1 um (capm.1) to 30 um, the largest unit that the kit's own device
+generator draws. With ``-half 1`` every unit is two plates of W by L/2 in
+parallel, so that every count is even. Every plate, dummies included, stands
+on one pitch of W + 1.48 um by L + 1.48 um, which is the 1.2 um that the
+kit's KLayout deck asks between bottom plates (capm.2b) plus both margins,
+and also Magic's 1.34 um from a plate to unrelated metal3 (capm.11).
+
+The groups are placed point-symmetrically about the centre of the array, so
+that every group's centroid is the array's centre in x and in y. When every
+count is even the array has two rows, the lower one spreading each group
+evenly along it (at each place the group furthest behind its share) and the
+upper one the lower one turned by 180 degrees. When exactly one count is odd
+the array is one row, mirrored about that group's middle plate. Two or more
+odd counts are refused, and ``-half 1`` takes them. An array is therefore
+never more than two rows tall, and a large count gives a long array. The
+active rows are surrounded by D rings of dummy plates at the same pitch,
+whose plates are both on VSUB. A p-tap ring surrounds the whole cell. Letter
+maps of the sweep, top row first, one letter a plate and d a dummy, with D
+rows of dummies above and below:
+
+======================================= ======================================
+cell                                    rows
+======================================= ======================================
+``caparray_w1_l1_a2b2``                 dBAd / dABd
+``caparray_w10_l10_a4b4``               dBABAd / dABABd
+``caparray_w4_l4_a1b2c4d8_half``        dDCDBDCDADCDBDCDd / dDCDBDCDADCDBDCDd
+``caparray_w6_l6_a8b8``                 dBABABABAd / dABABABABd
+``caparray_w3_l7_a1b3_half``            dBBABd / dBABBd
+``caparray_w5_l5_a2b3c2_d2``            ddABCBCBAdd
+======================================= ======================================
+
+The bottom plate (pin BOT) is shared by every group, and each group's top
+plate is its own pin, the form that the ratio row measures. A
+charge-redistribution array that shares the top plate and switches the bottom
+plates needs the other form, which the generator does not draw. The islands
+of two rows are joined by metal3 across the gap between the rows, and those
+of one row by a strip at half height, so no metal3 of BOT lies in the gaps
+where the top plates leave. BOT leaves on a metal2 line under that metal3,
+which runs past the gap beside each end column, so that both ends of the
+array see the same, and ends in the pin on the left. The dummies stand on one
+metal3 frame on VSUB, which reaches the ring on the right through via stacks.
+Each dummy's top metal leaves its plate away from the array's centre line and
+drops through a via3 onto the frame in the gap beyond.
+
+Each active plate's top metal leaves its plate by its own metal4 bridge: out
+of the plate across the gap beyond its row (upwards from the upper row), along
+the middle of that gap to the gap beside the plate (leftwards in the left half
+of the row, rightwards in the right half), and out between the dummies to a
+metal3 bar of its group beyond the frame. Every plate thus has one bridge of
+the same shape, mirrored, and the only BOT metal that a bridge passes over is
+its own plate's 0.14 um margin. The bars of a group above and below the array
+meet at a metal4 riser on the right, which holds the group's pin (A, B, ..).
+Magic couples wires up to its side halo of 8 um, through the dummy frame, so
+the bars and risers keep 8 um from every BOT metal. With the risers 0.3 um
+outside the frame, a throw-away extraction (Magic ``c``, no resistance) of
+the 1 um 1:1 array gave A 403.3 aF and B 396.0 aF to BOT, -0.13 % in the
+ratio, from the order of the risers alone. With the 8 um both read 395.0 aF.
+
+A group of K units reads its plates and its wiring to BOT, so its ratio to
+group 1 is off by the difference of the two groups' wiring a unit over the
+unit. The wiring of each group of ``caparray_w4_l4_a1b2c4d8_half`` on the
+netlist that ``make signoff`` signs off
+(``build/signoff/primitives/netlists/``), summed over every capacitor between
+a piece of the group's net and a piece of BOT by ``tools/cap_wiring.tcl``,
+beside the plates of the group by hand at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - units
+     - plates (fF)
+     - wiring (fF)
+     - wiring a unit (fF)
+     - wiring over plates (%)
+   * - A
+     - 1
+     - 35.7
+     - 1.83
+     - 1.828
+     - 5.12
+   * - B
+     - 2
+     - 71.4
+     - 3.66
+     - 1.828
+     - 5.12
+   * - C
+     - 4
+     - 142.8
+     - 7.31
+     - 1.828
+     - 5.12
+   * - D
+     - 8
+     - 285.5
+     - 14.59
+     - 1.824
+     - 5.11
+
+Most of the wiring is Magic's coupling of the top metal to the metal3 under
+the plate, which it counts as if the ``mimcap`` layer were not between them.
+It is the same on every plate, so it adds to the unit and leaves the ratio.
+In the same run it is 0.197 fF a unit (7.5 %) on ``caparray_w1_l1_a2b2`` and
+7.515 fF a unit (3.6 %) on ``caparray_w10_l10_a4b4``, equal to the last
+digit in A and B on both.
+
+The array costs more area than its plates, mostly in the dummy ring, the
+1.48 um gaps and the 8 um kept around the bars and risers. The cell areas are
+``signoff``'s figures of the same run:
+
+======================================= ========== ============ =====
+cell                                    cell (um²) plates (um²) ratio
+======================================= ========== ============ =====
+``caparray_w1_l1_a2b2``                 518.2      4            130
+``caparray_w10_l10_a4b4``               3936.5     800          4.9
+``caparray_w4_l4_a1b2c4d8_half``        3034.1     240          12.6
+``caparray_w6_l6_a8b8``                 2977.6     576          5.2
+``caparray_w3_l7_a1b3_half``            1061.9     84           12.6
+``caparray_w5_l5_a2b3c2_d2``            2980.0     175          17.0
+======================================= ========== ============ =====
+
+The 6 um array of 8 and 8 units is the size of the amplifier's Miller
+capacitor, 1.21 pF across both groups at tt by the kit's model.
+
+The extraction is ``parasitics = "rc"``, as for every other cell. Magic's
+resistance extraction runs on the arrays, which hold no MOS, and the
+signed-off netlist of ``caparray_w1_l1_a2b2`` holds 56 wiring resistors.
+
 Diffusion-edge stress
 ---------------------
 
@@ -912,3 +1051,86 @@ of the row's reference to group 1.
 the layout alone. ``make signoff`` then fails LVS on the string
 (``XA1 is res_high_po W=1.41 L=50.08 in the schematic and W=1.41 L=56.02 in
 the layout``), so a unit drawn long by itself cannot reach the ratio row.
+
+Capacitor ratio
+---------------
+
+``bench/prim/caparrays.sp`` is written by ``bench/prim/caparrays.tcl`` from
+the sweep. Every array has its shared plate BOT driven by 1 V ac at 1 MHz and
+each group's own plate held at 0 V by a source, so each group sees only the
+capacitance between its net and BOT. A group's capacitance is the imaginary
+part of its source's current over 2 pi f, ``ratio_err_pct`` of group k is
+100 ((C_k / C_1) / (K_k / K_1) - 1), one value for each group after the first,
+and ``unit_ff`` is C_1 / K1, one unit (two plates with ``-half 1``).
+
+The self-test (``make selftest``) runs the deck on copies of the reference
+netlists in which the first unit of the last group (both plates of it in a
+half-unit array), then of group 1, is 1.02 times as wide. The kit's model at
+tt is 2 fF/um² over W + 0.15 um by L + 0.15 um, with no perimeter term, so
+the wider unit adds s = 0.02 W / (W + 0.15) of a unit. The last group then
+reads 100 s / K and every other group 100 (1 / (1 + s / K1) - 1). For the
+10 um array of 4 and 4 units s = 0.0197, so +0.493 % and -0.490 %, and the
+self-test reads 0.4926 % and -0.4902 % and allows 0.002 %.
+
+In ``tests/bench.test`` the deck on the reference netlists at tt reads every
+group at 0 and ``unit_ff`` equal to the model by hand within 0.5 % on every
+set. On ``signoff extract``'s netlists of the 1 um and the 10 um array it
+reads 2.842 fF and 213.56 fF, the model (2.645 fF and 206.05 fF) plus the
+wiring a unit of group 1 summed from the same netlists, within 2 %.
+
+Results of ``make signoff`` on Magic's rc extraction, in %, from
+``build/signoff/primitives/spec/caparrays/*/run.log``. The limit is 0.5 %.
+
+================================ ========= ========= ========= ========= ========= =========
+cell and group                   tt -40    tt 125    ss_hi -40 ss_hi 125 ff_lo -40 ff_lo 125
+================================ ========= ========= ========= ========= ========= =========
+caparray_w1_l1_a2b2 B            0.0000    0.0000    0.0000    0.0000    0.0000    0.0000
+caparray_w10_l10_a4b4 B          0.0000    0.0000    0.0000    0.0000    0.0000    0.0000
+caparray_w4_l4_a1b2c4d8_half B   0.0000    0.0000    0.0000    0.0000    0.0000    0.0000
+caparray_w4_l4_a1b2c4d8_half C   0.0000    0.0000    0.0000    0.0000    0.0000    0.0000
+caparray_w4_l4_a1b2c4d8_half D   -0.0111   -0.0111   -0.0094   -0.0094   -0.0132   -0.0132
+caparray_w6_l6_a8b8 B            0.0000    0.0000    0.0000    0.0000    0.0000    0.0000
+caparray_w3_l7_a1b3_half B       -0.0327   -0.0327   -0.0279   -0.0279   -0.0386   -0.0386
+caparray_w5_l5_a2b3c2_d2 B       0.0415    0.0415    0.0360    0.0360    0.0481    0.0481
+caparray_w5_l5_a2b3c2_d2 C       0.0415    0.0415    0.0360    0.0360    0.0481    0.0481
+================================ ========= ========= ========= ========= ========= =========
+
+The model has no temperature term and the wiring none either, so both
+temperatures read alike. The errors follow the wiring over the plates, which
+is largest at ff_lo, where the area capacitance is lowest. In the one-row
+array the end plates, A's, see the VSUB frame beyond the gap where the others
+see BOT, and read 0.048 % low against B and C. In the binary array D holds
+the four corner plates and reads 0.013 % low.
+
+A throw-away draw of 40 sets (seed 20261225: W and L from 1 to 30 um, two to
+five groups of 1 to 8 units, half-units or not, one or two dummy rings), with
+11 chosen edge sets beside it, was taken through ``signoff run`` with the
+same deck at all six points. The generator refused 23 of the 51 sets (odd
+counts, and half-units whose L is off the 10 nm grid). Of the 28 others, 8
+failed Magic's DRC on vias whose centres fell between grid points, and 5 of
+those failed LVS, because a dummy's via3 was not cut and its top plate
+floated. The via procedures now snap their centres, and those 8 sets draw
+clean and pass LVS (``tests/draw.test`` keeps two of them). Every set met the
+row, the worst at -0.28 % (``-w 1 -l 2 -groups {1 3} -half 1``, group B,
+ff_lo), from the draw's run before the fix, which moved no via of that set.
+
+``tests/faults/wide_cap_unit.patch`` draws and writes the first plate of the
+last group of every array 10 % wider, and widens the column pitch by as much
+so that every gap holds. LVS stays clean. By hand the last group gains
+0.1 W / (W + 0.15) of a plate. The row read at tt, in the same run
+(``build/signoff/primitives/faults/wide_cap_unit/run/spec/caparrays/``):
+
+================================ ======= ======== ===============
+cell and group                   hand    tt       all six points
+================================ ======= ======== ===============
+caparray_w1_l1_a2b2 B            +4.35   +4.32    +4.01 to +4.67
+caparray_w10_l10_a4b4 B          +2.46   +2.47    +2.45 to +2.49
+caparray_w4_l4_a1b2c4d8_half D   +0.60   +0.59    +0.58 to +0.60
+caparray_w6_l6_a8b8 B            +1.22   +1.22    +1.21 to +1.24
+caparray_w3_l7_a1b3_half B       +1.59   +1.52    +1.48 to +1.55
+caparray_w5_l5_a2b3c2_d2 C       +4.85   +4.91    +4.82 to +5.00
+================================ ======= ======== ===============
+
+The hand value leaves out the wiring of the plates, which dilutes it, and the
+wider plate's own wiring, which adds to it. Four arrays read three times the
+0.5 % limit or more at tt, so the row catches the fault.

@@ -6,11 +6,11 @@ their fixes are part of the architecture and of the locked files in
 ``signoff/``. Each entry gives the case that fails, the fix, and the test or
 run that covers it. Steps are those of the project's order of work.
 
-The present landing holds steps 1 to 6. It contains the drawing library in
+The present landing holds steps 1 to 7. It contains the drawing library in
 ``gen/``, the ``pair`` generator drawn as diffusion islands in one row
 (``abba``) or two (``cc2d``), the ratioed ``mirror`` generator, the
-``resarray`` generator, the p-tap and n-well guard rings, and their 32 sweep
-cells, which ``signoff
+``resarray`` and ``caparray`` generators, the p-tap and n-well guard rings,
+and their 40 sweep cells, which ``signoff
 run signoff/primitives.toml`` takes through DRC, LVS and extraction (the eight
 lone rings stay open under LVS, which refuses a cell with no device, and
 ``make rings`` checks their ports instead). The pairs are signed off on the
@@ -23,11 +23,14 @@ self-test must read exactly 100 / n2 % with one more finger in the first
 output and 100 (n1 / (n1 + 1) - 1) % with one more in the reference. ``bench/prim/resarrays.sp``
 gives ``res_ratio_err``, and its self-test must read the hand value, from the
 kit's sheet and head resistance, with one unit of the last group and then of
-group 1 twice as long. ``.ci/run`` prints the minutes of each stage. Steps 2 and 3,
+group 1 twice as long. ``bench/prim/caparrays.sp`` gives ``cap_ratio_err``,
+and its self-test must read the hand value of the kit's area model with one
+unit of the last group and then of group 1 at 1.02 times its width.
+``.ci/run`` prints the minutes of each stage. Steps 2 and 3,
 the mismatch constants of the two MOS types and of ``res_high_po`` with the
-sizing procs, are in ``mismatch/`` with ``doc/mismatch.rst``. The PGA, the
-geometric checker and the ``caparray`` generator do not exist yet, so most
-entries name the step that will cover them.
+sizing procs, are in ``mismatch/`` with ``doc/mismatch.rst``. The PGA and the
+geometric checker do not exist yet, so most entries name the step that will
+cover them.
 
 Findings
 --------
@@ -570,3 +573,50 @@ issues were filed, and the plan took them in. None of the parts exists yet.
        which must fail at every point.
      - Not built yet. The start-up bench and its removal test in ``make
        test``.
+
+Findings of the capacitor array step
+------------------------------------
+
+These were found by the project's own runs while the ``caparray`` generator
+was built (step 7), the first by extraction of the sweep and the second by a
+throw-away random draw of 40 sets (seed 20261225) with 11 edge sets, taken
+through ``signoff run``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - id
+     - severity
+     - case
+     - fix
+     - covered by
+   * - M1
+     - medium
+     - Magic extracts coupling up to its side halo of 8 um, and the dummy
+       frame on VSUB does not stop it. With each group's bar and riser 0.3 um
+       outside the frame, the 1 um 1:1 array read A 403.3 aF and B 396.0 aF
+       of wiring to BOT, -0.13 % in the ratio, from the order of the risers
+       alone, which a larger count of units would not average out.
+     - Fixed. The bars and risers keep 8 um from every BOT metal, and the
+       BOT pin line ends under the frame past the gap beside the last
+       column, as its other end does. Both groups then read 395.0 aF. The
+       cost is area on small units (``doc/design.rst``, "The capacitor
+       array").
+     - ``make signoff``: ``caparray_w1_l1_a2b2`` reads 0.0000 % at all six
+       points, and every array is within 0.048 %. ``tools/cap_wiring.tcl``
+       gives the wiring of each group beside its plates, in
+       ``doc/design.rst``.
+   * - M2
+     - high
+     - A plate whose width or length is an odd count of 5 nm steps puts the
+       centres of its dummy's via3 and of some via1 and via2 between grid
+       points, and the drawn via lost 5 nm. Magic's DRC failed on 8 of the 28
+       sets that the draw took, and 5 of those failed LVS with dummy top
+       plates floating, because no via3 was cut.
+     - Fixed. ``via1``, ``via2`` and ``via3`` snap their centres to the
+       grid before drawing. Every other cell of the sweep is drawn as
+       before (the ``.mag`` files of the 34 older cells are unchanged).
+     - The 8 sets drawn again: Magic DRC clean, and ``signoff run`` DRC and
+       LVS pass. ``tests/draw.test``: ``caparray-drc-odd-steps`` and
+       ``caparray-drc-odd-length``.

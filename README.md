@@ -62,7 +62,8 @@ named on one line after the figures, and the command then exits with status 1.
 In one deck of all the cells the time grew with about the 1.7th to 2nd power
 of their element count.
 The resistor arrays, whose deck is small, are measured in one deck,
-`bench/prim/resarrays.sp`.
+`bench/prim/resarrays.sp`, and so are the capacitor arrays,
+`bench/prim/caparrays.sp`.
 
 ## Cells
 
@@ -87,6 +88,7 @@ fingers in parallel, so its total W is fingers times `-w`.
 | `pair_cc2d_p_w10_l1_f20` | pfet | 10 | 1 | 20 | 200 | 200 | near the input pair of the amplifier |
 | `mirror_*` | | | | | | | ratioed mirrors, in the table below |
 | `resarray_*` | | | | | | | resistor arrays, in the table below |
+| `caparray_*` | | | | | | | capacitor arrays, in the table below |
 | `ring_ptap_*` | | | | | | | p-tap guard ring around a W by H box, four sizes |
 | `ring_nwell_*` | | | | | | | n-well with an n-tap ring, four sizes |
 
@@ -186,6 +188,30 @@ by more than 0.15 % of the unit at the lowest corner (ff, low resistors,
 -40 C) and names the shortest `-l` that it would take. Details, the hand
 model of the wiring and letter maps are in `doc/design.rst`.
 
+A capacitor array's `-w` and `-l` give the plate of one unit of
+`cap_mim_m3_1`, from 1 to 30 um, and `-groups {K1 K2 ..}` the units of each
+group. With `-half 1` every unit is two plates of W by L/2 in parallel.
+
+| cell | W (um) | L (um) | groups | plates | rows | dummy rings | unit at tt (fF) | notes |
+|---|---|---|---|---|---|---|---|---|
+| `caparray_w1_l1_a2b2` | 1 | 1 | 2, 2 | 4 | 2 | 1 | 2.65 | the least plate that the rules allow, 1:1 |
+| `caparray_w10_l10_a4b4` | 10 | 10 | 4, 4 | 8 | 2 | 1 | 206 | 4:4 |
+| `caparray_w4_l4_a1b2c4d8_half` | 4 | 4 | 1, 2, 4, 8 | 30 | 2 | 1 | 35.7 | binary weights, in half-units |
+| `caparray_w6_l6_a8b8` | 6 | 6 | 8, 8 | 16 | 2 | 1 | 75.6 | 1.21 pF in all, the amplifier's Miller capacitor |
+| `caparray_w3_l7_a1b3_half` | 3 | 7 | 1, 3 | 8 | 2 | 1 | 46.0 | non-square, 1:3 in half-units |
+| `caparray_w5_l5_a2b3c2_d2` | 5 | 5 | 2, 3, 2 | 7 | 1 | 2 | 53.0 | one odd count in one row, two dummy rings |
+
+The plates stand on one pitch of W + 1.48 um by L + 1.48 um in one or two
+rows, every group's centroid at the array's centre, inside a full ring of
+dummy plates at the same pitch with both plates on VSUB, and a p-tap ring.
+Every count even gives two rows, the upper the lower one turned by 180
+degrees. One odd count gives one row, mirrored about that group's middle
+plate. More odd counts are refused, and `-half 1` takes them. The bottom
+plate is shared (BOT). Each plate's top metal leaves by its own bridge of the
+same shape, between the dummies, to its group's bar beyond them, so that no
+group's wiring crosses the bottom plate but its own plate's margin. Details
+and letter maps are in `doc/design.rst`.
+
 | pin | pair |
 |---|---|
 | DA, DB | drains of A and B |
@@ -209,6 +235,12 @@ model of the wiring and letter maps are in `doc/design.rst`.
 | T8, T4, .. | taps of a chain, each named by the units below it |
 | VSUB | p-tap ring, dummies and the substrate under the bodies |
 
+| pin | capacitor array |
+|---|---|
+| A, B, .. | the top plates of each group |
+| BOT | the bottom plates, shared by every group |
+| VSUB | p-tap ring and both plates of every dummy |
+
 The subcircuit ports come in this order:
 
 | cells | ports |
@@ -221,6 +253,7 @@ The subcircuit ports come in this order:
 | pfet mirrors, `-body source` (`_bs`) | G D2 .. Dn S |
 | resistor arrays, separate | A1 A2 B1 B2 .. VSUB |
 | resistor arrays, chain | TOP, the taps from the top down, BOT, VSUB |
+| capacitor arrays | A B .. BOT VSUB |
 | `ring_ptap_*` | VSUB |
 | `ring_nwell_*` | VNW |
 
@@ -232,6 +265,7 @@ oshmatch::pair -type n -w 4 -l 2 -fingers 4
 oshmatch::pair -pattern cc2d -type p -w 10 -l 1 -fingers 20
 oshmatch::mirror -type p -w 4 -l 1 -ratio {1 2 8} -body source
 oshmatch::resarray -width 1.41 -l 6.26 -groups {8 4 2 1 1} -wiring chain -half 1
+oshmatch::caparray -w 6 -l 6 -groups {8 8}
 oshmatch::ring -type nwell -w 20 -h 12
 ```
 
@@ -243,22 +277,26 @@ with one line that names it and its range, and nothing is drawn.
 
 From `make signoff` on this tree (`signoff run signoff/primitives.toml`,
 verdict SIGNOFF OPEN): every cell is clean in Magic's and KLayout's DRC, and
-the twelve pairs (seven `abba`, five `cc2d`), seven mirrors and five resistor
-arrays pass LVS and extraction with `parasitics = "rc"`. The pairs and mirrors are signed off on
+the twelve pairs (seven `abba`, five `cc2d`), seven mirrors, seven resistor
+arrays and six capacitor arrays pass LVS and extraction with
+`parasitics = "rc"`. The pairs and mirrors are signed off on
 the netlists of `make stress`, Magic's rc extraction with `sa` and `sb` of
 every finger measured from the layout, where `pair_offset_sys` lies within
 0.32 uV of zero at every corner and temperature against the limit of 0.1 mV
 (the `cc2d` cells within 0.073 uV), and `mirror_ratio_err` lies within
--0.0001 and +0.0213 % against the limit of 0.5 %. The five resistor arrays
-are signed off on `signoff`'s own rc extraction, where
-`res_ratio_err` lies within -0.0072 and +0.118 % against the limit of 0.2 %.
+-0.0001 and +0.0213 % against the limit of 0.5 %. The resistor and
+capacitor arrays are signed off on `signoff`'s own rc extraction, where
+`res_ratio_err` lies within -0.0018 and +0.118 % against the limit of 0.2 %,
+and `cap_ratio_err` within -0.039 and +0.048 % against the limit of 0.5 %.
 The planted `half_width_output` fault (two output fingers at half width, or
 at 0.42 um where half would be narrower) reads -4.9 to -22.3 % and is caught. The planted `long_string_unit` fault
 (one unit of the string's 8-unit segment twice as long, drawn and written)
 reads -7.6 to -7.9 % on the other segments and is caught, and drawn long in
 the layout alone (`long_string_unit_layout`) it fails LVS. The
 planted `shared_diffusion` fault (the old single diffusion) reads -0.31 to
--4.64 mV and is caught. The planted `grouped_fingers` fault reads at most
+-4.64 mV and is caught. The planted `wide_cap_unit` fault (the first plate of
+the last group 10 % wider, drawn and written) reads +0.58 to +5.00 % and is
+caught. The planted `grouped_fingers` fault reads at most
 0.0115 mV on the island pair, is no longer caught, and stays on
 `signoff/pending`. The eight rings stay open under `lvs` (a lone ring holds no
 device, which the command refuses), and `make rings` checks their extracted
