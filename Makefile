@@ -116,7 +116,7 @@ generated:
 # hand 100 / n2 % and 100 (n1 / (n1 + 1) - 1) % (bench/prim/mirrors.tcl
 # -expected, exact on equal fingers without wiring); the first unit of the last group, then of group 1,
 # of every resistor array at twice its length, by hand from the kit's sheet
-# and head resistance (bench/prim/resarrays.tcl -expected); the first plate
+# and head resistance (bench/prim/resarrays.tcl -expected); the first unit
 # of the last group, then of group 1, of every capacitor array at 1.02 times
 # its width, by hand from the kit's area model (bench/prim/caparrays.tcl
 # -expected)

@@ -425,22 +425,21 @@ that most of the fringe of the top metal lands on its own plate. W and L run
 from 1 um (capm.1) to 30 um, the largest unit that the kit's own device
 generator draws. With ``-half 1`` every unit is two plates of W by L/2 in
 parallel, so that every count is even. Every plate, dummies included, stands
-on one pitch of W + 1.48 um by L + 1.48 um, which is the 1.2 um that the
-kit's KLayout deck asks between bottom plates (capm.2b) plus both margins,
-and also Magic's 1.34 um from a plate to unrelated metal3 (capm.11).
+on one pitch of W + 1.48 um across and the plate's length + 1.48 um up
+(L/2 + 1.48 um with ``-half 1``), which is the 1.2 um that the kit's KLayout
+deck asks between bottom plates (capm.2b) plus both margins, and also
+Magic's 1.34 um from a plate to unrelated metal3 (capm.11).
 
-The groups are placed point-symmetrically about the centre of the array, so
-that every group's centroid is the array's centre in x and in y. When every
-count is even the array has two rows, the lower one spreading each group
-evenly along it (at each place the group furthest behind its share) and the
-upper one the lower one turned by 180 degrees. When exactly one count is odd
-the array is one row, mirrored about that group's middle plate. Two or more
-odd counts are refused, and ``-half 1`` takes them. An array is therefore
-never more than two rows tall, and a large count gives a long array. The
-active rows are surrounded by D rings of dummy plates at the same pitch,
-whose plates are both on VSUB. A p-tap ring surrounds the whole cell. Letter
-maps of the sweep, top row first, one letter a plate and d a dummy, with D
-rows of dummies above and below:
+The array is two rows. The lower one spreads each group evenly along it (at
+each place the group furthest behind its share), and the upper one is the
+lower one turned by 180 degrees, so that every plate has its image about the
+centre in the same group and every group's centroid is the array's centre in
+x and in y. A group of odd count has no such image for one plate, so an odd
+count is refused and ``-half 1`` takes it. The two rows are surrounded by D
+rings of dummy plates at the same pitch, whose plates are both on VSUB, and a
+p-tap ring surrounds the cell. A large count gives a long array, since the
+rows do not grow in number. Letter maps of the sweep, top row first, one
+letter a plate and d a dummy, with D rows of dummies above and below:
 
 ======================================= ======================================
 cell                                    rows
@@ -450,21 +449,22 @@ cell                                    rows
 ``caparray_w4_l4_a1b2c4d8_half``        dDCDBDCDADCDBDCDd / dDCDBDCDADCDBDCDd
 ``caparray_w6_l6_a8b8``                 dBABABABAd / dABABABABd
 ``caparray_w3_l7_a1b3_half``            dBBABd / dBABBd
-``caparray_w5_l5_a2b3c2_d2``            ddABCBCBAdd
+``caparray_w5_l5_a2b3c2_half_d2``       ddBCABCABdd / ddBACBACBdd
 ======================================= ======================================
 
 The bottom plate (pin BOT) is shared by every group, and each group's top
 plate is its own pin, the form that the ratio row measures. A
 charge-redistribution array that shares the top plate and switches the bottom
 plates needs the other form, which the generator does not draw. The islands
-of two rows are joined by metal3 across the gap between the rows, and those
-of one row by a strip at half height, so no metal3 of BOT lies in the gaps
-where the top plates leave. BOT leaves on a metal2 line under that metal3,
-which runs past the gap beside each end column, so that both ends of the
-array see the same, and ends in the pin on the left. The dummies stand on one
-metal3 frame on VSUB, which reaches the ring on the right through via stacks.
-Each dummy's top metal leaves its plate away from the array's centre line and
-drops through a via3 onto the frame in the gap beyond.
+of the two rows are joined by metal3 across the gap between the rows, so no
+metal3 of BOT lies in the gaps where the top plates leave, and every plate
+has BOT across its inner side and a free gap beyond its outer side. BOT
+leaves on a metal2 line under that metal3, which runs past the gap beside
+each end column, so that both ends of the array see the same, and ends in the
+pin on the left. The dummies stand on one metal3 frame on VSUB, which reaches
+the ring on the right through via stacks. Each dummy's top metal leaves its
+plate away from the array's centre line and drops through a via3 onto the
+frame in the gap beyond.
 
 Each active plate's top metal leaves its plate by its own metal4 bridge: out
 of the plate across the gap beyond its row (upwards from the upper row), along
@@ -472,13 +472,16 @@ the middle of that gap to the gap beside the plate (leftwards in the left half
 of the row, rightwards in the right half), and out between the dummies to a
 metal3 bar of its group beyond the frame. Every plate thus has one bridge of
 the same shape, mirrored, and the only BOT metal that a bridge passes over is
-its own plate's 0.14 um margin. The bars of a group above and below the array
-meet at a metal4 riser on the right, which holds the group's pin (A, B, ..).
-Magic couples wires up to its side halo of 8 um, through the dummy frame, so
-the bars and risers keep 8 um from every BOT metal. With the risers 0.3 um
-outside the frame, a throw-away extraction (Magic ``c``, no resistance) of
-the 1 um 1:1 array gave A 403.3 aF and B 396.0 aF to BOT, -0.13 % in the
-ratio, from the order of the risers alone. With the 8 um both read 395.0 aF.
+its own plate's 0.14 um margin. A group's bars above and below the array meet
+at a metal4 riser on the right, which holds the group's pin (A, B, ..). The
+bars and the risers stand in the order of the groups, group 1 nearest, with a
+VSUB shield between neighbours, metal3 between bars and metal4 between
+risers, so that no riser crosses a bar. Magic couples wires up to its side
+halo of 8 um, through the dummy frame, so the bars and risers keep 8 um from
+every BOT metal. With the risers 0.3 um outside the frame, a throw-away
+extraction (Magic ``c``, no resistance) of the 1 um 1:1 array gave A
+403.3 aF and B 396.0 aF to BOT, -0.13 % in the ratio, from the order of the
+risers alone. With the 8 um both read 395.0 aF.
 
 A group of K units reads its plates and its wiring to BOT, so its ratio to
 group 1 is off by the difference of the two groups' wiring a unit over the
@@ -529,19 +532,48 @@ In the same run it is 0.197 fF a unit (7.5 %) on ``caparray_w1_l1_a2b2`` and
 7.515 fF a unit (3.6 %) on ``caparray_w10_l10_a4b4``, equal to the last
 digit in A and B on both.
 
+The four corner plates are the only ones that see the VSUB frame, not a
+neighbour's BOT island, beyond the gap at their side, and their bridges turn
+into the gaps beside the frame. The corners go to the groups at both ends of
+the lower row, so a group that holds more of them than its share of the
+plates reads low. On 1 um plates a group of two units that holds two corners
+reads 0.42 % off its neighbours at ff_lo, -40 C (``-w 1 -l 1 -groups
+{2 4}``, ``{4 2}`` and ``{2 2 2 2}``), on 1.5 um plates 0.18 %, and with a
+plate 5 um or more long 0.11 % (``-w 1 -l 5``, ``-w 1 -l 30``), from a
+throw-away ``signoff run`` of these sets with the sweep's deck. The sweep's
+arrays hold their corners in proportion or have larger plates.
+
+A first form of the generator drew an array with one odd count as one row,
+mirrored about that group's middle plate, and joined the plates of the row by
+metal3 links at half height. Its two end plates had a link on one side only,
+and throw-away runs of the same extraction and deck in a review of the step
+read ``-w 1 -l 1 -groups {1 2}`` at -2.61 % at
+ff_lo (A 0.267 fF and B 0.208 fF of wiring a plate), ``{1 4}`` at -1.30 %
+and ``-w 2 -l 2 -groups {1 2}`` at -0.50 %. No metal3 of BOT can stand in
+the gap beside the end plates (capm.11 keeps it 1.34 um from the dummy), so
+the row form was dropped, and odd counts take ``-half 1``.
+
+The bench holds every group's top plate at 0 V, so it sees no coupling
+between groups. On the signed-off netlists it is 0.60 fF between A and B in
+``caparray_w1_l1_a2b2``, 2.22 fF in ``caparray_w10_l10_a4b4`` (0.27 % of a
+group) and 3.65 fF in ``caparray_w6_l6_a8b8``, mostly between neighbouring
+plates and where a bridge crosses a nearer bar. Without the shields and with
+the lower bars in the other order the same arrays gave 4.93, 17.6 and
+20.4 fF. It matters where the groups are driven apart.
+
 The array costs more area than its plates, mostly in the dummy ring, the
-1.48 um gaps and the 8 um kept around the bars and risers. The cell areas are
-``signoff``'s figures of the same run:
+1.48 um gaps, the 8 um kept around the bars and risers and the shields. The
+cell areas are ``signoff``'s figures of the same run:
 
 ======================================= ========== ============ =====
 cell                                    cell (um²) plates (um²) ratio
 ======================================= ========== ============ =====
-``caparray_w1_l1_a2b2``                 518.2      4            130
-``caparray_w10_l10_a4b4``               3936.5     800          4.9
-``caparray_w4_l4_a1b2c4d8_half``        3034.1     240          12.6
-``caparray_w6_l6_a8b8``                 2977.6     576          5.2
-``caparray_w3_l7_a1b3_half``            1061.9     84           12.6
-``caparray_w5_l5_a2b3c2_d2``            2980.0     175          17.0
+``caparray_w1_l1_a2b2``                 573.1      4            143
+``caparray_w10_l10_a4b4``               4099.6     800          5.1
+``caparray_w4_l4_a1b2c4d8_half``        3611.8     240          15.0
+``caparray_w6_l6_a8b8``                 3138.2     576          5.4
+``caparray_w3_l7_a1b3_half``            1144.7     84           13.6
+``caparray_w5_l5_a2b3c2_half_d2``       2816.6     175          16.1
 ======================================= ========== ============ =====
 
 The 6 um array of 8 and 8 units is the size of the amplifier's Miller
@@ -1091,46 +1123,51 @@ caparray_w4_l4_a1b2c4d8_half C   0.0000    0.0000    0.0000    0.0000    0.0000 
 caparray_w4_l4_a1b2c4d8_half D   -0.0111   -0.0111   -0.0094   -0.0094   -0.0132   -0.0132
 caparray_w6_l6_a8b8 B            0.0000    0.0000    0.0000    0.0000    0.0000    0.0000
 caparray_w3_l7_a1b3_half B       -0.0327   -0.0327   -0.0279   -0.0279   -0.0386   -0.0386
-caparray_w5_l5_a2b3c2_d2 B       0.0415    0.0415    0.0360    0.0360    0.0481    0.0481
-caparray_w5_l5_a2b3c2_d2 C       0.0415    0.0415    0.0360    0.0360    0.0481    0.0481
+caparray_w5_l5_a2b3c2_half_d2 B  -0.0208   -0.0208   -0.0178   -0.0178   -0.0245   -0.0245
+caparray_w5_l5_a2b3c2_half_d2 C  0.0000    0.0000    0.0000    0.0000    0.0000    0.0000
 ================================ ========= ========= ========= ========= ========= =========
 
 The model has no temperature term and the wiring none either, so both
 temperatures read alike. The errors follow the wiring over the plates, which
-is largest at ff_lo, where the area capacitance is lowest. In the one-row
-array the end plates, A's, see the VSUB frame beyond the gap where the others
-see BOT, and read 0.048 % low against B and C. In the binary array D holds
-the four corner plates and reads 0.013 % low.
+is largest at ff_lo, where the area capacitance is lowest. In the binary
+array D holds the four corner plates and reads 0.013 % low. In
+``caparray_w5_l5_a2b3c2_half_d2`` the four corners are B's, 4 of its 12
+plates, and B reads 0.025 % low against A.
 
 A throw-away draw of 40 sets (seed 20261225: W and L from 1 to 30 um, two to
 five groups of 1 to 8 units, half-units or not, one or two dummy rings), with
 11 chosen edge sets beside it, was taken through ``signoff run`` with the
-same deck at all six points. The generator refused 23 of the 51 sets (odd
-counts, and half-units whose L is off the 10 nm grid). Of the 28 others, 8
-failed Magic's DRC on vias whose centres fell between grid points, and 5 of
-those failed LVS, because a dummy's via3 was not cut and its top plate
-floated. The via procedures now snap their centres, and those 8 sets draw
-clean and pass LVS (``tests/draw.test`` keeps two of them). Every set met the
-row, the worst at -0.28 % (``-w 1 -l 2 -groups {1 3} -half 1``, group B,
-ff_lo), from the draw's run before the fix, which moved no via of that set.
+same deck at all six points, on the first form of the generator. It refused
+23 of the 51 sets (more than one odd count, and half-units whose L is off the
+10 nm grid). Of the 28 others, 8 failed Magic's DRC on vias whose centres
+fell between grid points, and 5 of those failed LVS, because a dummy's via3
+was not cut and its top plate floated. The via procedures now snap their
+centres, and those 8 sets draw clean and pass LVS (``tests/draw.test`` keeps
+two of them, with their odd count made even). Every set met the row, the
+worst at -0.28 % (``-w 1 -l 2 -groups {1 3} -half 1``, group B, ff_lo). The
+draw held no one-row array of small plates, which the review above found.
+That set reads -0.28 % on the two-row form as well.
 
-``tests/faults/wide_cap_unit.patch`` draws and writes the first plate of the
-last group of every array 10 % wider, and widens the column pitch by as much
-so that every gap holds. LVS stays clean. By hand the last group gains
-0.1 W / (W + 0.15) of a plate. The row read at tt, in the same run
-(``build/signoff/primitives/faults/wide_cap_unit/run/spec/caparrays/``):
+``tests/faults/wide_cap_unit.patch`` draws and writes the first unit of the
+last group of every array (both of its plates in a half-unit array) 10 %
+wider, and widens the column pitch by as much so that every gap holds. By
+hand the last group gains 0.1 W / (W + 0.15) of a unit. The row read, in the
+same run (``build/signoff/primitives/faults/wide_cap_unit/run/spec/caparrays/``):
 
 ================================ ======= ======== ===============
 cell and group                   hand    tt       all six points
 ================================ ======= ======== ===============
 caparray_w1_l1_a2b2 B            +4.35   +4.32    +4.01 to +4.67
 caparray_w10_l10_a4b4 B          +2.46   +2.47    +2.45 to +2.49
-caparray_w4_l4_a1b2c4d8_half D   +0.60   +0.59    +0.58 to +0.60
+caparray_w4_l4_a1b2c4d8_half D   +1.20   +1.19    +1.17 to +1.22
 caparray_w6_l6_a8b8 B            +1.22   +1.22    +1.21 to +1.24
-caparray_w3_l7_a1b3_half B       +1.59   +1.52    +1.48 to +1.55
-caparray_w5_l5_a2b3c2_d2 C       +4.85   +4.91    +4.82 to +5.00
+caparray_w3_l7_a1b3_half B       +3.17   +3.08    +3.00 to +3.15
+caparray_w5_l5_a2b3c2_half_d2 C  +4.85   +4.86    +4.78 to +4.95
 ================================ ======= ======== ===============
 
 The hand value leaves out the wiring of the plates, which dilutes it, and the
 wider plate's own wiring, which adds to it. Four arrays read three times the
-0.5 % limit or more at tt, so the row catches the fault.
+0.5 % limit or more at tt, so the row catches the fault. The fault run
+simulates the row alone. The patched arrays drawn in a copy of the project
+passed ``signoff run --only drc,lvs`` on all six cells (a throw-away run), so
+LVS does not see the fault.

@@ -578,9 +578,10 @@ Findings of the capacitor array step
 ------------------------------------
 
 These were found by the project's own runs while the ``caparray`` generator
-was built (step 7), the first by extraction of the sweep and the second by a
-throw-away random draw of 40 sets (seed 20261225) with 11 edge sets, taken
-through ``signoff run``.
+was built (step 7): M1 by extraction of the sweep, M2 by a throw-away random
+draw of 40 sets (seed 20261225) with 11 edge sets taken through ``signoff
+run``, and M3 to M5 by a review of the step that drew and extracted sets of
+its own in a copy of the project.
 
 .. list-table::
    :header-rows: 1
@@ -597,14 +598,15 @@ through ``signoff run``.
        frame on VSUB does not stop it. With each group's bar and riser 0.3 um
        outside the frame, the 1 um 1:1 array read A 403.3 aF and B 396.0 aF
        of wiring to BOT, -0.13 % in the ratio, from the order of the risers
-       alone, which a larger count of units would not average out.
+       alone (a throw-away extraction), which a larger count of units would
+       not average out.
      - Fixed. The bars and risers keep 8 um from every BOT metal, and the
        BOT pin line ends under the frame past the gap beside the last
        column, as its other end does. Both groups then read 395.0 aF. The
        cost is area on small units (``doc/design.rst``, "The capacitor
        array").
      - ``make signoff``: ``caparray_w1_l1_a2b2`` reads 0.0000 % at all six
-       points, and every array is within 0.048 %. ``tools/cap_wiring.tcl``
+       points, and every array is within 0.039 %. ``tools/cap_wiring.tcl``
        gives the wiring of each group beside its plates, in
        ``doc/design.rst``.
    * - M2
@@ -620,3 +622,43 @@ through ``signoff run``.
      - The 8 sets drawn again: Magic DRC clean, and ``signoff run`` DRC and
        LVS pass. ``tests/draw.test``: ``caparray-drc-odd-steps`` and
        ``caparray-drc-odd-length``.
+   * - M3
+     - high
+     - The first form drew an array with one odd count as one row, its
+       plates joined by metal3 links at half height. The two end plates had
+       a link on one side only and faced the VSUB frame on the other:
+       ``-w 1 -l 1 -groups {1 2}`` read -2.61 % at ff_lo, ``{1 4}``
+       -1.30 %, ``-w 2 -l 2 -groups {1 2}`` -0.50 %. The sweep's only
+       one-row set had 5 um plates and read 0.048 %.
+     - Fixed. Every array is two rows, the upper the lower one turned, and
+       an odd count is refused with ``-half 1`` named. No BOT metal can
+       stand beside an end plate, because capm.11 keeps unrelated metal3
+       1.34 um from the dummy. What remains is the corner plates of two
+       rows: a group of two 1 um units that holds two corners reads 0.42 %
+       off at ff_lo, 1.5 um plates 0.18 %.
+     - ``tests/caparray.test``: ``caparray-refuses-odd-one``, ``rows-*``.
+       The odd sweep set is ``-groups {2 3 2} -half 1``. The corner
+       figures come from a throw-away ``signoff run`` of eight small sets
+       (``doc/design.rst``, "The capacitor array").
+   * - M4
+     - low
+     - The bench holds every top plate at 0 V and cannot see coupling
+       between groups. The bars and risers ran side by side 0.3 um apart,
+       and with the lower bars in the other order every riser crossed the
+       lower bars of the later groups: A and B coupled by 4.93, 17.6 and
+       20.4 fF in the 1 um, 10 um and 6 um arrays.
+     - Fixed. Bars and risers stand in the order of the groups on both
+       sides, with a VSUB shield between neighbours, metal3 between bars
+       and metal4 between risers.
+     - ``make signoff`` netlists: 0.60, 2.22 and 3.65 fF, in
+       ``doc/design.rst``. ``tests/draw.test``: ``caparray-joins-*`` count
+       one via3 for every bridge, dummy, riser end and shield end.
+   * - M5
+     - medium
+     - ``wide_cap_unit`` widened the first plate of the last group, which in
+       a half-unit array is half a unit: the binary array read +0.59 % at
+       tt, barely over the limit.
+     - Fixed. The patch widens both plates of the unit in a half-unit array.
+     - ``make signoff`` faults: +1.19 % on the binary array at tt, and four
+       arrays at three times the limit or more (``doc/design.rst``,
+       "Capacitor ratio").

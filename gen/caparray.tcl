@@ -1,6 +1,6 @@
-# unit cap_mim_m3_1 array: one or two rows of units in common centroid, a
-# full ring of dummy units at the same pitch, the bottom plate shared and
-# every group's top plate taken out by its own metal4 bridges
+# unit cap_mim_m3_1 array: two rows about a common centroid, a full ring of
+# dummy plates at the same pitch, the bottom plate shared, and every plate's
+# top taken out by a metal4 bridge of its own
 
 namespace eval oshmatch {
     # the kit's device generator draws units up to this size
@@ -11,9 +11,9 @@ namespace eval oshmatch {
     variable cap_bridge 0.5
     variable cap_bar 0.5
     variable cap_space 0.3
-    # magic extracts coupling up to its sidehalo of 8 um, through the
-    # dummy frame, so the group bars and risers and the far end of the
-    # bottom plate's pin line keep this far apart
+    # magic extracts coupling up to its sidehalo of 8 um, through the dummy
+    # frame, so the group bars and risers stay this far from every metal of
+    # the bottom plate
     variable cap_halo 8.0
     # the kit's cap_mim_m3_1 at tt: 2 fF/um2 over w and l each grown by 0.15 um
     variable cap_area 2.0
@@ -27,11 +27,12 @@ proc oshmatch::caparray_defaults {} {
 proc oshmatch::caparray_check {caller o} {
     variable cap_widest
     dict with o {}
+    set grid "[fmt [expr {[rule grid] * 1000}]] nm grid"
     foreach name {w l} {
         set value [set $name]
-        need_size $caller $name $value [rule capm.1]
-        if {$value > $cap_widest + 1e-9} {
-            error "$caller: -$name $value is out of range, allowed [fmt [rule capm.1]] to [fmt $cap_widest] um on the [fmt [expr {[rule grid] * 1000}]] nm grid"
+        if {![number $value] || $value < [rule capm.1] - 1e-9 || $value > $cap_widest + 1e-9
+                || ![on_grid $value]} {
+            error "$caller: -$name [shown $value], allowed [fmt [rule capm.1]] to [fmt $cap_widest] um on the $grid"
         }
     }
     need_counts $caller groups $groups
@@ -47,11 +48,10 @@ proc oshmatch::caparray_check {caller o} {
         }
     }
 
-    # a point-symmetric placement pairs every element with its image, so
-    # only one group may keep an odd element, at the centre of one row
+    # two rows turned about the centre pair every plate with its image
     set odd [lmap count $groups {expr {$count % 2 && !$half ? $count : [continue]}}]
-    if {[llength $odd] > 1} {
-        error "$caller: -groups {$groups} has [llength $odd] odd counts, which cannot share the centroid; allowed every count even (two rows), one odd count (one row), or -half 1"
+    if {[llength $odd]} {
+        error "$caller: -groups {$groups} has [llength $odd] odd [expr {[llength $odd] == 1 ? "count" : "counts"}], which two rows about one centre cannot hold; allowed every count even, or -half 1"
     }
 }
 
@@ -111,14 +111,10 @@ proc oshmatch::spread_sequence {counts} {
     return $sequence
 }
 
-# active rows, lowest first, each the group of every element left to right.
-# Two rows when every count is even: the upper row is the lower one turned
-# about the centre. One row, mirrored about its middle, when one count is odd
+# the two active rows, lowest first, each the group of every plate left to
+# right; the upper row is the lower one turned about the centre
 proc oshmatch::caparray_rows {o} {
     set counts [lindex [caparray_elements $o] 0]
-    if {[lsearch -exact [lmap count $counts {expr {$count % 2}}] 1] >= 0} {
-        return [list [centred_sequence $counts]]
-    }
     set lower [spread_sequence [lmap count $counts {expr {$count / 2}}]]
     return [list $lower [lreverse $lower]]
 }
@@ -167,9 +163,9 @@ proc oshmatch::via3 {x y} {
 
 # every plate of the grid, lowest row first, left to right: {column row
 # group dx dy}, group 0 for a dummy. An active plate's bridge leaves by side
-# dy and turns to side dx in the gap: the upper row leaves upwards, the left
-# half turns left. A dummy's top metal leaves by side dy, away from the
-# array's centre line, and dx is 0
+# dy and turns to side dx in the gap: the upper row leaves upwards and the
+# left half turns left. A dummy's top metal leaves by side dy, away from the
+# array's centre line, and its dx is 0
 proc oshmatch::caparray_plates {o} {
     set grid [caparray_grid $o]
     dict with grid {}
@@ -180,11 +176,10 @@ proc oshmatch::caparray_plates {o} {
         for {set c 0} {$c < $columns} {incr c} {
             set k [expr {$c - $first}]
             if {$r < $first || $r - $first >= [llength $active] || $k < 0 || $k >= $count} {
-                set up [expr {2 * ($r - $first) + 1 >= [llength $active]}]
-                lappend plates [list $c $r 0 0 [expr {$up ? 1 : -1}]]
+                lappend plates [list $c $r 0 0 [expr {$r > $first ? 1 : -1}]]
                 continue
             }
-            set dy [expr {[llength $active] == 1 || $r - $first == 1 ? 1 : -1}]
+            set dy [expr {$r > $first ? 1 : -1}]
             set dx [expr {2 * $k < $count - 1 ? -1 : 1}]
             lappend plates [list $c $r [lindex $row $k] $dx $dy]
         }
@@ -240,8 +235,8 @@ proc oshmatch::caparray {args} {
 
     cell_open $name
 
-    # shared bottom plate: one island a plate, the rows joined across the
-    # gap between them, the plates of one row by links at half height
+    # shared bottom plate: an island a plate, the rows joined across the gap
+    # between them
     for {set r 0} {$r < $a_rows} {incr r} {
         for {set c 0} {$c < $a_columns} {incr c} {
             set x [expr {($first + $c) * $px}]
@@ -249,22 +244,16 @@ proc oshmatch::caparray {args} {
             rect metal3 [expr {$x - $margin}] [expr {$y - $margin}] [expr {$x + $ew + $margin}] [expr {$y + $el + $margin}]
         }
     }
-    set link [expr {min($el + 2 * $margin, 2 * $cap_bridge + 0.1)}]
-    if {$a_rows == 2} {
-        rect metal3 [expr {$ax0 - $margin}] [expr {$ay0 + $el}] [expr {$ax1 + $margin}] [expr {$ay0 + $py}]
-    } else {
-        rect metal3 [expr {$ax0 - $margin}] [expr {$ymid - $link / 2.0}] [expr {$ax1 + $margin}] [expr {$ymid + $link / 2.0}]
-    }
+    rect metal3 [expr {$ax0 - $margin}] [expr {$ay0 + $el}] [expr {$ax1 + $margin}] [expr {$ay0 + $py}]
 
-    # the bottom plate's pin line on metal2 runs the whole width at the
-    # centre line, so that both end columns see the same
+    # pin line of the bottom plate on metal2 at the centre line. Both ends
+    # pass the gap beside the end column, so that both end columns see the
+    # same, and the right one stops under the frame
     set gap_left [expr {$ax0 + $ew + $half_gap}]
     set gap_right [expr {$ax1 - $ew - $half_gap}]
     via2 $gap_left $ymid
     via2 $gap_right $ymid
     set pin_x0 [expr {$X0 - 1.0}]
-    # its right end stays under the frame, past the gap beside the last
-    # column, as the left end does
     set pin_x1 [expr {$ax1 + $keep + $cap_bridge}]
     rect metal2 $pin_x0 [expr {$ymid - $wide}] $pin_x1 [expr {$ymid + $wide}]
 
@@ -300,17 +289,20 @@ proc oshmatch::caparray {args} {
     }
 
     # group bars beyond the frame, group 1 nearest, above for the upper row
-    # and below for the lower one, and each group's riser at the right
-    set step [expr {$cap_bar + $cap_space}]
+    # and below for the lower one, and each group's riser at the right, with
+    # a VSUB shield between neighbours
+    set shield $cap_bar
+    set step [expr {2 * ($cap_bar + $cap_space)}]
     set riser_x0 [expr {max($X1 + $cap_space, $pin_x1 + $cap_halo)}]
     set above [expr {max($Y1 + [rule met3.3d], $ay1 + $margin + $cap_halo)}]
     set below [expr {min($Y0 - [rule met3.3d], $ay0 - $margin - $cap_halo)}]
+    set apart [expr {$cap_bar + $cap_space}]
     for {set group 1} {$group <= $groups} {incr group} {
         set top($group) [expr {$above + ($group - 1) * $step + $cap_bar / 2.0}]
-        set bottom($group) [expr {$below - ($groups - $group) * $step - $cap_bar / 2.0}]
+        set bottom($group) [expr {$below - ($group - 1) * $step - $cap_bar / 2.0}]
         set riser($group) [expr {$riser_x0 + ($group - 1) * $step + $cap_bar / 2.0}]
     }
-    set lowest [expr {$a_rows == 2 ? $bottom(1) - $cap_bar / 2.0 : $Y0}]
+    set lowest [expr {$bottom($groups) - $cap_bar / 2.0}]
     set highest [expr {$top($groups) + $cap_bar / 2.0}]
 
     # bridges: out of the plate, along the gap and off the array between
@@ -339,26 +331,22 @@ proc oshmatch::caparray {args} {
         via3 $xg $bar
         dict lappend reach $group,$dy $xg
     }
+    set bar_x0 [tcl::mathfunc::min {*}[lmap key [dict keys $reach] {tcl::mathfunc::min {*}[dict get $reach $key]}]]
+    set bar_x0 [expr {$bar_x0 - $wide}]
     for {set group 1} {$group <= $groups} {incr group} {
-        set ends [list $riser($group)]
         foreach side {1 -1} {
-            if {![dict exists $reach $group,$side]} {
-                continue
-            }
             set y [expr {$side > 0 ? $top($group) : $bottom($group)}]
             set xs [dict get $reach $group,$side]
             rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - $wide}] [expr {$y - $cap_bar / 2.0}] \
                 [expr {$riser($group) + $cap_bar / 2.0}] [expr {$y + $cap_bar / 2.0}]
             via3 $riser($group) $y
-            lappend ends $y
         }
-        set ya [expr {$a_rows == 2 ? $bottom($group) - $cap_bar / 2.0 : $ymid}]
-        rect metal4 [expr {$riser($group) - $cap_bar / 2.0}] $ya [expr {$riser($group) + $cap_bar / 2.0}] [expr {$top($group) + $cap_bar / 2.0}]
+        rect metal4 [expr {$riser($group) - $cap_bar / 2.0}] [expr {$bottom($group) - $cap_bar / 2.0}] \
+            [expr {$riser($group) + $cap_bar / 2.0}] [expr {$top($group) + $cap_bar / 2.0}]
     }
 
-    # the ring around it all; the frame reaches its right side through
-    # via stacks above and below the pin line, and covers the pin line's
-    # end, so that no riser sees it
+    # the ring around it all. The frame and the bar shields reach its right
+    # side through via stacks, and the frame covers the pin line's end
     set right [expr {$riser($groups) + $cap_bar / 2.0 + $cap_space}]
     set inner [list [expr {$pin_x0 - $cap_space}] [expr {$lowest - $cap_space}] \
         [expr {max($right, $pin_x1 + $cap_space)}] [expr {$highest + $cap_space}]]
@@ -366,7 +354,23 @@ proc oshmatch::caparray {args} {
     lassign [guard ptap $inner $ring_width $ring_pitch] RX0 RY0 RX1 RY1
     set ring_x [expr {($ix1 + $RX1) / 2.0}]
     rect metal3 $X1 $Y0 [expr {$RX1 - 0.06}] $Y1
-    foreach y [list [expr {($Y0 + $fy0) / 2.0}] [expr {($fy1 + $Y1) / 2.0}]] {
+    set stacks [list [expr {($Y0 + $fy0) / 2.0}] [expr {($fy1 + $Y1) / 2.0}]]
+
+    # shields: metal3 between the bars out to the ring, metal4 between the
+    # risers down onto them
+    for {set group 1} {$group < $groups} {incr group} {
+        set ya [expr {$bottom($group) - $apart}]
+        set yb [expr {$top($group) + $apart}]
+        foreach y [list $ya $yb] {
+            rect metal3 $bar_x0 [expr {$y - $shield / 2.0}] [expr {$RX1 - 0.06}] [expr {$y + $shield / 2.0}]
+            lappend stacks $y
+        }
+        set x [expr {$riser($group) + $apart}]
+        rect metal4 [expr {$x - $shield / 2.0}] [expr {$ya - $shield / 2.0}] [expr {$x + $shield / 2.0}] [expr {$yb + $shield / 2.0}]
+        via3 $x $ya
+        via3 $x $yb
+    }
+    foreach y $stacks {
         rect metal2 [expr {$ix1 - 0.6}] [expr {$y - 0.25}] [expr {$RX1 - 0.03}] [expr {$y + 0.25}]
         via2 [expr {$ix1 - 0.35}] $y
         via1 $ring_x $y

@@ -33,7 +33,7 @@ namespace eval oshmatch {
         caparray {-w 4 -l 4 -groups {1 2 4 8} -half 1}
         caparray {-w 6 -l 6 -groups {8 8}}
         caparray {-w 3 -l 7 -groups {1 3} -half 1}
-        caparray {-w 5 -l 5 -groups {2 3 2} -dummies 2}
+        caparray {-w 5 -l 5 -groups {2 3 2} -half 1 -dummies 2}
         ring {-type ptap -w 2 -h 2}
         ring {-type ptap -w 6 -h 3}
         ring {-type ptap -w 20 -h 12}

@@ -30,28 +30,27 @@ proc options {args} {
 
 array set allowed {
     size     {1 to 30 um on the 5 nm grid}
-    least    {1 um or more on the 5 nm grid}
     half     {2 to 30 um on the 10 nm grid}
     groups   {two or more whole numbers from 1 to 9999}
     many     {2 to 26}
-    centroid {every count even (two rows), one odd count (one row), or -half 1}
+    centroid {every count even, or -half 1}
     choice   {0, 1}
     dummies  {a whole number of 1 or more}
     options  {-w, -l, -groups, -half, -dummies}
 }
 
 foreach {label arguments option range} {
-    w-zero          {-w 0 -l 4 -groups {2 2}}                 -w       least
-    w-negative      {-w -4 -l 4 -groups {2 2}}                -w       least
-    w-off-grid      {-w 4.0025 -l 4 -groups {2 2}}            -w       least
-    w-just-below    {-w 0.995 -l 4 -groups {2 2}}             -w       least
+    w-zero          {-w 0 -l 4 -groups {2 2}}                 -w       size
+    w-negative      {-w -4 -l 4 -groups {2 2}}                -w       size
+    w-off-grid      {-w 4.0025 -l 4 -groups {2 2}}            -w       size
+    w-just-below    {-w 0.995 -l 4 -groups {2 2}}             -w       size
     w-just-above    {-w 30.005 -l 4 -groups {2 2}}            -w       size
-    w-text          {-w wide -l 4 -groups {2 2}}              -w       least
-    w-missing       {-l 4 -groups {2 2}}                      -w       least
-    l-zero          {-w 4 -l 0 -groups {2 2}}                 -l       least
-    l-negative      {-w 4 -l -4 -groups {2 2}}                -l       least
-    l-off-grid      {-w 4 -l 4.0025 -groups {2 2}}            -l       least
-    l-just-below    {-w 4 -l 0.995 -groups {2 2}}             -l       least
+    w-text          {-w wide -l 4 -groups {2 2}}              -w       size
+    w-missing       {-l 4 -groups {2 2}}                      -w       size
+    l-zero          {-w 4 -l 0 -groups {2 2}}                 -l       size
+    l-negative      {-w 4 -l -4 -groups {2 2}}                -l       size
+    l-off-grid      {-w 4 -l 4.0025 -groups {2 2}}            -l       size
+    l-just-below    {-w 4 -l 0.995 -groups {2 2}}             -l       size
     l-just-above    {-w 4 -l 30.005 -groups {2 2}}            -l       size
     l-half-short    {-w 4 -l 1.99 -groups {1 3} -half 1}      -l       half
     l-half-off-grid {-w 4 -l 4.005 -groups {1 3} -half 1}     -l       half
@@ -63,6 +62,7 @@ foreach {label arguments option range} {
     groups-empty    {-w 4 -l 4 -groups {}}                    -groups  groups
     groups-garbled  {-w 4 -l 4 -groups "\{2 2"}               -groups  groups
     groups-many     {-w 4 -l 4 -groups {2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2}} -groups many
+    odd-one         {-w 4 -l 4 -groups {2 3 2}}               -groups  centroid
     odd-two         {-w 4 -l 4 -groups {1 3}}                 -groups  centroid
     odd-three       {-w 4 -l 4 -groups {1 1 1}}               -groups  centroid
     half-two        {-w 4 -l 4 -groups {2 2} -half 2}         -half    choice
@@ -79,8 +79,8 @@ foreach {label arguments option range} {
 foreach {label arguments} {
     least       {-w 1 -l 1 -groups {2 2}}
     widest      {-w 30 -l 30 -groups {2 2}}
-    one-odd     {-w 4 -l 4 -groups {2 3 2}}
-    half-odd    {-w 4 -l 2 -groups {1 3} -half 1}
+    half-odd    {-w 4 -l 2 -groups {2 3 2} -half 1}
+    half-two    {-w 4 -l 2 -groups {1 3} -half 1}
     many        {-w 4 -l 4 -groups {2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2 2}}
 } {
     test caparray-check-accepts-$label "caparray_check accepts $arguments" \
@@ -94,7 +94,8 @@ test caparray-reaches-drawing {an array that passes its checks gets as far as ma
 foreach {arguments name ports} {
     {-w 10 -l 10 -groups {4 4}}                    caparray_w10_l10_a4b4               {A B BOT VSUB}
     {-w 4 -l 4 -groups {1 2 4 8} -half 1}          caparray_w4_l4_a1b2c4d8_half        {A B C D BOT VSUB}
-    {-w 2.5 -l 1.005 -groups {2 3 2} -dummies 2}   caparray_w2p5_l1p005_a2b3c2_d2      {A B C BOT VSUB}
+    {-w 2.5 -l 1.005 -groups {2 4 2} -dummies 2}   caparray_w2p5_l1p005_a2b4c2_d2      {A B C BOT VSUB}
+    {-w 5 -l 5 -groups {2 3 2} -half 1 -dummies 2} caparray_w5_l5_a2b3c2_half_d2       {A B C BOT VSUB}
 } {
     test caparray-name-$name "the cell and ports of $arguments" -body {
         set o [options {*}$arguments]
@@ -115,9 +116,9 @@ test rows-two {every count even: two rows, the upper the lower turned} -body {
     oshmatch::caparray_rows [options -w 4 -l 4 -groups {4 4}]
 } -result {{1 2 1 2} {2 1 2 1}}
 
-test rows-one {one odd count: one row, mirrored about the odd group} -body {
-    oshmatch::caparray_rows [options -w 4 -l 4 -groups {2 3 2}]
-} -result {{1 2 3 2 3 2 1}}
+test rows-three {three groups spread along the lower row, turned in the upper} -body {
+    oshmatch::caparray_rows [options -w 4 -l 4 -groups {2 4 2}]
+} -result {{2 1 3 2} {2 3 1 2}}
 
 test rows-half {half-units double every count} -body {
     oshmatch::caparray_rows [options -w 4 -l 4 -groups {1 3} -half 1]
@@ -132,7 +133,7 @@ set more {
     {-w 1 -l 1 -groups {4 4}}
     {-w 2 -l 3 -groups {2 2 2 2 2}}
     {-w 7.5 -l 2 -groups {6 2}}
-    {-w 3 -l 3 -groups {1 2 2 2} -dummies 3}
+    {-w 3 -l 3 -groups {1 2 2 2} -half 1 -dummies 3}
     {-w 2 -l 2 -groups {3 1} -half 1}
 }
 

@@ -172,16 +172,50 @@ foreach {label arguments} {
     least       {-w 1 -l 1 -groups {2 2}}
     widest      {-w 30 -l 30 -groups {2 2}}
     tall        {-w 1 -l 30 -groups {2 2}}
-    flat        {-w 30 -l 1 -groups {2 1 2}}
+    flat        {-w 30 -l 1 -groups {2 2}}
     five        {-w 2 -l 3 -groups {2 2 2 2 2}}
-    dummies-3   {-w 3 -l 3 -groups {1 2 2 2} -dummies 3}
+    dummies-3   {-w 3 -l 3 -groups {1 2 2 2} -half 1 -dummies 3}
     half-odd    {-w 2 -l 2 -groups {3 1} -half 1}
-    odd-steps   {-w 11.385 -l 2.63 -groups {8 1}}
+    odd-steps   {-w 11.385 -l 2.63 -groups {8 2}}
     odd-length  {-w 6.885 -l 26.625 -groups {2 2 4 2 4}}
 } {
     test caparray-drc-$label "caparray $arguments is clean in magic drc" -body {
         drc_total [oshmatch::caparray {*}$arguments]
     } -result 0
+}
+
+# the drawing holds a contact on every plate, and a via3 for every bridge,
+# every dummy, each end of every riser and each end of every riser shield
+proc mag_rects {name layer} {
+    set count 0
+    set inside 0
+    foreach line [split [read_text [file join $::oshmatch::build mag $name.mag]] \n] {
+        if {[regexp {^<< (\S+) >>$} $line - section]} {
+            set inside [expr {$section eq $layer}]
+        } elseif {$inside && [string match "rect *" $line]} {
+            incr count
+        }
+    }
+    return $count
+}
+
+foreach {label arguments} {
+    two       {-w 1 -l 1 -groups {2 2}}
+    binary    {-w 4 -l 4 -groups {1 2 4 8} -half 1}
+    dummies-2 {-w 2 -l 3 -groups {2 4 2} -dummies 2}
+} {
+    test caparray-joins-$label "caparray $arguments: one contact a plate, one via3 a bridge, tab and riser end" -body {
+        set name [oshmatch::caparray {*}$arguments]
+        set o [oshmatch::options caparray [oshmatch::caparray_defaults] $arguments]
+        set plates [llength [oshmatch::caparray_plates $o]]
+        set groups [llength [dict get $o groups]]
+        list [mag_rects $name mimcapcontact] [mag_rects $name via3]
+    } -result [apply {{arguments} {
+        set o [oshmatch::options caparray [oshmatch::caparray_defaults] $arguments]
+        set plates [llength [oshmatch::caparray_plates $o]]
+        set groups [llength [dict get $o groups]]
+        list $plates [expr {$plates + 2 * $groups + 2 * ($groups - 1)}]
+    }} $arguments]
 }
 
 test drc-sees-errors {the drc count is not zero on a metal1 sliver} -body {

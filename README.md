@@ -192,25 +192,25 @@ A capacitor array's `-w` and `-l` give the plate of one unit of
 `cap_mim_m3_1`, from 1 to 30 um, and `-groups {K1 K2 ..}` the units of each
 group. With `-half 1` every unit is two plates of W by L/2 in parallel.
 
-| cell | W (um) | L (um) | groups | plates | rows | dummy rings | unit at tt (fF) | notes |
+| cell | W (um) | L (um) | groups | plates | active rows | dummy rings | unit at tt (fF) | notes |
 |---|---|---|---|---|---|---|---|---|
 | `caparray_w1_l1_a2b2` | 1 | 1 | 2, 2 | 4 | 2 | 1 | 2.65 | the least plate that the rules allow, 1:1 |
 | `caparray_w10_l10_a4b4` | 10 | 10 | 4, 4 | 8 | 2 | 1 | 206 | 4:4 |
 | `caparray_w4_l4_a1b2c4d8_half` | 4 | 4 | 1, 2, 4, 8 | 30 | 2 | 1 | 35.7 | binary weights, in half-units |
 | `caparray_w6_l6_a8b8` | 6 | 6 | 8, 8 | 16 | 2 | 1 | 75.6 | 1.21 pF in all, the amplifier's Miller capacitor |
 | `caparray_w3_l7_a1b3_half` | 3 | 7 | 1, 3 | 8 | 2 | 1 | 46.0 | non-square, 1:3 in half-units |
-| `caparray_w5_l5_a2b3c2_d2` | 5 | 5 | 2, 3, 2 | 7 | 1 | 2 | 53.0 | one odd count in one row, two dummy rings |
+| `caparray_w5_l5_a2b3c2_half_d2` | 5 | 5 | 2, 3, 2 | 14 | 2 | 2 | 54.6 | an odd count in half-units, two dummy rings |
 
-The plates stand on one pitch of W + 1.48 um by L + 1.48 um in one or two
-rows, every group's centroid at the array's centre, inside a full ring of
-dummy plates at the same pitch with both plates on VSUB, and a p-tap ring.
-Every count even gives two rows, the upper the lower one turned by 180
-degrees. One odd count gives one row, mirrored about that group's middle
-plate. More odd counts are refused, and `-half 1` takes them. The bottom
-plate is shared (BOT). Each plate's top metal leaves by its own bridge of the
-same shape, between the dummies, to its group's bar beyond them, so that no
-group's wiring crosses the bottom plate but its own plate's margin. Details
-and letter maps are in `doc/design.rst`.
+The plates stand on one pitch of W + 1.48 um by the plate's length + 1.48 um
+in two rows, every group's centroid at the array's centre, inside a full ring
+of dummy plates at the same pitch with both plates on VSUB, and a p-tap ring.
+The upper row is the lower one turned by 180 degrees, so every count must be
+even, and `-half 1` takes an odd one. The bottom plate is shared (BOT). Each
+plate's top metal leaves by its own bridge of the same shape, between the
+dummies, to its group's bar beyond them, so that no group's wiring crosses
+the bottom plate but its own plate's margin. The bars and risers of the
+groups have VSUB shields between them. Details, letter maps and the limits
+of the smallest plates are in `doc/design.rst`.
 
 | pin | pair |
 |---|---|
@@ -287,15 +287,15 @@ every finger measured from the layout, where `pair_offset_sys` lies within
 -0.0001 and +0.0213 % against the limit of 0.5 %. The resistor and
 capacitor arrays are signed off on `signoff`'s own rc extraction, where
 `res_ratio_err` lies within -0.0018 and +0.118 % against the limit of 0.2 %,
-and `cap_ratio_err` within -0.039 and +0.048 % against the limit of 0.5 %.
+and `cap_ratio_err` within -0.039 and 0.000 % against the limit of 0.5 %.
 The planted `half_width_output` fault (two output fingers at half width, or
 at 0.42 um where half would be narrower) reads -4.9 to -22.3 % and is caught. The planted `long_string_unit` fault
 (one unit of the string's 8-unit segment twice as long, drawn and written)
 reads -7.6 to -7.9 % on the other segments and is caught, and drawn long in
 the layout alone (`long_string_unit_layout`) it fails LVS. The
 planted `shared_diffusion` fault (the old single diffusion) reads -0.31 to
--4.64 mV and is caught. The planted `wide_cap_unit` fault (the first plate of
-the last group 10 % wider, drawn and written) reads +0.58 to +5.00 % and is
+-4.64 mV and is caught. The planted `wide_cap_unit` fault (the first unit of
+the last group 10 % wider, drawn and written) reads +1.17 to +4.95 % and is
 caught. The planted `grouped_fingers` fault reads at most
 0.0115 mV on the island pair, is no longer caught, and stays on
 `signoff/pending`. The eight rings stay open under `lvs` (a lone ring holds no
