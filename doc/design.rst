@@ -420,7 +420,7 @@ draws K1 to Kn units of ``cap_mim_m3_1``. Each plate is ``mimcap`` of W by L
 on a ``metal3`` island 0.14 um wider on every side (capm.3), with a ``mimcc``
 contact inset from the plate edge and ``metal4`` over the contact. The inset
 is 0.08 um (capm.4 less the via3 border of the contact) on a 1 um plate and
-grows by a quarter of the plate's shorter side beyond 1 um, up to 1 um, so
+grows by a quarter of what the shorter side has over 1 um, up to 1 um, so
 that most of the fringe of the top metal lands on its own plate. W and L run
 from 1 um (capm.1) to 30 um, the largest unit that the kit's own device
 generator draws. With ``-half 1`` every unit is two plates of W by L/2 in
@@ -1146,7 +1146,8 @@ centres, and those 8 sets draw clean and pass LVS (``tests/draw.test`` keeps
 two of them, with their odd count made even). Every set met the row, the
 worst at -0.28 % (``-w 1 -l 2 -groups {1 3} -half 1``, group B, ff_lo). The
 draw held no one-row array of small plates, which the review above found.
-That set reads -0.28 % on the two-row form as well.
+The same set read -0.28 % again on the present form, in the throw-away run
+of the corner sets.
 
 ``tests/faults/wide_cap_unit.patch`` draws and writes the first unit of the
 last group of every array (both of its plates in a half-unit array) 10 %
