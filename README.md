@@ -39,7 +39,10 @@ DA, DB, GA and GB with the cell and gate areas. It is not part of `make test`.
 `tclsh tools/res_wiring.tcl CELL NETLIST FOLDER` prints, for a resistor array
 of the sweep and an rc netlist of it (for example signoff's in
 `build/signoff/primitives/netlists/`), each group's wiring ohms at tt beside
-the generator's hand value, as rst table rows.
+the generator's hand value, as rst table rows. `tclsh tools/cap_wiring.tcl
+CELL NETLIST` prints, for a capacitor array of the sweep and an extracted
+netlist of it, each group's wiring capacitance to BOT beside its plates by
+hand at tt, as rst table rows.
 
 ## Sign-off
 
