@@ -481,7 +481,8 @@ halo of 8 um, through the dummy frame, so the bars and risers keep 8 um from
 every BOT metal. With the risers 0.3 um outside the frame, a throw-away
 extraction (Magic ``c``, no resistance) of the 1 um 1:1 array gave A
 403.3 aF and B 396.0 aF to BOT, -0.13 % in the ratio, from the order of the
-risers alone. With the 8 um both read 395.0 aF.
+risers alone. With the 8 um both read 395.0 aF in the same kind of
+extraction, and 0.39 fF each on the netlist of ``make signoff`` below.
 
 A group of K units reads its plates and its wiring to BOT, so its ratio to
 group 1 is off by the difference of the two groups' wiring a unit over the
@@ -540,7 +541,8 @@ plates reads low. On 1 um plates a group of two units that holds two corners
 reads 0.42 % off its neighbours at ff_lo, -40 C (``-w 1 -l 1 -groups
 {2 4}``, ``{4 2}`` and ``{2 2 2 2}``), on 1.5 um plates 0.18 %, and with a
 plate 5 um or more long 0.11 % (``-w 1 -l 5``, ``-w 1 -l 30``), from a
-throw-away ``signoff run`` of these sets with the sweep's deck. The sweep's
+throw-away ``signoff run`` of these sets on this form of the generator with
+the deck of ``bench/prim/caparrays.tcl``. The sweep's
 arrays hold their corners in proportion or have larger plates.
 
 A first form of the generator drew an array with one odd count as one row,

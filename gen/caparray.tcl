@@ -57,12 +57,7 @@ proc oshmatch::caparray_check {caller o} {
 
 proc oshmatch::caparray_name {o} {
     dict with o {}
-    set name caparray_w[tag $w]_l[tag $l]_
-    set group 0
-    foreach count $groups {
-        incr group
-        append name [string tolower [group_letter $group]]$count
-    }
+    set name caparray_w[tag $w]_l[tag $l]_[groups_tag $groups]
     if {$half} {
         append name _half
     }
@@ -85,30 +80,6 @@ proc oshmatch::caparray_elements {o} {
     set split [expr {[dict get $o half] ? 2 : 1}]
     return [list [lmap count [dict get $o groups] {expr {$count * $split}}] \
         [dict get $o w] [expr {[dict get $o l] / double($split)}]]
-}
-
-# each group spread evenly along one row: at each place the group furthest
-# behind its share
-proc oshmatch::spread_sequence {counts} {
-    set total [tcl::mathop::+ {*}$counts]
-    set placed [lrepeat [llength $counts] 0]
-    set sequence {}
-    for {set k 1} {$k <= $total} {incr k} {
-        set best -1
-        set lag 0
-        set group 0
-        foreach share $counts done $placed {
-            incr group
-            set behind [expr {$share * $k - $done * $total}]
-            if {$done < $share && ($best < 0 || $behind > $lag)} {
-                set best $group
-                set lag $behind
-            }
-        }
-        lappend sequence $best
-        lset placed $best-1 [expr {[lindex $placed $best-1] + 1}]
-    }
-    return $sequence
 }
 
 # the two active rows, lowest first, each the group of every plate left to

@@ -126,14 +126,21 @@ proc oshmatch::centred_sequence {counts {inner 0}} {
     if {[llength $middle] > 1} {
         error "centred_sequence: counts $counts have more than one odd count"
     }
-    set total [tcl::mathop::+ {*}$half]
-    set placed [lrepeat [llength $half] 0]
-    set left {}
+    set left [concat [spread_sequence $half] $close]
+    return [concat $left $middle [lreverse $left]]
+}
+
+# each group spread evenly along a row: at each place the group furthest
+# behind its share
+proc oshmatch::spread_sequence {counts} {
+    set total [tcl::mathop::+ {*}$counts]
+    set placed [lrepeat [llength $counts] 0]
+    set sequence {}
     for {set k 1} {$k <= $total} {incr k} {
         set best -1
         set lag 0
         set group 0
-        foreach share $half done $placed {
+        foreach share $counts done $placed {
             incr group
             set behind [expr {$share * $k - $done * $total}]
             if {$done < $share && ($best < 0 || $behind > $lag)} {
@@ -141,11 +148,21 @@ proc oshmatch::centred_sequence {counts {inner 0}} {
                 set lag $behind
             }
         }
-        lappend left $best
-        lset placed [expr {$best - 1}] [expr {[lindex $placed [expr {$best - 1}]] + 1}]
+        lappend sequence $best
+        lset placed $best-1 [expr {[lindex $placed $best-1] + 1}]
     }
-    set left [concat $left $close]
-    return [concat $left $middle [lreverse $left]]
+    return $sequence
+}
+
+# the groups of an array in a cell name: a8b4c2 for {8 4 2}
+proc oshmatch::groups_tag {groups} {
+    set tag ""
+    set group 0
+    foreach count $groups {
+        incr group
+        append tag [string tolower [group_letter $group]]$count
+    }
+    return $tag
 }
 
 # rows of islands, lowest first, each {gate nets} {strip nets}: a dummy island

@@ -95,6 +95,34 @@ proc oshmatch::netlist_caparray {name o} {
     return $text
 }
 
+# a copy of a reference netlist under the name NAME SUFFIX, with the size
+# KEY (l or w) of the first COUNT elements of one group times FACTOR; the
+# self-tests of the array benches read it
+proc oshmatch::netlist_scaled {path name group count key factor suffix} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set letter [group_letter $group]
+    set left $count
+    set out {}
+    foreach line [split [string trimright $text \n] \n] {
+        if {[regexp -nocase "^\\.(subckt|ends) $name\\M" $line]} {
+            regsub "$name\\M" $line $name$suffix line
+        } elseif {$left && [regexp "^X$letter\\d+ " $line]} {
+            if {![regexp "^(.* $key=)(\\S+)(.*)\$" $line - head value tail] || ![string is double -strict $value]} {
+                error "no $key= in '$line' of $path"
+            }
+            set line "$head[expr {$factor * $value}]$tail"
+            incr left -1
+        }
+        lappend out $line
+    }
+    if {$left} {
+        error "$path holds too few elements of group $letter"
+    }
+    return [join $out \n]\n
+}
+
 proc oshmatch::netlist_ring {name net} {
     return "* $name: written by gen/netlist.tcl, a guard ring holds no device\n.subckt $name $net\n.ends $name\n"
 }

@@ -145,12 +145,7 @@ proc oshmatch::resarray_fits {o count} {
 
 proc oshmatch::resarray_name {o} {
     dict with o {}
-    set name resarray_w[tag $width]_l[tag $l]_
-    set group 0
-    foreach count $groups {
-        incr group
-        append name [string tolower [group_letter $group]]$count
-    }
+    set name resarray_w[tag $width]_l[tag $l]_[groups_tag $groups]
     if {$wiring eq "chain"} {
         append name _chain
     }

@@ -71,6 +71,19 @@ proc oshmatch::sweep_name {generator arguments} {
     error "sweep: unknown generator $generator"
 }
 
+# {name options ..} of every set of a generator that has a defaults proc
+proc oshmatch::sweep_sets {generator} {
+    variable sweep
+    set sets {}
+    foreach {kind arguments} $sweep {
+        if {$kind eq $generator} {
+            set o [options $generator [${generator}_defaults] $arguments]
+            lappend sets [${generator}_name $o] $o
+        }
+    }
+    return $sets
+}
+
 # cells of one generator, or of all
 proc oshmatch::sweep_cells {{generator *}} {
     variable sweep

@@ -49,15 +49,11 @@ if {[llength $argv] != 2} {
     fail "usage: tclsh tools/cap_wiring.tcl CELL NETLIST"
 }
 lassign $argv cell path
-set found ""
-foreach {kind arguments} $::oshmatch::sweep {
-    if {$kind eq "caparray" && [oshmatch::sweep_name $kind $arguments] eq $cell} {
-        set found [oshmatch::options caparray [oshmatch::caparray_defaults] $arguments]
-    }
-}
-if {$found eq ""} {
+set sets [oshmatch::sweep_sets caparray]
+if {![dict exists $sets $cell]} {
     fail "$cell is no capacitor array of the sweep"
 }
+set found [dict get $sets $cell]
 if {[catch {open $path} channel]} {
     fail "cannot open $path"
 }

@@ -40,15 +40,11 @@ if {[llength $argv] != 3} {
     fail "usage: tclsh tools/res_wiring.tcl CELL NETLIST FOLDER"
 }
 lassign $argv cell netlist folder
-set o ""
-foreach {generator arguments} $::oshmatch::sweep {
-    if {$generator eq "resarray" && [oshmatch::sweep_name resarray $arguments] eq $cell} {
-        set o [oshmatch::options resarray [oshmatch::resarray_defaults] $arguments]
-    }
-}
-if {$o eq ""} {
+set sets [oshmatch::sweep_sets resarray]
+if {![dict exists $sets $cell]} {
     fail "$cell is no resistor array of the sweep"
 }
+set o [dict get $sets $cell]
 if {[catch {open $netlist} channel]} {
     fail "cannot read $netlist"
 }
