@@ -68,7 +68,7 @@ patch = \"tests/faults/long_string_unit.patch\"
 build = \"make cells\"
 fails = \"spec:res_ratio_err\"
 
-# the first plate of the last group a tenth wider, drawn and written
+# the first unit of the last group a tenth wider, drawn and written
 \[\[fault\]\]
 name = \"wide_cap_unit\"
 patch = \"tests/faults/wide_cap_unit.patch\"
