@@ -206,9 +206,6 @@ foreach {label arguments} {
 } {
     test caparray-joins-$label "caparray $arguments: one contact a plate, one via3 a bridge, tab and riser end" -body {
         set name [oshmatch::caparray {*}$arguments]
-        set o [oshmatch::options caparray [oshmatch::caparray_defaults] $arguments]
-        set plates [llength [oshmatch::caparray_plates $o]]
-        set groups [llength [dict get $o groups]]
         list [mag_rects $name mimcapcontact] [mag_rects $name via3]
     } -result [apply {{arguments} {
         set o [oshmatch::options caparray [oshmatch::caparray_defaults] $arguments]
