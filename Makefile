@@ -15,13 +15,20 @@ SIZED_RATIO = 1
 
 # build/cells.txt stands for every drawn cell
 .PHONY: all cells stress check unit pytest generated selftest rings signoff nets \
-	mismatch mismatch-check venv test clean
+	mismatch mismatch-check venv test clean FORCE
 
 all: cells
 
 cells: build/cells.txt
 
-build/cells.txt: $(wildcard gen/*.tcl)
+# the resolved kit, its magic files and magic's version: rewritten only when
+# one of them changes, which redraws every cell
+build/tools.txt: FORCE
+	mkdir -p build
+	echo 'source extract/stress.tcl; puts -nonewline [stress::tools_key]' | tclsh > $@.new || { rm -f $@.new; exit 1; }
+	cmp -s $@.new $@ && rm $@.new || mv $@.new $@
+
+build/cells.txt: $(wildcard gen/*.tcl) build/tools.txt
 	rm -rf build/mag build/gds build/spice build/roles
 	mkdir -p build
 	$(MAGIC) gen/make_cells.tcl </dev/null > build/cells.log 2>&1 || { cat build/cells.log; exit 1; }
@@ -31,9 +38,10 @@ build/cells.txt: $(wildcard gen/*.tcl)
 stress: build/stress.txt
 
 # one magic a cell, JOBS at a time: the large pairs take minutes in extresist.
-# only the cells whose layout, reference netlist or extraction scripts changed
-# by content are extracted again, so a fault run extracts what its patch drew
-build/stress.txt: build/cells.txt $(wildcard extract/*.tcl)
+# only the cells whose layout, reference netlist, scripts, kit or magic
+# changed by content are extracted again (extract/changed.tcl, which runs
+# every time), so a fault run extracts what its patch drew
+build/stress.txt: build/cells.txt FORCE
 	mkdir -p build/stress/log
 	tclsh extract/changed.tcl $(MOS) > build/stress/changed.txt
 	echo "stress: $$(wc -l < build/stress/changed.txt) of $(words $(MOS)) cells changed"
@@ -102,11 +110,9 @@ mismatch-check: venv
 # committed files that a generator writes must equal a fresh run
 generated:
 	mkdir -p build/generated
-	cp bench/prim/resarrays.sp bench/prim/caparrays.sp signoff/primitives.toml build/generated/
-	tclsh bench/prim/resarrays.tcl
-	tclsh bench/prim/caparrays.tcl
+	cp signoff/primitives.toml build/generated/
 	tclsh gen/config.tcl
-	status=0; for file in bench/prim/resarrays.sp bench/prim/caparrays.sp signoff/primitives.toml; do \
+	status=0; for file in signoff/primitives.toml; do \
 	  cmp -s $$file build/generated/$$(basename $$file) || { echo "$$file is stale: commit the regenerated file"; status=1; }; \
 	done; tools/count generated $$((1 - status)) $$status; exit $$status
 
@@ -176,3 +182,5 @@ test:
 
 clean:
 	rm -rf build
+
+FORCE:

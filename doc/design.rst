@@ -265,15 +265,26 @@ The lowest unit is taken as 0.829 of the kit's value at tt and 27 C. At low
 resistors and -40 C, the lowest point of the specification, every element of
 the four widths at l of 1 and 21 um keeps 0.829 or more of its tt value, and
 the least is within 0.005 of it (``tests/wiring.test``,
-``wiring-lowest-corner``, on ngspice with the kit's ``ll`` section). The generator refuses an array whose least spread exceeds
-0.15 % of that unit and names the shortest ``-l`` that would hold it, so
-that the row keeps 0.05 % for what the hand model leaves out. For example
-``-width 1.41 -groups {32 1 2 1} -wiring chain -half 1`` differs by at least
-4.81 ohm a unit, which needs ``-l 14.35`` or more. Drawn by hand past the
-refusal at ``-l 1.02`` it read 0.654 %, and at ``-l 14.35`` 0.141 % (Magic's
-``extresist`` as signoff runs it and ``resarrays.sp`` at six points, a
-throw-away run). Both sweep strings and a string of 2.85 by 7.5 um
-half-units (0.052 % by hand) are taken.
+``wiring-lowest-corner``, on ngspice with the kit's ``ll`` section). At low
+resistors and 125 C the least is 0.891 (``wiring-lowest-hot``). The wiring
+grows at the same time, by the pair of ``extract/tc.tcl`` (see "Wiring over
+temperature"), to 0.982 of its 27 C ohms at -40 C and 1.340 at 125 C. Against
+the wiring the unit is therefore 0.829 / 0.982 = 0.844 at -40 C and
+0.891 / 1.340 = 0.665 at 125 C, so the hot end binds (``res_ends`` and
+``res_wiring_end`` in ``gen/reswiring.tcl``). The generator refuses an array
+whose least spread exceeds 0.15 % of the unit at the binding end and names
+the shortest ``-l`` that would hold it, so that the row keeps 0.05 % for what
+the hand model leaves out, and it draws no layout whose spread exceeds that
+bound. For example ``-width 1.41 -groups {32 1 2 1} -wiring chain -half 1``
+differs by at least 4.81 ohm a unit at 27 C and 6.44 ohm at 125 C, which
+needs ``-l 18.48`` or more (``-l 14.35`` while the bound was judged at
+-40 C alone). Drawn by hand past the refusal at ``-l 1.02`` it read 0.654 %,
+and at ``-l 14.35`` 0.141 % with the wiring at its 27 C value (Magic's
+``extresist`` as signoff runs it at six points, a throw-away run). At
+``-l 18.48`` it read 0.140 % at ff_lo, 125 C and at most 0.112 % at -40 C,
+with the coefficients (``signoff sim signoff/primitives.toml resarrays`` on a
+copy of this tree with the set added to the sweep). Both sweep strings and a
+string of 2.85 by 7.5 um half-units (0.052 % by hand) are taken.
 
 Each group's wiring from the extraction (``tclsh tools/res_wiring.tcl CELL
 NETLIST FOLDER`` on signoff's rc netlist, at tt and 27 C: the group's ohms
@@ -327,34 +338,34 @@ group. What sets the ratio is the spread of the columns a unit.
      - a unit
    * - A
      - 8
-     - 193.32
-     - 24.165
-     - 11.23
-     - 1.404
+     - 204.66
+     - 25.582
+     - 22.57
+     - 2.821
    * - B
      - 4
-     - 99.44
-     - 24.860
-     - 8.40
-     - 2.099
+     - 102.86
+     - 25.716
+     - 11.82
+     - 2.955
    * - C
      - 2
-     - 52.36
-     - 26.178
-     - 6.83
-     - 3.417
+     - 49.82
+     - 24.909
+     - 4.30
+     - 2.149
    * - D
      - 1
-     - 25.71
-     - 25.708
-     - 2.95
-     - 2.947
+     - 23.98
+     - 23.983
+     - 1.22
+     - 1.222
    * - E
      - 1
-     - 24.78
-     - 24.777
-     - 2.02
-     - 2.016
+     - 24.79
+     - 24.790
+     - 2.03
+     - 2.029
 
 .. list-table:: ``resarray_w2p85_l17p17_a8b6c3d8e8_chain_half``, wiring of each group in ohm
    :header-rows: 1
@@ -402,9 +413,11 @@ were chosen so, every track was 1.6 um and group A, whose four halves lie
 up to nine pitches apart, carried 3.7 ohm a unit more than D, which read
 -1.35 % at ff_lo, -40 C. The cell is now 31.66 um high instead of 18.77 um
 (the ``height`` of ``resarray_layout`` in tclsh on this tree and on the one
-before the change) and 164 um long, 5471 um² in ``make signoff``. In the string the extraction spreads 2.01 ohm a unit and the
-hand value 2.01, with C highest in both, and the plain layout of 24.29 um
-is drawn. In the 2.85 um chain both spread 0.32 ohm a unit.
+before the change) and 164 um long, 5471 um² in ``make signoff``. In the string the extraction spreads 1.73 ohm a unit and the
+hand value 1.73, with B highest and D lowest in both. The plain layout of
+24.29 um, which spreads 2.01 ohm by hand, was drawn until the bound was
+judged at 125 C as well. It exceeds that bound, so a layout of 51.49 um is
+drawn (3,700 um² against 1,791 um² in ``make signoff``). In the 2.85 um chain both spread 0.32 ohm a unit.
 
 The reference netlist holds every element on its own line as the kit's
 ``sky130_fd_pr__res_high_po_W`` subcircuit at the element's l, with the inner
@@ -638,6 +651,81 @@ of the hand deck. The annotation reads 0.285 and 4.185, 1.065 and 3.405, 1.845
 and 2.625 um, the distances typed by hand, and the offset agrees with the hand
 deck within 10 %.
 
+Extraction inputs
+-----------------
+
+``make stress`` extracts a MOS cell again only when an input of its netlist
+changed. ``extract/changed.tcl`` compares a key with the one kept beside the
+netlist. The key is the md5 of the GDS with its dates cleared, the reference
+netlist, the scripts in ``extract/`` and ``gen/draw.tcl`` (the only
+generator file the extraction sources), the resolved ``PDK_ROOT``, the md5 of
+the kit's ``sky130A.tech``, ``sky130A.magicrc`` and ``sky130A.tcl``, and
+Magic's version string. ``changed.tcl`` runs at every ``make stress``, and
+``build/tools.txt`` holds the same kit and Magic part, so that ``make
+cells`` draws every cell again when one of them changes. Before, a copy of
+the kit with metal1 and metal2 at 160 mohm a square instead of 125 left
+every key as it was, while a new extraction gave other values.
+``tests/stress.test`` has that copy, another version string and a missing
+tech file (``stress-tools-*``).
+
+Wiring over temperature
+-----------------------
+
+Magic writes every wiring resistor of an rc netlist at one value, which is
+taken as its value at 27 C, and gives it no temperature coefficient and no
+layer. The kit's interconnect is far from constant: metal1 to metal5 rise
+by 32 to 34 % from 27 to 125 C and fall by 21 to 24 % at -40 C, the vias
+and contacts less, against 4 % for the ``res_high_po`` body. Every bench
+(``bench/prim/command.tcl``) therefore passes each cell's part of the
+netlist through ``extract/tc.tcl`` before it simulates, and every wiring
+resistor gets the same ``tc1`` and ``tc2`` about 27 C, the ngspice nominal
+temperature. A line whose value is a kit model keeps the model's own
+coefficients, lines of a control block are left alone, and a value that is
+not a number ends the cell's deck with one line that names it. The rows at
+27 C do not change.
+
+The pair is chosen so that the wiring reads as high as the highest layer at
+each end. ``extract/tc.tcl`` reads ``tc1``, ``tc2`` and ``tref`` (30 C) of
+the kit's models in ``combined/continuous/models_resistors.spice`` for every
+layer and contact to which Magic's tech file gives a resistance: the two
+thick-oxide diffusions, li, metal1 to metal5, licon on n and p diffusion and
+on poly, mcon, and via1 to via4. At -40 C licon on p diffusion keeps the most
+(0.982131 of its 27 C value), and at 125 C metal5 grows the most
+(1.339808). That gives ``tc1`` = 1.56639e-3 and ``tc2`` = 1.93984e-5. The
+wiring errors of every row grow with the wiring, so this bounds them at both
+ends. The ``mimcc`` contact of the capacitor arrays has no model in the kit
+and takes the same pair. A ``temper`` expression in each value would give
+every layer its own curve, but ngspice evaluates it again at every time
+point. ``tclsh tools/tc_cost.tcl`` timed one 40 us transient of the largest
+pair's stress netlist (``pair_cc2d_p_w10_l1_f20``, 3,021 wiring resistors,
+125 C, best of two runs, ngspice's analysis time on one thread) at 2.89 s
+plain, 2.91 s with the pair and 17.35 s with ``temper`` expressions, 1.01
+and 6.0 times the plain run (``tclsh tools/tc_cost.tcl build/tc-cost`` on
+this tree, 8 cores otherwise idle). Seconds depend on the machine, so this
+is a run for the record and not a test in CI.
+
+``tests/tc.test`` annotates a hand-made netlist of three wiring resistors
+(175 ohm, one of them on a continued line) and one ``res_high_po``, and
+ngspice reads 171.873, 175 and 234.466 ohm at -40, 27 and 125 C, the hand
+values of 175 times the two ratios above, with the kit resistor equal to
+its plain value to 1e-9. It also checks the two layers named above, the
+highest ratio taken in either order, a garbled value, a resistor that
+already has a coefficient, a missing netlist and a kit without one of the
+models. ``tests/bench.test`` checks that the netlist of each cell's deck
+carries the pair on every wiring resistor of ``signoff extract``'s netlist,
+and that a garbled resistor names its cell while the other cells are
+measured.
+
+Hot wiring moves the largest errors from -40 C to 125 C. Before, the string
+``resarray_w1p41_l6p26_a8b4c2d1e1_chain_half`` read 0.1176 % at ff_lo,
+-40 C, and with the pair on the same drawing its C segment read 0.1466 % at
+ff_lo, 125 C (``signoff sim signoff/primitives.toml resarrays --corner
+ff_lo`` on a copy of this tree with the old drawing). The wiring bound of
+``gen/reswiring.tcl`` now judges the hand spread at both ends (see "Wiring of
+a resistor array"), which draws that string again. The amplifier's extracted
+netlist will be simulated through the same command procedure, so its rows
+carry the same coefficients.
+
 Systematic offset
 -----------------
 
@@ -679,26 +767,27 @@ same in the run of ``.ci/run`` on a fresh clone.
 ============================ ========= ========= ========= ========= ========= =========
 cell                         tt -40    tt 125    ss_hi -40 ss_hi 125 ff_lo -40 ff_lo 125
 ============================ ========= ========= ========= ========= ========= =========
-pair_abba_n_w1_l0p5_f2       0.022     0.028     0.021     0.026     0.023     0.029
-pair_abba_n_w4_l2_f4         0.004     0.006     0.004     0.006     0.004     0.006
-pair_abba_p_w1_l0p5_f2       -0.031    -0.033    -0.029    -0.031    -0.034    -0.036
-pair_abba_p_w4_l2_f4_bs      -0.025    -0.026    -0.033    -0.049    -0.025    -0.026
-pair_abba_n_w0p42_l0p5_f2_d2 0.027     0.034     0.026     0.033     0.027     0.034
+pair_abba_n_w1_l0p5_f2       0.022     0.037     0.021     0.035     0.022     0.039
+pair_abba_n_w4_l2_f4         0.004     0.008     0.004     0.008     0.004     0.008
+pair_abba_p_w1_l0p5_f2       -0.030    -0.045    -0.028    -0.041    -0.033    -0.048
+pair_abba_p_w4_l2_f4_bs      -0.024    -0.035    -0.033    -0.066    -0.024    -0.035
+pair_abba_n_w0p42_l0p5_f2_d2 0.026     0.045     0.026     0.045     0.027     0.046
 pair_abba_p_w5_l1_f6         0.001     0.001     0.001     0.001     0.001     0.001
-pair_abba_p_w0p955_l3p345_f2 0.175     0.126     0.319     0.159     0.112     0.112
-pair_cc2d_n_w0p42_l0p5_f2    0.009     0.011     0.009     0.011     0.009     0.011
-pair_cc2d_n_w1_l0p5_f4_d2    -0.054    -0.069    -0.052    -0.066    -0.055    -0.073
-pair_cc2d_p_w2_l1_f4_bs      0.021     0.026     0.022     0.027     0.021     0.026
+pair_abba_p_w0p955_l3p345_f2 0.172     0.169     0.314     0.212     0.110     0.151
+pair_cc2d_n_w0p42_l0p5_f2    0.009     0.015     0.008     0.015     0.009     0.015
+pair_cc2d_n_w1_l0p5_f4_d2    -0.053    -0.093    -0.051    -0.089    -0.054    -0.098
+pair_cc2d_p_w2_l1_f4_bs      0.021     0.035     0.021     0.036     0.020     0.035
 pair_cc2d_n_w10_l1_f10       0.000     0.000     0.000     0.000     0.000     0.000
-pair_cc2d_p_w10_l1_f20       0.003     0.004     0.003     0.003     0.003     0.004
+pair_cc2d_p_w10_l1_f20       0.003     0.005     0.003     0.005     0.003     0.005
 ============================ ========= ========= ========= ========= ========= =========
 
 The limit is 100 uV. The island pair is mirror-symmetric about its centre, DA
 and DB have one end strip a finger each, and every source strip carries the
-current of one A and one B finger, so what is left is at most 0.32 uV, some
+current of one A and one B finger, so what is left is at most 0.31 uV, some
 three hundred times below the limit. The long pfet set
 ``pair_abba_p_w0p955_l3p345_f2`` is the largest. The cc2d cells read at most
-0.073 uV. These residues were not traced to an element.
+0.098 uV. These residues were not traced to an element. With hot wiring
+they are larger at 125 C than at -40 C, by up to 1.8 times in the cc2d cells.
 
 What the row cannot see
 -----------------------
@@ -723,17 +812,17 @@ row reads, in mV (``make signoff``, from
 ============================ ========= ========= ========= ========= ========= =========
 cell                         tt -40    tt 125    ss_hi -40 ss_hi 125 ff_lo -40 ff_lo 125
 ============================ ========= ========= ========= ========= ========= =========
-pair_abba_n_w1_l0p5_f2       -1.399    -1.413    -1.401    -1.418    -1.397    -1.402
+pair_abba_n_w1_l0p5_f2       -1.399    -1.409    -1.401    -1.414    -1.397    -1.398
 pair_abba_n_w4_l2_f4         -0.413    -0.419    -0.414    -0.419    -0.413    -0.418
-pair_abba_p_w1_l0p5_f2       -4.610    -4.632    -4.607    -4.625    -4.614    -4.642
+pair_abba_p_w1_l0p5_f2       -4.610    -4.645    -4.607    -4.637    -4.614    -4.655
 pair_abba_p_w4_l2_f4_bs      -1.382    -1.390    -1.382    -1.389    -1.382    -1.390
-pair_abba_n_w0p42_l0p5_f2_d2 -0.337    -0.325    -0.339    -0.332    -0.334    -0.309
-pair_abba_p_w5_l1_f6         -1.667    -1.648    -1.665    -1.647    -1.669    -1.649
-pair_abba_p_w0p955_l3p345_f2 -1.279    -1.302    -1.311    -1.311    -1.263    -1.296
+pair_abba_n_w0p42_l0p5_f2_d2 -0.337    -0.312    -0.340    -0.319    -0.334    -0.296
+pair_abba_p_w5_l1_f6         -1.667    -1.648    -1.665    -1.646    -1.669    -1.649
+pair_abba_p_w0p955_l3p345_f2 -1.278    -1.310    -1.310    -1.322    -1.262    -1.304
 ============================ ========= ========= ========= ========= ========= =========
 
-Every cell fails the row by three to 46 times the limit. The cc2d cells,
-which the patch leaves as they are, read at most 0.073 uV in the same runs. The fingers of A
+Every cell fails the row by three to 47 times the limit. The cc2d cells,
+which the patch leaves as they are, read at most 0.098 uV in the same runs. The fingers of A
 nearest the row ends have the shortest ``sa``, and the sign shows that the stress terms
 make A the weaker side in both types, so B needs less gate voltage.
 
@@ -747,15 +836,15 @@ mV:
 cell                         tt -40    tt 125    ss_hi -40 ss_hi 125 ff_lo -40 ff_lo 125
 ============================ ========= ========= ========= ========= ========= =========
 pair_abba_n_w1_l0p5_f2       0.0000    0.0000    0.0000    0.0000    0.0000    0.0000
-pair_abba_n_w4_l2_f4         -0.0106   -0.0107   -0.0106   -0.0107   -0.0106   -0.0107
+pair_abba_n_w4_l2_f4         -0.0104   -0.0143   -0.0104   -0.0143   -0.0104   -0.0143
 pair_abba_p_w1_l0p5_f2       -0.0000   -0.0000   -0.0000   -0.0000   -0.0000   -0.0000
-pair_abba_p_w4_l2_f4_bs      0.0108    0.0108    0.0115    0.0114    0.0108    0.0108
+pair_abba_p_w4_l2_f4_bs      0.0106    0.0144    0.0113    0.0153    0.0106    0.0144
 pair_abba_n_w0p42_l0p5_f2_d2 0.0000    0.0000    0.0000    0.0000    0.0000    0.0000
-pair_abba_p_w5_l1_f6         0.0084    0.0084    0.0084    0.0084    0.0084    0.0084
-pair_abba_p_w0p955_l3p345_f2 0.0002    0.0001    0.0003    0.0002    0.0001    0.0001
+pair_abba_p_w5_l1_f6         0.0082    0.0112    0.0082    0.0112    0.0082    0.0112
+pair_abba_p_w0p955_l3p345_f2 0.0002    0.0002    0.0003    0.0002    0.0001    0.0002
 ============================ ========= ========= ========= ========= ========= =========
 
-At most 11.5 uV, so the row no longer catches this fault on the island pair.
+At most 15.3 uV, so the row no longer catches this fault on the island pair.
 On the first drawing it was caught on one cell, 13 % over the limit
 (-0.113 mV for ``pair_abba_p_w4_l2_f4_bs`` in ``make signoff`` of the
 previous landing). The fault
@@ -837,13 +926,13 @@ leaves less than 1.5 V of the 3.3 V supply.
 ======================================= ======= ======= ========= ========= ========= =========
 cell                                    tt -40  tt 125  ss_hi -40 ss_hi 125 ff_lo -40 ff_lo 125
 ======================================= ======= ======= ========= ========= ========= =========
-``mirror_n_w2_l1_r1x1_half``            1.145   1.054   1.195     1.108     1.096     1.001
-``mirror_n_w2_l2_r1x4_half``            1.269   1.257   1.313     1.307     1.225     1.207
-``mirror_p_w2_l1_r1x3_half``            1.452   1.301   1.512     1.366     1.393     1.238
-``mirror_p_w4_l1_r1x2x8_half_bs``       1.343   1.142   1.394     1.196     1.291     1.089
-``mirror_n_w1_l0p5_r4x4_rows2_d2``      1.090   0.996   1.160     1.070     1.021     0.923
-``mirror_p_w2_l0p5_r2x4``               1.247   1.039   1.312     1.106     1.183     0.972
-``mirror_p_w1p5_l3_r4x8_rows4_d2_half`` 2.039\* 2.111\* 2.120\*   2.207\*   1.948\*   2.016\*
+``mirror_n_w2_l1_r1x1_half``            1.145   1.055   1.195     1.109     1.096     1.001
+``mirror_n_w2_l2_r1x4_half``            1.269   1.257   1.313     1.307     1.225     1.208
+``mirror_p_w2_l1_r1x3_half``            1.452   1.302   1.512     1.367     1.393     1.239
+``mirror_p_w4_l1_r1x2x8_half_bs``       1.343   1.143   1.394     1.196     1.291     1.090
+``mirror_n_w1_l0p5_r4x4_rows2_d2``      1.090   0.997   1.160     1.071     1.021     0.924
+``mirror_p_w2_l0p5_r2x4``               1.247   1.040   1.312     1.107     1.183     0.973
+``mirror_p_w1p5_l3_r4x8_rows4_d2_half`` 2.039\* 2.112\* 2.120\*   2.208\*   1.948\*   2.018\*
 ======================================= ======= ======= ========= ========= ========= =========
 
 The four-row pfet mirror of 1.5 by 3 um units (review G1) runs its 0.75 um
@@ -884,14 +973,14 @@ Results of ``make signoff`` on the annotated netlists of ``make stress``, in
 ======================================== ========= ========= ========= ========= ========= =========
 cell and output                          tt -40    tt 125    ss_hi -40 ss_hi 125 ff_lo -40 ff_lo 125
 ======================================== ========= ========= ========= ========= ========= =========
-mirror_n_w2_l1_r1x1_half D2              0.0003    0.0003    0.0003    0.0003    0.0003    0.0003
+mirror_n_w2_l1_r1x1_half D2              0.0003    0.0004    0.0002    0.0004    0.0003    0.0004
 mirror_n_w2_l2_r1x4_half D2              -0.0001   -0.0000   -0.0001   -0.0000   -0.0001   -0.0000
-mirror_p_w2_l1_r1x3_half D2              0.0038    0.0029    0.0037    0.0028    0.0040    0.0030
-mirror_p_w4_l1_r1x2x8_half_bs D2         0.0208    0.0155    0.0203    0.0151    0.0213    0.0159
-mirror_p_w4_l1_r1x2x8_half_bs D3         0.0171    0.0126    0.0167    0.0123    0.0175    0.0129
-mirror_n_w1_l0p5_r4x4_rows2_d2 D2        0.0046    0.0043    0.0042    0.0039    0.0051    0.0047
-mirror_p_w2_l0p5_r2x4 D2                 0.0066    0.0053    0.0064    0.0051    0.0069    0.0056
-mirror_p_w1p5_l3_r4x8_rows4_d2_half D2   0.0052    0.0036    0.0049    0.0034    0.0034    0.0032
+mirror_p_w2_l1_r1x3_half D2              0.0038    0.0038    0.0036    0.0037    0.0039    0.0040
+mirror_p_w4_l1_r1x2x8_half_bs D2         0.0204    0.0207    0.0199    0.0202    0.0209    0.0212
+mirror_p_w4_l1_r1x2x8_half_bs D3         0.0168    0.0169    0.0164    0.0165    0.0172    0.0172
+mirror_n_w1_l0p5_r4x4_rows2_d2 D2        0.0045    0.0057    0.0041    0.0052    0.0050    0.0063
+mirror_p_w2_l0p5_r2x4 D2                 0.0065    0.0071    0.0062    0.0068    0.0068    0.0075
+mirror_p_w1p5_l3_r4x8_rows4_d2_half D2   0.0051    0.0048    0.0049    0.0046    0.0033    0.0042
 ======================================== ========= ========= ========= ========= ========= =========
 
 Every finger has one W, L, sa and sb, so what remains is wiring, and a hand
@@ -906,24 +995,26 @@ sits lower by 3.41 ohm times K1 times 10 uA, and the outputs gain gds/I times
 that. gm/I and gds/I come from one finger biased at the diode's VGS in
 ngspice at tt, 27 C.
 
-=================================== ===== ====== ======== ======== ======== ============
+=================================== ===== ====== ======== ======== ======== ===============
 cell and output                     gm/I  gds/I  S bus    drain    sum (%)  tt -40 / 125
                                     (/V)  (/V)   term (%) term (%)          (%)
-=================================== ===== ====== ======== ======== ======== ============
-mirror_n_w2_l1_r1x1_half D2         6.15  0.072  0        0.0002   0.0002   0.0003
-mirror_n_w2_l2_r1x4_half D2         4.04  0.035  0        0.0001   0.0001   -0.0001
-mirror_p_w2_l1_r1x3_half D2         2.76  0.598  0.0018   0.0020   0.0039   0.0038 / 0.0029
-mirror_p_w4_l1_r1x2x8_half_bs D2    5.45  0.076  0.0134   0.0003   0.0137   0.0208 / 0.0155
-mirror_p_w4_l1_r1x2x8_half_bs D3    5.45  0.076  0.0114   0.0003   0.0117   0.0171 / 0.0126
-mirror_n_w1_l0p5_r4x4_rows2_d2 D2   6.95  0.279  0        0.0038   0.0038   0.0046 / 0.0043
-mirror_p_w2_l0p5_r2x4 D2            5.49  0.207  0.0037   0.0014   0.0051   0.0066 / 0.0053
-=================================== ===== ====== ======== ======== ======== ============
+=================================== ===== ====== ======== ======== ======== ===============
+mirror_n_w2_l1_r1x1_half D2         6.15  0.072  0        0.0002   0.0002   0.0003 / 0.0004
+mirror_n_w2_l2_r1x4_half D2         4.04  0.035  0        0.0001   0.0001   -0.0001 / -0.0000
+mirror_p_w2_l1_r1x3_half D2         2.76  0.598  0.0018   0.0020   0.0039   0.0038 / 0.0038
+mirror_p_w4_l1_r1x2x8_half_bs D2    5.45  0.076  0.0134   0.0003   0.0137   0.0204 / 0.0207
+mirror_p_w4_l1_r1x2x8_half_bs D3    5.45  0.076  0.0114   0.0003   0.0117   0.0168 / 0.0169
+mirror_n_w1_l0p5_r4x4_rows2_d2 D2   6.95  0.279  0        0.0038   0.0038   0.0045 / 0.0057
+mirror_p_w2_l0p5_r2x4 D2            5.49  0.207  0.0037   0.0014   0.0051   0.0065 / 0.0071
+=================================== ===== ====== ======== ======== ======== ===============
 
 Where every island holds one A and one B finger (1:1), both groups see the
 same mean source drop. The estimate leaves out the metal1 and via1 of each
 drop, which are alike for every strip, and the ring's parallel path in the
-``_bs`` cell. The largest error, 0.021 % in the 1:2:8 mirror at 110 uA on one
-S bus, is 24 times below the limit.
+``_bs`` cell. The estimate holds the wiring at its 27 C value, so the measured
+column grows at 125 C where the table above has hot wiring. The largest
+error, 0.021 % in the 1:2:8 mirror at 110 uA on one S bus, is 24 times below
+the limit.
 
 The row sees only what changes the DC current of a group at equal drain
 voltages. Gradients are not in the models, and the output resistance, the
@@ -941,12 +1032,12 @@ island, not one. In the same run the row read, in %, from
 cell and output                          tt -40    tt 125    ss_hi -40 ss_hi 125 ff_lo -40 ff_lo 125
 ======================================== ========= ========= ========= ========= ========= =========
 mirror_n_w2_l1_r1x1_half D2              0.00      0.00      0.00      0.00      0.00      0.00
-mirror_n_w2_l2_r1x4_half D2              -11.21    -11.15    -11.96    -11.92    -10.44    -10.39
-mirror_p_w2_l1_r1x3_half D2              -15.82    -15.74    -16.58    -16.49    -15.01    -14.96
+mirror_n_w2_l2_r1x4_half D2              -11.21    -11.16    -11.96    -11.92    -10.44    -10.40
+mirror_p_w2_l1_r1x3_half D2              -15.82    -15.76    -16.58    -16.51    -15.01    -15.00
 mirror_p_w4_l1_r1x2x8_half_bs D2         0.02      0.02      0.02      0.02      0.02      0.02
-mirror_p_w4_l1_r1x2x8_half_bs D3         0.02      0.01      0.02      0.01      0.02      0.01
-mirror_n_w1_l0p5_r4x4_rows2_d2 D2        0.00      0.00      0.00      0.00      0.01      0.00
-mirror_p_w2_l0p5_r2x4 D2                 -19.99    -21.15    -21.51    -22.34    -18.38    -19.88
+mirror_p_w4_l1_r1x2x8_half_bs D3         0.02      0.02      0.02      0.02      0.02      0.02
+mirror_n_w1_l0p5_r4x4_rows2_d2 D2        0.00      0.01      0.00      0.01      0.00      0.01
+mirror_p_w2_l0p5_r2x4 D2                 -19.99    -21.16    -21.50    -22.35    -18.38    -19.91
 mirror_p_w1p5_l3_r4x8_rows4_d2_half D2   -4.95     -5.01     -5.14     -5.24     -4.99     -4.86
 ======================================== ========= ========= ========= ========= ========= =========
 
@@ -961,10 +1052,11 @@ times over the limit.
 Bench time
 ----------
 
-The pair and mirror benches are signoff commands. At each corner and
+Every bench of the primitives is a signoff command. At each corner and
 temperature ``bench/prim/command.tcl`` cuts each cell's subcircuit out of the
-netlist that signoff writes, writes one deck a cell from signoff's header and
-that part, and runs the decks one after another on one ngspice thread each,
+netlist that signoff writes, gives its wiring the coefficients of "Wiring
+over temperature", writes one deck a cell from signoff's header and that
+part, and runs the decks one after another on one ngspice thread each,
 because signoff already runs the corners and temperatures side by side. It
 prints every cell's figures in the order of the sweep. A cell whose deck
 fails (a non-zero exit, an ngspice error, a value that is not a number, a
@@ -983,15 +1075,18 @@ with one deck a pair, the largest pair (12,369 R and C) 14.6 s. The values
 of both forms agree to 1e-8 mV. One deck holding the mirror sweep k times
 took 1.6, 3.8, 11.6, 43.6 and 323 s for k = 1, 2, 4, 8 and 16 (ngspice
 alone, tt, -40 C), so the mirrors run one deck a cell as well. The resistor
-arrays grew from 0.31 to 19.9 s for k = 1 to 64, so at about 0.3 s to start
-an ngspice a cell one deck stays the faster until about a thousand arrays,
-and ``bench/prim/resarrays.sp`` remains one deck.
+arrays grew from 0.31 to 19.9 s for k = 1 to 64 in one deck, which stays the
+faster until about a thousand arrays at about 0.3 s to start an ngspice. The
+arrays run one deck a cell all the same, because a command, unlike a deck,
+can give signoff's netlist the temperature coefficients before it simulates.
+The spec stage of ``make signoff`` took 24 s with every bench a command
+against 22 s before (8 cores).
 
 Resistor ratio
 --------------
 
-``bench/prim/resarrays.sp`` is written by ``bench/prim/resarrays.tcl`` from
-the sweep. A separate array has 1 V across each group, from its pin 1 to its
+``tclsh bench/prim/resarrays.tcl -run`` is a signoff command like the pair
+bench, one deck an array (see "Bench time"). A separate array has 1 V across each group, from its pin 1 to its
 pin 2 at ground, and a group's resistance is 1 V over its current. A chain
 has 1 V from TOP to BOT with its taps open, and a segment's resistance is its
 share of the voltage times the chain's resistance. ``ratio_err_pct`` of group
@@ -1015,28 +1110,31 @@ Results of ``make signoff`` on Magic's rc extraction, in %, from
 ================================================ ========= ========= ========= ========= ========= =========
 cell and group                                   tt -40    tt 125    ss_hi -40 ss_hi 125 ff_lo -40 ff_lo 125
 ================================================ ========= ========= ========= ========= ========= =========
-resarray_w1p41_l7p5_a8b8 B                       0.0001    0.0001    0.0001    0.0001    0.0002    0.0002
-resarray_w0p69_l3p5_a1b4 B                       0.0092    0.0086    0.0083    0.0077    0.0106    0.0099
-resarray_w1p41_l6p26_a8b4c2d1e1_chain_half B     0.0352    0.0329    0.0313    0.0292    0.0406    0.0380
-resarray_w1p41_l6p26_a8b4c2d1e1_chain_half C     0.1018    0.0951    0.0905    0.0845    0.1176    0.1099
-resarray_w1p41_l6p26_a8b4c2d1e1_chain_half D     0.0781    0.0729    0.0694    0.0648    0.0902    0.0843
-resarray_w1p41_l6p26_a8b4c2d1e1_chain_half E     0.0310    0.0290    0.0275    0.0257    0.0358    0.0335
-resarray_w5p73_l10_a1b2 B                        0.0010    0.0009    0.0008    0.0008    0.0011    0.0010
-resarray_w2p85_l5_a4b4_rows2 B                   0.0236    0.0219    0.0209    0.0194    0.0274    0.0255
-resarray_w5p73_l2p81_a2b1c8d1_half B             0.0030    0.0028    0.0026    0.0025    0.0034    0.0033
-resarray_w5p73_l2p81_a2b1c8d1_half C             -0.0016   -0.0015   -0.0014   -0.0013   -0.0018   -0.0017
-resarray_w5p73_l2p81_a2b1c8d1_half D             0.0132    0.0125    0.0117    0.0111    0.0152    0.0145
-resarray_w2p85_l17p17_a8b6c3d8e8_chain_half B    0.0142    0.0131    0.0126    0.0116    0.0166    0.0153
-resarray_w2p85_l17p17_a8b6c3d8e8_chain_half C    0.0027    0.0025    0.0024    0.0022    0.0032    0.0030
-resarray_w2p85_l17p17_a8b6c3d8e8_chain_half D    0.0063    0.0058    0.0056    0.0052    0.0074    0.0068
-resarray_w2p85_l17p17_a8b6c3d8e8_chain_half E    0.0087    0.0080    0.0077    0.0071    0.0101    0.0094
+resarray_w1p41_l7p5_a8b8 B                       0.0001    0.0002    0.0001    0.0002    0.0002    0.0002
+resarray_w0p69_l3p5_a1b4 B                       0.0091    0.0115    0.0081    0.0103    0.0104    0.0132
+resarray_w1p41_l6p26_a8b4c2d1e1_chain_half B     0.0067    0.0085    0.0059    0.0075    0.0077    0.0098
+resarray_w1p41_l6p26_a8b4c2d1e1_chain_half C     -0.0334   -0.0423   -0.0297   -0.0376   -0.0386   -0.0489
+resarray_w1p41_l6p26_a8b4c2d1e1_chain_half D     -0.0794   -0.1007   -0.0705   -0.0895   -0.0917   -0.1163
+resarray_w1p41_l6p26_a8b4c2d1e1_chain_half E     -0.0393   -0.0499   -0.0349   -0.0443   -0.0454   -0.0576
+resarray_w5p73_l10_a1b2 B                        0.0009    0.0012    0.0008    0.0010    0.0011    0.0014
+resarray_w2p85_l5_a4b4_rows2 B                   0.0232    0.0292    0.0205    0.0259    0.0269    0.0340
+resarray_w5p73_l2p81_a2b1c8d1_half B             0.0029    0.0037    0.0026    0.0033    0.0034    0.0043
+resarray_w5p73_l2p81_a2b1c8d1_half C             -0.0015   -0.0020   -0.0014   -0.0018   -0.0018   -0.0023
+resarray_w5p73_l2p81_a2b1c8d1_half D             0.0130    0.0166    0.0115    0.0148    0.0150    0.0191
+resarray_w2p85_l17p17_a8b6c3d8e8_chain_half B    0.0140    0.0176    0.0123    0.0155    0.0163    0.0204
+resarray_w2p85_l17p17_a8b6c3d8e8_chain_half C    0.0027    0.0034    0.0024    0.0030    0.0031    0.0039
+resarray_w2p85_l17p17_a8b6c3d8e8_chain_half D    0.0062    0.0078    0.0055    0.0069    0.0072    0.0091
+resarray_w2p85_l17p17_a8b6c3d8e8_chain_half E    0.0085    0.0107    0.0075    0.0095    0.0099    0.0125
 ================================================ ========= ========= ========= ========= ========= =========
 
-The string's C segment, two units whose four halves are spread over the row,
-is the largest at 0.118 %, at ff_lo where the units are lowest. Its columns,
-not its links, set it (see the wiring above). The errors scale with the
-wiring over the unit resistance and so are largest at ff_lo, -40 C. The
-low-ohm array of 305 ohm a unit stays within 0.016 %.
+The string's D segment, one unit whose two halves lie near the row's ends,
+is the largest at -0.116 %, at ff_lo, 125 C. The errors scale with the
+wiring over the unit resistance, so they are largest at ff_lo, where the
+units are lowest, and at 125 C, where the wiring has grown by a third and
+the units by 3 to 6 %. The low-ohm array of 305 ohm a unit stays within
+0.020 %. Before the coefficients, the string was the plain layout and read
+at most 0.1176 % (C, ff_lo, -40 C), and 0.1466 % at ff_lo, 125 C with them
+(see "Wiring over temperature").
 
 A throw-away draw of 40 sets that the generator takes (seed 20261225 over
 the four widths, l of 0.51 to 21 um, two to four groups of 1 to 8 units,
@@ -1055,16 +1153,17 @@ narrows it by that) and the body's temperature terms (0.514e-3/K and
 ================================================ ========= ========= ========= ========= ========= =========
 cell, ohm a unit, extracted / hand               tt -40    tt 125    ss_hi -40 ss_hi 125 ff_lo -40 ff_lo 125
 ================================================ ========= ========= ========= ========= ========= =========
-resarray_w1p41_l7p5_a8b8                         1966/1954 2127/2115 2217/2205 2398/2386 1696/1684 1834/1822
-resarray_w0p69_l3p5_a1b4                         2148/2124 2307/2283 2400/2376 2578/2554 1872/1848 2009/1985
-resarray_w1p41_l6p26_a8b4c2d1e1_chain_half       1977/1953 2117/2093 2225/2201 2383/2359 1712/1688 1832/1808
-resarray_w5p73_l10_a1b2                          629/623   681/675   713/707   773/766   540/533   584/578
-resarray_w2p85_l5_a4b4_rows2                     703/696   757/749   795/787   856/848   606/598   652/644
+resarray_w1p41_l7p5_a8b8                         1966/1954 2131/2115 2217/2205 2402/2386 1695/1684 1838/1822
+resarray_w0p69_l3p5_a1b4                         2147/2124 2315/2283 2399/2376 2586/2554 1871/1848 2018/1985
+resarray_w1p41_l6p26_a8b4c2d1e1_chain_half       1978/1953 2127/2093 2226/2201 2393/2359 1713/1688 1842/1808
+resarray_w5p73_l10_a1b2                          629/623   684/675   713/707   775/766   539/533   586/578
+resarray_w2p85_l5_a4b4_rows2                     703/696   760/749   795/787   859/848   605/598   654/644
 ================================================ ========= ========= ========= ========= ========= =========
 
-The extraction reads 6 to 24 ohm a unit above the model at every corner,
-which is the wiring that the reference netlist does not hold (heads, vias,
-columns and links, see the wiring tables above).
+The extraction reads 6 to 34 ohm a unit above the model, which is the
+wiring that the reference netlist does not hold (heads, vias, columns and
+links, see the wiring tables above), most at 125 C, where it carries the
+coefficients of "Wiring over temperature".
 
 ``tests/faults/long_string_unit.patch`` draws the first unit of the first
 group of every chain (both halves of one unit of the string's 8-unit segment)
@@ -1074,7 +1173,7 @@ clean. Group 1 is the lengthened segment, so every other segment reads low.
 By hand the unit adds 2 x 325 x 2.97 / 1.409 = 1370 ohm to about 16.2 kohm,
 so the others read 100 (1 / 1.085 - 1) = -7.8 %. The row read, in the same run
 (``build/signoff/primitives/faults/long_string_unit/run/spec/resarrays/``),
--7.58 to -7.89 % on every other segment at every corner and temperature, and
+-7.68 to -7.97 % on every other segment at every corner and temperature, and
 left the arrays without a chain as they were. The patch lengthens the 2.85 um
 chain's first unit as well, 2 x 325 x 8.425 / 2.849 = 1922 ohm on about
 17.6 kohm by hand, -9.8 %, and its other segments read -9.51 to -9.66 %. The issue's +12.5 % is the
@@ -1089,8 +1188,8 @@ the layout``), so a unit drawn long by itself cannot reach the ratio row.
 Capacitor ratio
 ---------------
 
-``bench/prim/caparrays.sp`` is written by ``bench/prim/caparrays.tcl`` from
-the sweep. Every array has its shared plate BOT driven by 1 V ac at 1 MHz and
+``tclsh bench/prim/caparrays.tcl -run`` is a signoff command like the pair
+bench, one deck an array. Every array has its shared plate BOT driven by 1 V ac at 1 MHz and
 each group's own plate held at 0 V by a source, so each group sees only the
 capacitance between its net and BOT. A group's capacitance is the imaginary
 part of its source's current over 2 pi f, ``ratio_err_pct`` of group k is
@@ -1118,19 +1217,20 @@ Results of ``make signoff`` on Magic's rc extraction, in %, from
 ================================ ========= ========= ========= ========= ========= =========
 cell and group                   tt -40    tt 125    ss_hi -40 ss_hi 125 ff_lo -40 ff_lo 125
 ================================ ========= ========= ========= ========= ========= =========
-caparray_w1_l1_a2b2 B            0.0000    0.0000    0.0000    0.0000    0.0000    0.0000
-caparray_w10_l10_a4b4 B          0.0000    0.0000    0.0000    0.0000    0.0000    0.0000
+caparray_w1_l1_a2b2 B            -0.0000   -0.0000   -0.0000   -0.0000   -0.0000   -0.0000
+caparray_w10_l10_a4b4 B          -0.0000   -0.0000   -0.0000   -0.0000   -0.0000   -0.0000
 caparray_w4_l4_a1b2c4d8_half B   0.0000    0.0000    0.0000    0.0000    0.0000    0.0000
-caparray_w4_l4_a1b2c4d8_half C   0.0000    0.0000    0.0000    0.0000    0.0000    0.0000
+caparray_w4_l4_a1b2c4d8_half C   -0.0000   -0.0000   -0.0000   -0.0000   -0.0000   -0.0000
 caparray_w4_l4_a1b2c4d8_half D   -0.0111   -0.0111   -0.0094   -0.0094   -0.0132   -0.0132
-caparray_w6_l6_a8b8 B            0.0000    0.0000    0.0000    0.0000    0.0000    0.0000
+caparray_w6_l6_a8b8 B            -0.0000   -0.0000   -0.0000   -0.0000   -0.0000   -0.0000
 caparray_w3_l7_a1b3_half B       -0.0327   -0.0327   -0.0279   -0.0279   -0.0386   -0.0386
 caparray_w5_l5_a2b3c2_half_d2 B  -0.0208   -0.0208   -0.0178   -0.0178   -0.0245   -0.0245
-caparray_w5_l5_a2b3c2_half_d2 C  0.0000    0.0000    0.0000    0.0000    0.0000    0.0000
+caparray_w5_l5_a2b3c2_half_d2 C  -0.0000   -0.0000   -0.0000   -0.0000   -0.0000   -0.0000
 ================================ ========= ========= ========= ========= ========= =========
 
-The model has no temperature term and the wiring none either, so both
-temperatures read alike. The errors follow the wiring over the plates, which
+The capacitor model has no temperature term, and the wiring resistance,
+which now has one, changes nothing at 1 MHz, so both temperatures read alike
+to the fourth decimal. The errors follow the wiring over the plates, which
 is largest at ff_lo, where the area capacitance is lowest. In the binary
 array D holds the four corner plates and reads 0.013 % low. In
 ``caparray_w5_l5_a2b3c2_half_d2`` the four corners are B's, 4 of its 12
@@ -1174,3 +1274,118 @@ wider plate's own wiring, which adds to it. Four arrays read three times the
 simulates the row alone. The patched arrays drawn in a copy of the project
 passed ``signoff run --only drc,lvs`` on all six cells (a throw-away run), so
 LVS does not see the fault.
+
+Pin capacitance of the capacitor arrays
+---------------------------------------
+
+Each pin's capacitance to VSUB and the wiring capacitance between it and the
+other pins, in fF, summed over the pieces of its net in signoff's rc
+extraction (``tclsh tools/pin_caps.tcl`` on
+``build/signoff/primitives/netlists/CELL.spice`` of ``make signoff`` on this
+tree). The plates themselves are not in the second column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pin
+     - to VSUB
+     - wiring to the other pins
+   * - ``caparray_w1_l1_a2b2``
+     - A
+     - 10.83
+     - 1.00
+   * -
+     - B
+     - 12.57
+     - 1.00
+   * -
+     - BOT
+     - 2.40
+     - 0.79
+   * - ``caparray_w10_l10_a4b4``
+     - A
+     - 50.49
+     - 32.28
+   * -
+     - B
+     - 46.81
+     - 32.28
+   * -
+     - BOT
+     - 25.84
+     - 60.12
+   * - ``caparray_w4_l4_a1b2c4d8_half``
+     - A
+     - 22.91
+     - 3.88
+   * -
+     - B
+     - 47.75
+     - 7.22
+   * -
+     - C
+     - 61.64
+     - 13.27
+   * -
+     - D
+     - 70.45
+     - 23.55
+   * -
+     - BOT
+     - 23.15
+     - 27.39
+   * - ``caparray_w6_l6_a8b8``
+     - A
+     - 55.21
+     - 23.92
+   * -
+     - B
+     - 51.40
+     - 23.92
+   * -
+     - BOT
+     - 24.43
+     - 40.54
+   * - ``caparray_w3_l7_a1b3_half``
+     - A
+     - 15.74
+     - 2.88
+   * -
+     - B
+     - 28.19
+     - 6.52
+   * -
+     - BOT
+     - 7.38
+     - 7.33
+   * - ``caparray_w5_l5_a2b3c2_half_d2``
+     - A
+     - 37.71
+     - 7.30
+   * -
+     - B
+     - 52.55
+     - 9.31
+   * -
+     - C
+     - 36.58
+     - 7.36
+   * -
+     - BOT
+     - 15.99
+     - 17.53
+
+Each group's pin carries its bridges, which cross the VSUB frame, and its bar
+and riser beside the VSUB shields, so it has two to four times the
+capacitance of BOT to the substrate, the reverse of the usual MiM rule that
+the bottom plate carries the larger parasitic. BOT is therefore the pin to
+put on the high-impedance node. In the Miller-size array
+``caparray_w6_l6_a8b8``, with A and B joined to one plate, BOT puts 24.4 fF on
+its node and the joined groups 106.6 fF on theirs. The one exception is the
+binary array, where the group of one unit, A, has 22.9 fF against 23.2 fF of
+BOT. ``tests/bench.test`` (``caparray-pin-caps``) checks that BOT is the
+least of the 1 um and 10 um arrays' pins, and ``tests/wiring.test`` checks
+the tool on a hand-written netlist and refuses a garbled capacitor, a
+missing netlist, a netlist of two cells, one without VSUB and one without
+capacitors.

@@ -20,12 +20,14 @@ every finger, and so are the mirrors. The bench ``bench/prim/pairs.tcl -run`` gi
 with a 1 mV source in series with one gate and -1 mV with the source in series
 with the other. ``bench/prim/mirrors.tcl -run`` gives ``mirror_ratio_err``, and its
 self-test must read exactly 100 / n2 % with one more finger in the first
-output and 100 (n1 / (n1 + 1) - 1) % with one more in the reference. ``bench/prim/resarrays.sp``
+output and 100 (n1 / (n1 + 1) - 1) % with one more in the reference. ``bench/prim/resarrays.tcl -run``
 gives ``res_ratio_err``, and its self-test must read the hand value, from the
 kit's sheet and head resistance, with one unit of the last group and then of
-group 1 twice as long. ``bench/prim/caparrays.sp`` gives ``cap_ratio_err``,
+group 1 twice as long. ``bench/prim/caparrays.tcl -run`` gives ``cap_ratio_err``,
 and its self-test must read the hand value of the kit's area model with one
 unit of the last group and then of group 1 at 1.02 times its width.
+Every bench gives the wiring resistors of its netlist the kit's interconnect
+temperature coefficients before simulating (``extract/tc.tcl``, G10 below).
 ``.ci/run`` prints the minutes of each stage. Steps 2 and 3,
 the mismatch constants of the two MOS types and of ``res_high_po`` with the
 sizing procs, are in ``mismatch/`` with ``doc/mismatch.rst``. The PGA and the
@@ -120,7 +122,8 @@ Findings
        series half-units with ``-half 1``, and the string cell
        ``resarray_w1p41_l6p26_a8b4c2d1e1_chain_half`` holds 16, 8, 4, 2 and 2
        halves about its middle (``tests/resarray.test``,
-       ``centres-sweep``), where ``res_ratio_err`` reads at most 0.118 %.
+       ``centres-sweep``), where ``res_ratio_err`` reads at most 0.116 %
+       (0.118 % before G10).
        In step 8 the checker runs on the 1:3 mirror and the string cell. In
        steps 13 and 14 the gain-step rows follow.
    * - R6
@@ -234,8 +237,8 @@ them applies to the plan as it stood.
        groups the fingers A A B B B B A A, two to an island, which leaves the
        outer source strips to A alone from four fingers a device on. On the
        first drawing the row caught it on one cell only, 13 % over the
-       limit. On the island pair it reads at most 0.0115 mV
-       (``make signoff``), so it is no longer caught, and it stays in
+       limit. On the island pair it reads at most 0.0153 mV
+       (``make signoff`` with G10's hot wiring, 0.0115 mV before), so it is no longer caught, and it stays in
        ``signoff/pending`` as ``primitives:faults:grouped_fingers``. A
        strap on one source strip, as in the case, would load an A and a B
        finger alike in this row, so no such fault is planted.
@@ -270,10 +273,10 @@ review reproduced F1 and F2 with simulations and F4 from the extraction. The run
        ``make stress`` (``extract/rc.tcl`` and ``extract/stress.tcl``),
        with ``sa`` and ``sb`` measured on the flat layout, through the
        ``extracted`` key.
-     - ``pair_offset_sys`` on the annotated netlists, at most 0.32 uV in
-       magnitude at every corner and temperature, and at most 0.073 uV for
+     - ``pair_offset_sys`` on the annotated netlists, at most 0.31 uV in
+       magnitude at every corner and temperature, and at most 0.098 uV for
        the five ``cc2d`` cells, which use the same islands in two rows. The ``[[fault]]`` ``shared_diffusion`` draws the old single diffusion
-       and must fail the row (-0.31 to -4.64 mV). ``tests/stress.test``: the
+       and must fail the row (-0.30 to -4.66 mV). ``tests/stress.test``: the
        annotation of ``pair_abba_n_w1_l0p5_f2`` equals the distances that
        follow from the rule values, every sweep pair has one {sa, sb} for
        A and B, and the annotated old row agrees with a hand-written deck
@@ -293,7 +296,7 @@ review reproduced F1 and F2 with simulations and F4 from the extraction. The run
      - ``tests/bench.test``: the search lands on its target, tail voltages
        1 mV inside each limit pass and 1 mV past it fail, and the set held
        at VDD/2 fails with the line. ``pair_offset_sys`` for the set,
-       at most 0.32 uV (ss_hi, -40 C).
+       at most 0.31 uV (ss_hi, -40 C).
    * - F3
      - medium
      - The row saw little as drawn. The planted ``grouped_fingers`` patch
@@ -488,8 +491,9 @@ present tree unless the entry names another.
      - The set and ``resarray {-width 2.85 -l 17.17 -groups {8 6 3 8 8}
        -wiring chain -half 1}`` are in the sweep. ``make signoff``: 0.015 %
        and 0.017 % at worst (was -1.35 % and 0.166 %), every array within
-       0.118 %. ``tests/resarray.test``: ``wiring-bound-below`` and
-       ``wiring-bound-at`` one grid step either side of ``-l 14.35``,
+       0.118 % (0.116 % after G10). ``tests/resarray.test``:
+       ``wiring-bound-below`` and ``wiring-bound-at`` one grid step either
+       side of ``-l 14.35``, ``-l 18.48`` since G10,
        ``wiring-bound-string``, ``wiring-low-ohm-equal``,
        ``wiring-drawn-enough``, ``tracks-rank``. ``tests/wiring.test``:
        the kit's lowest corner and the hand element against ngspice, and
@@ -662,3 +666,85 @@ its own in a copy of the project.
      - ``make signoff`` faults: +1.19 % on the binary array at tt, and four
        arrays at three times the limit or more (``doc/design.rst``,
        "Capacitor ratio").
+
+Review of the capacitor array, the wiring repair and the command benches
+--------------------------------------------------------------------------
+
+G9 to G11 were raised by a review of the capacitor array, the resistor
+wiring and the command benches, with runs of its own, after step 7 landed.
+P7 was raised against the plan of their repair, before it was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - G9
+     - medium
+     - The key of a MOS cell's extraction hashed its GDS, its reference
+       netlist and ``extract/*.tcl``, but not the kit's Magic files,
+       ``PDK_ROOT`` or Magic's version. With metal1 and metal2 at 160 mohm
+       a square in a copy of the kit, ``changed.tcl`` listed nothing while a
+       new extraction gave other values, and ``build/stress.txt`` depended
+       only on the cells and the scripts.
+     - Fixed. The key also holds the resolved ``PDK_ROOT``, the md5 of
+       ``sky130A.tech``, ``sky130A.magicrc`` and ``sky130A.tcl``, Magic's
+       version and ``gen/draw.tcl``, the one generator file that the
+       extraction now sources (it sourced every generator before, which
+       would have extracted every MOS cell again in each fault run).
+       ``changed.tcl`` runs at every ``make stress``, and ``make cells``
+       draws again when ``build/tools.txt`` (the kit and Magic part)
+       changes.
+     - ``tests/stress.test``: ``stress-tools-tech`` (the copy with metal1
+       at 160), ``stress-tools-resolved``, ``stress-tools-version``,
+       ``stress-tools-installed`` and ``stress-tools-missing`` (one line
+       from the key and from ``changed.tcl``).
+   * - G10
+     - medium
+     - Magic writes every wiring resistor at one value, so every row at
+       -40 C and 125 C had its wiring at 27 C, while the kit's metals grow
+       by about a third at 125 C. With the kit's coefficients the string's
+       C segment read 0.147 % at ff_lo, 125 C against the 0.118 % signed
+       off at ff_lo, -40 C, and the wiring bound and the design note named
+       -40 C as the worst point.
+     - Fixed. Every bench is a signoff command that gives each wiring
+       resistor of signoff's netlist one ``tc1`` and ``tc2`` about 27 C
+       (``extract/tc.tcl``), the pair through the highest layer of the kit
+       at each end: 0.982 of the 27 C value at -40 C (licon on p
+       diffusion) and 1.340 at 125 C (metal5). No row needs an own check.
+       The wiring bound of ``gen/reswiring.tcl`` judges both ends (the hot
+       end binds, 0.665 of the unit against 0.829 before), which redraws
+       the string. The amplifier's benches will use the same command
+       procedure.
+     - ``tests/tc.test``: the hand netlist at -40, 27 and 125 C, the kit
+       resistor untouched, garbled and missing inputs.
+       ``tests/bench.test``: ``command-tc-*``. ``tests/resarray.test``:
+       ``wiring-bound-*``; ``tests/wiring.test``: ``wiring-lowest-hot``,
+       ``wiring-growth-kit``. ``make signoff`` before and after, in
+       ``doc/design.rst`` ("Wiring over temperature" and the row tables).
+   * - G11
+     - low
+     - Each group's pin of a capacitor array carries two to four times the
+       substrate capacitance of BOT (55.2 and 51.4 fF against 24.4 fF in
+       the Miller-size array), and the design note gave no pin capacitance.
+     - Fixed. A table of every pin's capacitance to VSUB and to the other
+       pins for the six arrays, and the rule that BOT goes to the
+       high-impedance node, in ``doc/design.rst``. The amplifier's Miller
+       capacitor is to follow it.
+     - ``tools/pin_caps.tcl`` and its tests in ``tests/wiring.test``
+       (``pin-caps-*``); ``tests/bench.test``: ``caparray-pin-caps``.
+   * - P7
+     - high
+     - A ``temper`` expression in each wiring resistor's value gives every
+       layer its own curve, but ngspice evaluates it at every time point:
+       a review ladder of 20,000 resistors took 250 s against 8.8 s.
+     - Plain ``tc1`` and ``tc2`` numbers on every resistor line.
+     - ``tests/tc.test``: ``tc-plain-values`` (no ``temper`` and no
+       braces in the annotated text). ``tclsh tools/tc_cost.tcl`` on the
+       largest pair's stress netlist: 2.91 s annotated against 2.89 s
+       plain, 17.35 s with ``temper`` (``doc/design.rst``, "Wiring over
+       temperature").

@@ -9,11 +9,15 @@ if {[info exists ::env(OSHMATCH_BUILD)]} {
     set build [file normalize $::env(OSHMATCH_BUILD)]
 }
 
+if {[catch {stress::tools_key} tools]} {
+    puts stderr $tools
+    exit 2
+}
 foreach cell $argv {
     set kept [file join $build stress $cell.key]
     if {[catch {
         set key [stress::input_key [file join $build gds $cell.gds] \
-            [file join $build spice $cell.spice] [stress::sources]]
+            [file join $build spice $cell.spice] [stress::sources] $tools]
     } message]} {
         # the extraction itself will name what it cannot read
         puts stderr $message

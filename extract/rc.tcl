@@ -17,6 +17,11 @@ if {![llength $cells]} {
     exit 2
 }
 
+if {[catch {stress::tools_key} tools]} {
+    puts $tools
+    exit 2
+}
+
 crashbackups stop
 drc off
 set failed 0
@@ -28,7 +33,7 @@ foreach cell $cells {
     set gds [file join $build gds $cell.gds]
     set reference [file join $build spice $cell.spice]
     if {[catch {
-        set key [stress::input_key $gds $reference [stress::sources]]
+        set key [stress::input_key $gds $reference [stress::sources] $tools]
         cd $work
         gds read $gds
         if {[cellname list exists $cell] eq "0"} {

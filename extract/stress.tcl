@@ -1,7 +1,8 @@
 # sa and sb of every MOS finger, measured on the flat layout, added to
 # Magic's rc netlist. Pure Tcl: magic sources it in extract/rc.tcl, and the
-# tests run it in tclsh.
-source [file join [file dirname [file dirname [file normalize [info script]]]] gen load.tcl]
+# tests run it in tclsh. Of the generators it needs only the number
+# helpers, so a change to a generator reaches the key through the layout.
+source [file join [file dirname [file dirname [file normalize [info script]]]] gen draw.tcl]
 
 namespace eval stress {
     # gate layer of each model, and the layers that make up its diffusion
@@ -16,12 +17,9 @@ proc stress::fail {message} {
 }
 
 proc stress::read_text {path what} {
-    if {![file readable $path]} {
-        fail "cannot read the $what $path"
+    if {[catch {oshmatch::read_text $path $what} text]} {
+        fail $text
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
     return $text
 }
 
@@ -375,21 +373,55 @@ proc stress::gds_undated {path} {
 }
 
 # md5 of what a cell's extraction reads: its layout without dates, its
-# reference netlist and the extraction scripts
-proc stress::input_key {gds netlist sources} {
+# reference netlist, the scripts, and the kit and magic (tools_key)
+proc stress::input_key {gds netlist sources {tools ""}} {
     package require md5
     set text "gds [md5::md5 -hex [gds_undated $gds]]\n"
     foreach path [list $netlist {*}$sources] {
         append text "[file tail $path] [md5::md5 -hex [read_text $path input]]\n"
     }
+    append text $tools
     return [md5::md5 -hex $text]
+}
+
+# the kit's folder with every symbolic link resolved, the magic files that
+# the rcfile loads, and magic's version
+proc stress::tools_key {{pdk_root ""} {version ""}} {
+    package require md5
+    if {$pdk_root eq ""} {
+        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+            fail "PDK_ROOT is not set"
+        }
+        set pdk_root $::env(PDK_ROOT)
+    }
+    if {$version eq ""} {
+        set version [magic_version]
+    }
+    set resolved [file dirname [file normalize [file join $pdk_root sky130A]]]
+    set text "pdk_root $resolved\nmagic $version\n"
+    foreach name {sky130A.tech sky130A.magicrc sky130A.tcl} {
+        set path [file join $resolved sky130A libs.tech magic $name]
+        append text "$name [md5::md5 -hex [read_text $path "kit's magic file"]]\n"
+    }
+    return $text
+}
+
+proc stress::magic_version {} {
+    if {[auto_execok magic] eq ""} {
+        fail "magic is not on PATH"
+    }
+    if {[catch {exec magic --version 2>@1} version] || ![regexp {^\d+\.\d+\.\d+$} [string trim $version]]} {
+        fail "magic --version gave no version: [string trim $version]"
+    }
+    return [string trim $version]
 }
 
 namespace eval stress {
     variable folder [file dirname [file normalize [info script]]]
 }
 
+# the extraction scripts and the generator file they source
 proc stress::sources {} {
     variable folder
-    return [lsort [glob -directory $folder *.tcl]]
+    return [concat [lsort [glob -directory $folder *.tcl]] [list [file join [file dirname $folder] gen draw.tcl]]]
 }

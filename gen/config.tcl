@@ -21,7 +21,9 @@ schematic = \"build/spice/{cell}.spice\"
 parasitics = \"rc\"
 $stressed
 # one ngspice run a cell, because the time of one deck of many pairs or
-# mirrors grew with about the 1.7th to 2nd power of its element count
+# mirrors grew with about the 1.7th to 2nd power of its element count. every
+# bench is a command, so that it can give the wiring of signoff's netlist
+# the kit's temperature coefficients (extract/tc.tcl) before simulating
 \[\[bench\]\]
 name = \"pairs\"
 command = \"tclsh bench/prim/pairs.tcl -run\"
@@ -34,11 +36,13 @@ cell = [quoted [oshmatch::sweep_cells mirror]]
 
 \[\[bench\]\]
 name = \"resarrays\"
-deck = \"bench/prim/resarrays.sp\"
+command = \"tclsh bench/prim/resarrays.tcl -run\"
+cell = [quoted [oshmatch::sweep_cells resarray]]
 
 \[\[bench\]\]
 name = \"caparrays\"
-deck = \"bench/prim/caparrays.sp\"
+command = \"tclsh bench/prim/caparrays.tcl -run\"
+cell = [quoted [oshmatch::sweep_cells caparray]]
 
 # fingers grouped instead of interleaved: seen only through wiring resistance
 \[\[fault\]\]

@@ -97,6 +97,17 @@ proc oshmatch::cell_write {name} {
     magic::gds write [file join $build gds $name.gds]
 }
 
+# a file's text; the error names what the file is
+proc oshmatch::read_text {path what} {
+    if {![file readable $path]} {
+        error "cannot read the $what $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc oshmatch::write_text {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]

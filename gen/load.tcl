@@ -1,5 +1,5 @@
 # sources the generators in order; works in tclsh (no drawing) and in magic
 set here [file dirname [file normalize [info script]]]
-foreach part {rules draw device guard pair mirror resarray caparray netlist sweep} {
+foreach part {rules draw device guard pair mirror resarray reswiring caparray netlist sweep} {
     source [file join $here $part.tcl]
 }

@@ -23,6 +23,7 @@ set suites [list \
     stress.test [list [info nameofexecutable] tests/stress.test] \
     nets.test [list [info nameofexecutable] tests/nets.test] \
     bench.test [list [info nameofexecutable] tests/bench.test] \
+    tc.test [list [info nameofexecutable] tests/tc.test] \
     size.test [list [info nameofexecutable] tests/size.test] \
     wiring.test [list [info nameofexecutable] tests/wiring.test] \
     draw.test [list $magic -dnull -noconsole -rcfile $rcfile tests/draw.tcl]]

@@ -443,28 +443,25 @@ test mirror-long-unit {a pfet finger of 0.42 um at 5 uA, ss, -40 C: L 5 um stays
     }
 } -result {2.92 3.49}
 
-# the resistor deck on the reference netlists at tt: no error, and the unit
-# resistance of the kit's model by hand
-proc resarray_deck {{skip ""}} {
-    set channel [open bench/prim/resarrays.sp]
-    set text [read $channel]
-    close $channel
-    set models ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n.temp 30\n"
-    foreach name [oshmatch::sweep_cells resarray] {
+# the resistor command on the reference netlists at tt: no error, and the
+# unit resistance of the kit's model by hand
+set resarrays [oshmatch::sweep_cells resarray]
+
+proc array_netlist {names folders {skip ""}} {
+    set text ""
+    foreach name $names {
         if {$name ne $skip} {
-            append models ".include \"[file normalize build/spice/$name.spice]\"\n"
+            set folder [expr {[dict exists $folders $name] ? [dict get $folders $name] : "build/spice"}]
+            append text [contents [file join $folder $name.spice]]
         }
     }
-    regsub {\n} $text "\n$models" text
     return $text
 }
 
-set runs {}
-dict set runs arrays [start arrays [resarray_deck]]
-dict set runs arrays_missing [start arrays_missing [resarray_deck [lindex [oshmatch::sweep_cells resarray] 0]]]
-dict for {name channel} $runs {
-    dict set runs $name [finish $channel]
-}
+set runs [run_all [dict create \
+    arrays [command arrays bench/prim/resarrays.tcl {} [header 3.3 tt 30] [array_netlist $resarrays {}]] \
+    arrays_missing [command arrays_missing bench/prim/resarrays.tcl {} [header 3.3 tt 30] \
+        [array_netlist $resarrays {} [lindex $resarrays 0]]]]]
 
 test resarray-deck-reference {on reference netlists every group reads 0 and a unit the hand value at 30 C} -body {
     lassign [dict get $runs arrays] status log
@@ -484,10 +481,11 @@ test resarray-deck-reference {on reference netlists every group reads 0 and a un
     list $status $off $units
 } -result {0 {} {}}
 
-test resarray-missing-netlist {an array with no netlist fails the deck} -body {
+test resarray-missing-netlist {an array with no netlist is named, and the other arrays are measured} -body {
     lassign [dict get $runs arrays_missing] status log
-    list $status [llength [values $log ratio_err_pct]]
-} -result {1 0}
+    list $status [llength [values $log unit_ohm]] [naming $log [lindex $resarrays 0]]
+} -match glob -result [list 1 [expr {[llength $resarrays] - 1}] \
+    [list "deck failed: [lindex $resarrays 0]: no subcircuit [lindex $resarrays 0] in *"]]
 
 test resarray-selftest-no-length {a resistor line without l= is refused} -body {
     set bare [file join $folder bare_res]
@@ -505,21 +503,11 @@ test resarray-selftest-no-length {a resistor line without l= is refused} -body {
         [string match "no l= in *" $message] [file exists [file join $folder bare_res.sp]]
 } -result {1 1 0}
 
-# the capacitor deck on the reference netlists at tt: every group reads 0,
-# and one unit reads the kit's area model by hand. Then one cell through
+# the capacitor command on the reference netlists at tt: every group reads
+# 0, and one unit reads the kit's area model by hand. Then two cells through
 # signoff's extraction: a unit of group 1 reads the model plus the wiring
 # between group 1 and the shared plate, summed from the netlist
-proc caparray_deck {folder {skip ""}} {
-    set text [contents bench/prim/caparrays.sp]
-    set models ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
-    foreach name [oshmatch::sweep_cells caparray] {
-        if {$name ne $skip} {
-            append models ".include \"[file normalize [file join $folder $name.spice]]\"\n"
-        }
-    }
-    regsub {\n} $text "\n$models" text
-    return $text
-}
+set caparrays [oshmatch::sweep_cells caparray]
 
 proc cap_sets {} {
     return [lmap {kind arguments} $::oshmatch::sweep {if {$kind ne "caparray"} continue; set arguments}]
@@ -534,22 +522,22 @@ proc cap_hand_ff {o} {
 set extracted [file normalize build/extracted]
 set cap_cells {caparray_w1_l1_a2b2 caparray_w10_l10_a4b4}
 set cap_extract [catch {exec signoff extract signoff/primitives.toml {*}$cap_cells 2>@1} cap_extract_log]
-set runs {}
-dict set runs caps [start caps [caparray_deck build/spice]]
-dict set runs caps_missing [start caps_missing [caparray_deck build/spice [lindex [oshmatch::sweep_cells caparray] 0]]]
+set commands [dict create \
+    caps [command caps bench/prim/caparrays.tcl {} [header] [array_netlist $caparrays {}]] \
+    caps_missing [command caps_missing bench/prim/caparrays.tcl {} [header] \
+        [array_netlist $caparrays {} [lindex $caparrays 0]]]]
 if {!$cap_extract} {
-    set deck [contents bench/prim/caparrays.sp]
-    set models ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
-    foreach name [oshmatch::sweep_cells caparray] {
-        set source [expr {$name in $cap_cells ? $extracted : [file normalize build/spice]}]
-        append models ".include \"[file join $source $name.spice]\"\n"
+    set folders [dict create]
+    foreach name $cap_cells {
+        dict set folders $name $extracted
     }
-    regsub {\n} $deck "\n$models" deck
-    dict set runs caps_extracted [start caps_extracted $deck]
+    dict set commands caps_extracted [command caps_extracted bench/prim/caparrays.tcl {} [header] \
+        [array_netlist $caparrays $folders]]
 }
-dict for {name channel} $runs {
-    dict set runs $name [finish $channel]
-}
+set garbled [array_netlist $caparrays {}]
+regsub -line "^(\\.subckt [lindex $caparrays 0] .*)$" $garbled "\\1\nRbad A A.n1 lots" garbled
+dict set commands caps_garbled [command caps_garbled bench/prim/caparrays.tcl {} [header] $garbled]
+set runs [run_all $commands]
 
 test caparray-deck-reference {on reference netlists every group reads 0 and a unit the model by hand within 0.5 %} -body {
     lassign [dict get $runs caps] status log
@@ -586,10 +574,45 @@ test caparray-deck-extracted {extracted: a unit of group 1 reads the model plus 
     list $status $wrong
 } -result {0 {}}
 
-test caparray-missing-netlist {an array with no netlist fails the deck} -body {
+test command-tc-extracted {the netlist that a cell's deck reads has the kit's coefficients on every wiring resistor} -body {
+    if {$cap_extract} {
+        error "signoff extract failed: $cap_extract_log"
+    }
+    lassign [tc::kit_bound] tc1 tc2
+    set wanted "tc1=[format %.6g $tc1] tc2=[format %.6g $tc2]"
+    lmap name $cap_cells {
+        set source [regexp -all -inline -line {^R\S* .*$} [contents [file join $extracted $name.spice]]]
+        set read [regexp -all -inline -line {^R\S* .*$} [contents [file join $folder caps_extracted $name.spice]]]
+        list [expr {[llength $source] > 0}] [expr {$read eq [lmap line $source {string cat $line " " $wanted}]}]
+    }
+} -result {{1 1} {1 1}}
+
+test command-tc-garbled {a wiring resistor without a number names its cell, and the other arrays are measured} -body {
+    lassign [dict get $runs caps_garbled] status log
+    list $status [llength [values $log unit_ff]] [naming $log [lindex $caparrays 0]]
+} -match glob -result [list 1 [expr {[llength $caparrays] - 1}] \
+    [list "deck failed: [lindex $caparrays 0]: tc: *cells.spice:*: garbled resistor value in 'Rbad A A.n1 lots'"]]
+
+test caparray-pin-caps {on the drawn arrays BOT has the least capacitance to VSUB of every pin} -body {
+    if {$cap_extract} {
+        error "signoff extract failed: $cap_extract_log"
+    }
+    lmap name $cap_cells {
+        set output [exec tclsh tools/pin_caps.tcl [file join $extracted $name.spice]]
+        set cells [lmap line [split $output \n] {
+            if {![regexp {^\s+(?:\* )?-\s*(\S*)$} $line - value]} continue
+            set value
+        }]
+        set pins [lmap {- pin vsub -} $cells {list $pin $vsub}]
+        lindex [lsort -real -index 1 $pins] 0 0
+    }
+} -result {BOT BOT}
+
+test caparray-missing-netlist {an array with no netlist is named, and the other arrays are measured} -body {
     lassign [dict get $runs caps_missing] status log
-    list $status [llength [values $log ratio_err_pct]]
-} -result {1 0}
+    list $status [llength [values $log unit_ff]] [naming $log [lindex $caparrays 0]]
+} -match glob -result [list 1 [expr {[llength $caparrays] - 1}] \
+    [list "deck failed: [lindex $caparrays 0]: no subcircuit [lindex $caparrays 0] in *"]]
 
 test caparray-selftest-no-width {a capacitor line without w= is refused} -body {
     set bare [file join $folder bare_cap]

@@ -254,7 +254,7 @@ test wiring-drawn-enough {every set draws a layout whose spread is below the goa
         set o [options {*}$arguments]
         set layout [oshmatch::resarray_layout $o]
         set low [oshmatch::res_unit_low $o]
-        set enough [expr {min($::oshmatch::res_wiring_bound * $low, max($::oshmatch::res_wiring_goal * $low,
+        set enough [expr {min($::oshmatch::res_wiring_bound * [oshmatch::res_unit_bound $o], max($::oshmatch::res_wiring_goal * $low,
             [dict get $layout least] + $::oshmatch::res_wiring_slack * $low))}]
         if {[dict get $layout spread] > $enough + 1e-9 || abs([spread $arguments] - [dict get $layout spread]) > 1e-9} {
             lappend wrong $arguments
@@ -264,14 +264,33 @@ test wiring-drawn-enough {every set draws a layout whose spread is below the goa
 } -result {}
 
 # a 32:1:2:1 chain of 1.41 um half-units is 4.81 ohm a unit apart at best,
-# which is 0.15 % of a unit at -l 14.35 and the lowest corner
+# 6.44 ohm at 125 C with the wiring 1.34 times as high, which is 0.15 % of a
+# unit at -l 18.48, the lowest corner and 125 C
 test wiring-bound-below {one grid step below the bound is refused, naming it} -body {
-    refusal {oshmatch::resarray_check resarray [options -width 1.41 -l 14.34 -groups {32 1 2 1} -wiring chain -half 1]}
-} -match refusal -result {-l {14.35 um or more}}
+    refusal {oshmatch::resarray_check resarray [options -width 1.41 -l 18.46 -groups {32 1 2 1} -wiring chain -half 1]}
+} -match refusal -result {-l {18.48 um or more}}
 
 test wiring-bound-at {at the bound the array is taken} -body {
-    oshmatch::resarray_check resarray [options -width 1.41 -l 14.35 -groups {32 1 2 1} -wiring chain -half 1]
+    oshmatch::resarray_check resarray [options -width 1.41 -l 18.48 -groups {32 1 2 1} -wiring chain -half 1]
 } -result {}
+
+test wiring-bound-hot {the refusal names 125 C, the growth of the wiring and its ohms at both temperatures} -body {
+    catch {oshmatch::resarray_check resarray [options -width 1.41 -l 14.35 -groups {32 1 2 1} -wiring chain -half 1]} message
+    regexp {at the lowest corner and 125 C, .* differs by 6\.44 ohm a unit between groups \(4\.81 ohm at 27 C\)} $message
+} -result 1
+
+# by hand: 0.829 / 0.982131 = 0.844 at -40 C and 0.891 / 1.339808 = 0.665
+# at 125 C, so the hot end binds whichever order the ends are listed in
+test wiring-bound-end {the end with the lower unit against its wiring growth is taken, in either order} -body {
+    set kept $::oshmatch::res_ends
+    set result [list [lrange [oshmatch::res_wiring_end] 0 0] [format %.4f [lindex [oshmatch::res_wiring_end] 1]]]
+    set ::oshmatch::res_ends [list 125 [dict get $kept 125] -40 [dict get $kept -40]]
+    lappend result [lrange [oshmatch::res_wiring_end] 0 0]
+    set ::oshmatch::res_ends {-40 {0.5 1.0} 125 {0.891 1.339808}}
+    lappend result [lrange [oshmatch::res_wiring_end] 0 0]
+    set ::oshmatch::res_ends $kept
+    set result
+} -result {125 0.6650 125 -40}
 
 test wiring-bound-string {the sweep string and a string of 2.85 by 7.5 um half-units are taken} -body {
     list [oshmatch::resarray_check resarray [options -width 1.41 -l 6.26 -groups {8 4 2 1 1} -wiring chain -half 1]] \

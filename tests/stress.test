@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases stress]
+source [file join $root gen load.tcl]
 source [file join $root extract stress.tcl]
 set work [file join $root build test-stress run[pid]]
 file delete -force $work
@@ -290,6 +291,56 @@ test stress-key-missing {a missing GDS or netlist fails} -body {
         [catch {stress::input_key $gds [file join $keys none.spice] {}} two] $two
 } -match glob -result {1 {stress: cannot read the layout *none.gds} 1 {stress: cannot read the input *none.spice}}
 
+# the kit and magic in the key, on copies of the kit's magic folder
+proc kit_copy {name} {
+    set copy [file join $::keys $name]
+    set folder [file join $copy sky130A libs.tech magic]
+    file mkdir $folder
+    foreach file {sky130A.tech sky130A.magicrc sky130A.tcl} {
+        file copy -force [file join $::env(PDK_ROOT) sky130A libs.tech magic $file] $folder
+    }
+    return $copy
+}
+
+test stress-tools-tech {metal1 at 160 mohm a square in the tech file changes the key} -body {
+    set copy [kit_copy tech]
+    set before [stress::tools_key $copy 8.3.629]
+    set path [file join $copy sky130A libs.tech magic sky130A.tech]
+    set text [read_text $path]
+    set count [regsub -all -line {^(\s*resist \(allm1\)/metal1\s+)125$} $text {\1160} text]
+    write_bytes $path $text
+    list [expr {$count > 0}] [expr {[stress::tools_key $copy 8.3.629] eq $before}] \
+        [expr {[stress::input_key $gds $netlist {} [stress::tools_key $copy 8.3.629]] eq [stress::input_key $gds $netlist {} $before]}]
+} -result {1 0 0}
+
+test stress-tools-resolved {a link to the kit gives its key, another copy of it does not} -body {
+    set copy [kit_copy same]
+    set other [kit_copy other]
+    file link -symbolic [file join $keys link] $copy
+    list [expr {[stress::tools_key [file join $keys link] 8.3.629] eq [stress::tools_key $copy 8.3.629]}] \
+        [expr {[stress::tools_key $other 8.3.629] eq [stress::tools_key $copy 8.3.629]}]
+} -result {1 0}
+
+test stress-tools-version {another magic version changes the key} -body {
+    set copy [kit_copy version]
+    expr {[stress::tools_key $copy 8.3.629] eq [stress::tools_key $copy 8.3.630]}
+} -result 0
+
+test stress-tools-installed {the installed magic's version is read} -body {
+    regexp {^magic \d+\.\d+\.\d+$} [lindex [split [stress::tools_key] \n] 1]
+} -result 1
+
+test stress-tools-missing {a missing tech file fails with one line, and so does changed.tcl} -body {
+    set copy [kit_copy missing]
+    file delete [file join $copy sky130A libs.tech magic sky130A.tcl]
+    set kept $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) $copy
+    set status [catch {exec tclsh [file join $root extract changed.tcl] $small 2>@1} output]
+    set ::env(PDK_ROOT) $kept
+    regsub {\nchild process exited abnormally$} $output {} output
+    list [catch {stress::tools_key $copy 8.3.629} message] $message $status [split $output \n]
+} -match glob -result {1 {stress: cannot read the kit's magic file *missing/sky130A/libs.tech/magic/sky130A.tcl} 1 {{stress: cannot read the kit's magic file *sky130A.tcl}}}
+
 # extract/changed.tcl on a build folder of its own: a cell whose key is kept
 # and equal is left out, every other is listed, largest layout first
 proc changed_cells {build cells} {
@@ -320,7 +371,7 @@ test stress-changed-kept {a cell with its netlist and equal key is left out; a s
     foreach cell [list $small $large] {
         write_bytes [file join $listing stress $cell.spice] "* annotated\n"
         write_bytes [file join $listing stress $cell.key] [stress::input_key [file join $listing gds $cell.gds] \
-            [file join $listing spice $cell.spice] [stress::sources]]\n
+            [file join $listing spice $cell.spice] [stress::sources] [stress::tools_key]]\n
     }
     set result [list [changed_cells $listing [list $small $large]]]
     write_bytes [file join $listing stress $large.key] 0123\n

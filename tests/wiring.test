@@ -1,4 +1,4 @@
-# tclsh tests/wiring.test: tools/res_wiring.tcl, tools/cap_wiring.tcl and the kit figures behind the wiring bound
+# tclsh tests/wiring.test: tools/res_wiring.tcl, tools/cap_wiring.tcl, tools/pin_caps.tcl and the kit figures behind the wiring bound
 package require tcltest 2.5
 namespace import ::tcltest::*
 configure {*}$argv
@@ -79,6 +79,41 @@ test cap-wiring-not-swept {a cell that is no array of the sweep fails} -body {
     lindex [cap_wiring caparray_nokit [file join $cases caparray_w1_l1_a2b2.spice]] 0
 } -result 1
 
+proc pin_caps {args} {
+    set status [catch {exec tclsh tools/pin_caps.tcl {*}$args 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $status $output]
+}
+
+# the known netlist by hand: A has 3 fF to VSUB and 0.1 + 0.15 + 0.2 fF to
+# BOT; B has 0.5 + 0.1 fF to BOT; BOT has both
+test pin-caps-known {each pin's capacitance to VSUB and to the other pins, read back} -body {
+    lassign [pin_caps [file join $cases caparray_w1_l1_a2b2.spice]] status output
+    set cells [lmap line [split $output \n] {
+        if {![regexp {^\s+(?:\* )?-\s*(\S*)$} $line - value]} continue
+        set value
+    }]
+    list $status $cells
+} -result {0 {``caparray_w1_l1_a2b2`` A 3.00 0.45 {} B 0.00 0.60 {} BOT 0.00 1.05}}
+
+test pin-caps-garbled {a capacitor line without a number fails, naming the line} -body {
+    pin_caps [file join $cases garbled_caps.spice]
+} -match glob -result {1 {pin_caps: cannot read the capacitor line 'C6 B BOT__p2 lots'}}
+
+test pin-caps-missing {a missing netlist fails with one line} -body {
+    pin_caps [file join $cases caparray_w1_l1_a2b2.spice] [file join $cases none.spice]
+} -match glob -result {1 {pin_caps: cannot open *none.spice}}
+
+test pin-caps-shapes {no VSUB port, two subcircuits or no capacitor fail} -body {
+    lmap name {pins_no_vsub pins_two_cells pins_no_caps} {
+        pin_caps [file join $cases $name.spice]
+    }
+} -match glob -result {{1 {pin_caps: *: caparray_w1_l1_a2b2 has no port VSUB}} {1 {pin_caps: * holds 2 subcircuits, one expected}} {1 {pin_caps: * holds no capacitor}}}
+
+test pin-caps-usage {no netlist at all fails} -body {
+    lindex [pin_caps] 0
+} -result 1
+
 # the kit's res_high_po at l of 1 and 21 um of every width, at tt and 27 C
 # and at the lowest point of the specification (low resistors, -40 C)
 proc kit_ohms {section temp} {
@@ -106,6 +141,7 @@ proc kit_ohms {section temp} {
 
 set typical [kit_ohms tt 27]
 set lowest [kit_ohms ll -40]
+set lowest_hot [kit_ohms ll 125]
 
 test wiring-element-hand {the hand ohms of an element agree with the kit at tt within 0.5 %} -body {
     set wrong {}
@@ -125,6 +161,24 @@ test wiring-lowest-corner {no element falls below res_low of its tt value, and t
     set least [tcl::mathfunc::min {*}$ratios]
     list [llength $ratios] [expr {$least >= $::oshmatch::res_low}] [expr {$least - $::oshmatch::res_low < 0.005}]
 } -result {8 1 1}
+
+test wiring-lowest-hot {at 125 C no element falls below the unit of res_ends, and the least is within 0.005 of it} -body {
+    set unit [lindex [dict get $::oshmatch::res_ends 125] 0]
+    set ratios [lmap key [dict keys $typical] {expr {[dict get $lowest_hot $key] / [dict get $typical $key]}}]
+    set least [tcl::mathfunc::min {*}$ratios]
+    list [llength $ratios] [expr {$least >= $unit}] [expr {$least - $unit < 0.005}] \
+        [expr {[lindex [dict get $::oshmatch::res_ends -40] 0] == $::oshmatch::res_low}]
+} -result {8 1 1 1}
+
+source extract/tc.tcl
+
+test wiring-growth-kit {the wiring growth of res_ends is the annotation's at both ends} -body {
+    lassign [tc::kit_bound] tc1 tc2
+    lmap {temp pair} $::oshmatch::res_ends {
+        set dt [expr {$temp - 27.0}]
+        expr {abs([lindex $pair 1] - (1 + $tc1 * $dt + $tc2 * $dt * $dt)) < 1e-5}
+    }
+} -result {1 1}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

@@ -54,7 +54,8 @@ if {![regexp -nocase -line "^\\.subckt $cell\\M" $text]} {
     fail "$netlist holds no subcircuit $cell"
 }
 
-set models ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
+set models ".param vdd=3.3\n"
+append models ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
 append models "$text\n[shorted $text $cell]\n"
 set deck [deck "wiring of $cell" [list $cell $o ${cell}_shorted $o] $models]
 set groups [dict get $o groups]

@@ -2,6 +2,8 @@
 # time of one deck of many extracted cells grew with about the 1.7th to 2nd
 # power of its element count, while a deck of one cell depends on that cell
 
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] extract tc.tcl]
+
 proc signoff_paths {} {
     set paths {}
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -103,7 +105,7 @@ proc deck_result {log status counts refusal notice} {
             } else {
                 lappend garbled $line
             }
-        } elseif {[regexp $refusal $line]} {
+        } elseif {$refusal ne "" && [regexp $refusal $line]} {
             lappend refused $line
         } elseif {$notice ne "" && [regexp $notice $line]} {
             lappend notices $line
@@ -138,20 +140,29 @@ proc deck_result {log status counts refusal notice} {
 # already runs a command at each corner and temperature side by side. cells
 # maps each name to the count of every figure that its deck prints, and deck
 # is a command prefix called with the name and the lines that include the
-# models and the cell. the figures come out in the order of cells, and every
+# models and the cell, whose wiring carries the kit's temperature
+# coefficients (extract/tc.tcl). the figures come out in the order of cells, and every
 # cell that fails is named on one line after them: the deck's own refusal
 # where it printed one. the result is 1 if any cell failed
 proc run_cells {cells deck refusal {notice ""}} {
     lassign [signoff_paths] header netlist folder
     set parts [netlist_parts $netlist [dict keys $cells]]
+    lassign [tc::kit_bound] tc1 tc2
     set failures {}
     dict for {name counts} $cells {
         if {![dict exists $parts $name]} {
             lappend failures "deck failed: $name: no subcircuit $name in $netlist"
             continue
         }
+
+        # the wiring follows the kit's interconnect over temperature
+        if {[catch {tc::annotate [dict get $parts $name] $netlist $tc1 $tc2} result]} {
+            lappend failures "deck failed: $name: $result"
+            continue
+        }
+        lassign $result text
         set part [file join $folder $name.spice]
-        oshmatch::write_text $part [dict get $parts $name]
+        oshmatch::write_text $part $text
         set prologue ".include \"$header\"\n.include \"$part\"\n"
         oshmatch::write_text [file join $folder $name.sp] [{*}$deck $name $prologue]
         set status [run_ngspice $folder $name]
@@ -171,7 +182,7 @@ proc run_cells {cells deck refusal {notice ""}} {
         }
         flush stdout
         if {$reason ne ""} {
-            if {[regexp $refusal $reason]} {
+            if {$refusal ne "" && [regexp $refusal $reason]} {
                 lappend failures $reason
             } else {
                 lappend failures "deck failed: $name: $reason (see $name.log)"
@@ -182,4 +193,16 @@ proc run_cells {cells deck refusal {notice ""}} {
         puts $line
     }
     return [expr {[llength $failures] > 0}]
+}
+
+# an array bench: every group after the first prints its ratio error and
+# group 1 the figure of one unit; cell_deck is the script's own
+proc run_arrays {script kind generator unit names} {
+    set options [oshmatch::sweep_sets $generator]
+    set cells [dict create]
+    foreach name [chosen_cells $script $kind $options $names] {
+        set groups [llength [dict get $options $name groups]]
+        dict set cells $name [list ratio_err_pct [expr {$groups - 1}] $unit 1]
+    }
+    return [run_cells $cells [list cell_deck $options] ""]
 }
