@@ -235,6 +235,12 @@ the outer end of both heads, each reads 5.34 ohm.
 Wiring of a resistor array
 --------------------------
 
+The track plan and the hand wiring model below are in
+``gen/reswiring.tcl``, and ``gen/resarray.tcl`` draws from them. When they
+were moved there, every ``.mag`` of the sweep was drawn again equal to the
+one before apart from its timestamp line (40 of 40 cells, ``make cells``
+before and after).
+
 A group of K units reads K units plus its wiring, so its ratio to group 1 is
 off by the difference of the two groups' wiring a unit over the unit. The
 heads (li from the contact to the mcon band, mcon and via1) are the same for
@@ -662,11 +668,11 @@ generator file the extraction sources), the resolved ``PDK_ROOT``, the md5 of
 the kit's ``sky130A.tech``, ``sky130A.magicrc`` and ``sky130A.tcl``, and
 Magic's version string. ``changed.tcl`` runs at every ``make stress``, and
 ``build/tools.txt`` holds the same kit and Magic part, so that ``make
-cells`` draws every cell again when one of them changes. Before, a copy of
-the kit with metal1 and metal2 at 160 mohm a square instead of 125 left
-every key as it was, while a new extraction gave other values.
-``tests/stress.test`` has that copy, another version string and a missing
-tech file (``stress-tools-*``).
+cells`` draws every cell again when one of them changes. The key held none
+of the kit and Magic parts before, so a copy of the kit with metal1 and
+metal2 at 160 mohm a square instead of 125 left every key as it was (G9 of
+``doc/design_review.rst``). ``tests/stress.test`` has such a copy, another
+version string and a missing tech file (``stress-tools-*``).
 
 Wiring over temperature
 -----------------------
@@ -674,15 +680,15 @@ Wiring over temperature
 Magic writes every wiring resistor of an rc netlist at one value, which is
 taken as its value at 27 C, and gives it no temperature coefficient and no
 layer. The kit's interconnect is far from constant: metal1 to metal5 rise
-by 32 to 34 % from 27 to 125 C and fall by 21 to 24 % at -40 C, the vias
-and contacts less, against 4 % for the ``res_high_po`` body. Every bench
+by 31 to 34 % from 27 to 125 C and fall by 21 to 24 % at -40 C, the vias
+and contacts less, against about 6 % for the ``res_high_po`` body. Every bench
 (``bench/prim/command.tcl``) therefore passes each cell's part of the
 netlist through ``extract/tc.tcl`` before it simulates, and every wiring
 resistor gets the same ``tc1`` and ``tc2`` about 27 C, the ngspice nominal
 temperature. A line whose value is a kit model keeps the model's own
 coefficients, lines of a control block are left alone, and a value that is
-not a number ends the cell's deck with one line that names it. The rows at
-27 C do not change.
+not a number ends the cell's deck with one line that names it. A simulation
+at 27 C is unchanged.
 
 The pair is chosen so that the wiring reads as high as the highest layer at
 each end. ``extract/tc.tcl`` reads ``tc1``, ``tc2`` and ``tref`` (30 C) of
@@ -692,8 +698,15 @@ thick-oxide diffusions, li, metal1 to metal5, licon on n and p diffusion and
 on poly, mcon, and via1 to via4. At -40 C licon on p diffusion keeps the most
 (0.982131 of its 27 C value), and at 125 C metal5 grows the most
 (1.339808). That gives ``tc1`` = 1.56639e-3 and ``tc2`` = 1.93984e-5. The
-wiring errors of every row grow with the wiring, so this bounds them at both
-ends. The ``mimcc`` contact of the capacitor arrays has no model in the kit
+wiring errors of every row grow with the difference of the groups' wiring,
+so this bounds them at both ends where that difference lies in metal, as it
+does in the arrays, whose heads (li, licon and mcon) are alike in every
+group. It is not a strict bound where one group's extra ohms are metal and
+the other's are li or contacts, whose coefficients are lower: a
+layer-by-layer model would then let the metal side grow more than the other
+(for example 10 ohm of metal2 against 5 ohm of li differ by 7.8 ohm at
+125 C, where the pair gives 6.7 ohm). Magic's netlist names no layer, so
+this was not checked on the drawn cells. The ``mimcc`` contact of the capacitor arrays has no model in the kit
 and takes the same pair. A ``temper`` expression in each value would give
 every layer its own curve, but ngspice evaluates it again at every time
 point. ``tclsh tools/tc_cost.tcl`` timed one 40 us transient of the largest

@@ -5,9 +5,9 @@
 # Magic writes each wiring resistor at its 27 C value, with no coefficient
 # and no layer. Every one gets the same tc1 and tc2 about 27 C (ngspice's
 # tnom), chosen so that it reads as high as the highest layer at -40 C and
-# at 125 C. The wiring errors of the rows grow with the wiring, so this
-# bounds them at both ends. A temper expression would give each layer its
-# own curve, but ngspice evaluates it again at every time point.
+# at 125 C (doc/design.rst, "Wiring over temperature", says where that
+# bounds a row). A temper expression would give each layer its own curve,
+# but ngspice evaluates it again at every time point.
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] gen draw.tcl]
 

@@ -135,6 +135,23 @@ test tc-usage {a call without two paths fails} -body {
     lindex [run [file join $cases wiring.spice]] 0
 } -result 2
 
+# tools/tc_cost.tcl: its limit, and the inputs it refuses
+source [file join $root tools tc_cost.tcl]
+
+test tc-cost-limit {1.49 times the plain run passes and 1.51 times fails} -body {
+    list [cost_ok 1.49 1.0] [cost_ok 1.51 1.0] [cost_ok 14.9 10.0] [cost_ok 15.1 10.0]
+} -result {1 0 1 0}
+
+proc cost {args} {
+    set status [catch {exec tclsh [file join $::root tools tc_cost.tcl] {*}$args 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return [list $status $output]
+}
+
+test tc-cost-inputs {a cell outside the sweep and a call without a folder fail with one line} -body {
+    list [cost [file join $work cost] pair_nokit] [lindex [cost] 0]
+} -result {{1 {tc_cost: pair_nokit is no pair of the sweep}} 1}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 if {$failed} {

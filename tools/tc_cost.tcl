@@ -44,6 +44,16 @@ proc deck {cell netlist type} {
     return $text
 }
 
+# the annotated netlist may take at most 1.5 times the plain one
+proc cost_ok {annotated plain} {
+    return [expr {$annotated <= 1.5 * $plain}]
+}
+
+# the procs alone when another script sources this one
+if {[file normalize [info script]] ne [file normalize $::argv0]} {
+    return
+}
+
 if {[llength $argv] < 1 || [llength $argv] > 2} {
     fail "usage: tclsh tools/tc_cost.tcl FOLDER \[CELL\]"
 }
@@ -55,14 +65,21 @@ if {$cell eq ""} {
     }]
     set cell [lindex [lsort -integer -decreasing -index 1 $sizes] 0 0]
 }
-set o [dict get [oshmatch::sweep_sets pair] $cell]
+set pairs [oshmatch::sweep_sets pair]
+if {![dict exists $pairs $cell]} {
+    fail "$cell is no pair of the sweep"
+}
+set o [dict get $pairs $cell]
 if {[catch {oshmatch::read_text [file join $root build stress $cell.spice] "stress netlist"} text]} {
     fail $text
 }
 lassign [tc::kit_bound] tc1 tc2
 file mkdir $folder
 set forms [dict create plain $text]
-dict set forms annotated [lindex [tc::annotate $text $cell $tc1 $tc2] 0]
+if {[catch {tc::annotate $text $cell $tc1 $tc2} annotated]} {
+    fail $annotated
+}
+dict set forms annotated [lindex $annotated 0]
 dict set forms temper [with_temper $text $tc1 $tc2]
 
 set seconds [dict create]
@@ -88,4 +105,4 @@ foreach form {plain annotated temper} {
     puts [format "%-10s %7.2f s  %5.2f times plain" $form [dict get $seconds $form] [expr {[dict get $seconds $form] / $plain}]]
 }
 puts "cell $cell, [regexp -all -line {^R} $text] wiring resistors"
-exit [expr {[dict get $seconds annotated] > 1.5 * $plain}]
+exit [expr {![cost_ok [dict get $seconds annotated] $plain]}]
