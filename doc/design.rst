@@ -772,10 +772,12 @@ range in volts, and ngspice exits with status 1, which signoff reports as a
 run without a value, so the row fails.
 
 Results of ``make signoff`` on the annotated netlists of ``make stress`` (R, C,
-``sa`` and ``sb``), in uV, read from
+``sa`` and ``sb``), with the wiring's temperature coefficients of "Wiring
+over temperature", in uV, read from
 ``build/signoff/primitives/spec/pairs/*/command.log``. Every tail sat at 0.5 V
-within 0.1 mV. The tables of this note were read from that run and read the
-same in the run of ``.ci/run`` on a fresh clone.
+within 0.1 mV. The tables of this note that give a row at six points were
+read from that run, and ``.ci/run`` on a fresh clone of commit e0885e5 gave
+a ``spec/values.csv`` equal to it byte for byte.
 
 ============================ ========= ========= ========= ========= ========= =========
 cell                         tt -40    tt 125    ss_hi -40 ss_hi 125 ff_lo -40 ff_lo 125
