@@ -1296,8 +1296,9 @@ Pin capacitance of the capacitor arrays
 Each pin's capacitance to VSUB and the wiring capacitance between it and the
 other pins, in fF, summed over the pieces of its net in signoff's rc
 extraction (``tclsh tools/pin_caps.tcl`` on
-``build/signoff/primitives/netlists/CELL.spice`` of ``make signoff`` on this
-tree). The plates themselves are not in the second column.
+``build/signoff/primitives/netlists/CELL.spice`` of the ``make signoff`` run
+behind the six-point tables). The plates themselves are not in the last
+column.
 
 .. list-table::
    :header-rows: 1
@@ -1392,9 +1393,10 @@ tree). The plates themselves are not in the second column.
      - 17.53
 
 Each group's pin carries its bridges, which cross the VSUB frame, and its bar
-and riser beside the VSUB shields, so it has two to four times the
-capacitance of BOT to the substrate, the reverse of the usual MiM rule that
-the bottom plate carries the larger parasitic. BOT is therefore the pin to
+and riser beside the VSUB shields, so it has up to 4.5 times the
+capacitance of BOT to the substrate (about twice in the 6 um and 10 um
+arrays), the reverse of the usual MiM rule that the bottom plate carries the
+larger parasitic. BOT is therefore the pin to
 put on the high-impedance node. In the Miller-size array
 ``caparray_w6_l6_a8b8``, with A and B joined to one plate, BOT puts 24.4 fF on
 its node and the joined groups 106.6 fF on theirs. The one exception is the

@@ -719,7 +719,9 @@ P7 was raised against the plan of their repair, before it was written.
        The wiring bound of ``gen/reswiring.tcl`` judges both ends (the hot
        end binds, 0.665 of the unit against 0.829 before), which redraws
        the string. The amplifier's benches will use the same command
-       procedure.
+       procedure. One pair is not a strict bound where one group's extra
+       ohms are metal and the other's li or contacts
+       (``doc/design.rst``, "Wiring over temperature").
      - ``tests/tc.test``: the hand netlist at -40, 27 and 125 C, the kit
        resistor untouched, garbled and missing inputs.
        ``tests/bench.test``: ``command-tc-*``. ``tests/resarray.test``:
@@ -733,7 +735,8 @@ P7 was raised against the plan of their repair, before it was written.
        the Miller-size array), and the design note gave no pin capacitance.
      - Fixed. A table of every pin's capacitance to VSUB and to the other
        pins for the six arrays, and the rule that BOT goes to the
-       high-impedance node, in ``doc/design.rst``. The amplifier's Miller
+       high-impedance node, in ``doc/design.rst``. In the binary array the
+       one-unit group has 22.9 fF against 23.2 fF of BOT. The amplifier's Miller
        capacitor is to follow it.
      - ``tools/pin_caps.tcl`` and its tests in ``tests/wiring.test``
        (``pin-caps-*``); ``tests/bench.test``: ``caparray-pin-caps``.

@@ -14,13 +14,13 @@ namespace eval oshmatch {
     array set res_cut {via2 {0.2 0.2}}
     # the kit's res_high_po at tt and 27 C: a body of 325 ohm/sq over
     # l + 0.247 um and w - 0.001 um, and heads of 345.83 ohm um over
-    # w + 0.155 um. At ff with low resistors and -40 C, the lowest point of
-    # the specification, an element keeps 0.829 of that or more
-    variable res_low 0.829
-    # at each end of the temperature range, the least an element keeps with
-    # low resistors and the most its wiring grows with the kit's
-    # interconnect coefficients (extract/tc.tcl), both against 27 C
+    # w + 0.155 um. At each end of the temperature range, the least an
+    # element keeps of that with low resistors, and the most its wiring
+    # grows with the kit's interconnect coefficients (extract/tc.tcl), both
+    # against 27 C. Low resistors at -40 C are the lowest point of the
+    # specification
     variable res_ends {-40 {0.829 0.982131} 125 {0.891 1.339808}}
+    variable res_low [lindex [dict get $res_ends -40] 0]
     # hand wiring spread over the lowest unit: the smallest layout below the
     # goal or within the slack of the least is drawn, and an array whose
     # least is above the bound at either end is refused

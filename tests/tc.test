@@ -10,16 +10,7 @@ file delete -force $work
 file mkdir $work
 
 proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    return [oshmatch::read_text $path netlist]
 }
 
 # exit status and output of extract/tc.tcl
@@ -47,7 +38,7 @@ proc ohms {netlist} {
     }
     append deck ".endc\n.end\n"
     set path [file rootname $netlist].sp
-    write_text $path $deck
+    oshmatch::write_text $path $deck
     set found {}
     foreach line [split [exec ngspice -b $path 2>@1] \n] {
         if {[regexp {^ohms (\S+) (\S+) (\S+)$} $line - temp wiring kit]} {

@@ -102,7 +102,7 @@ test pin-caps-garbled {a capacitor line without a number fails, naming the line}
 
 test pin-caps-missing {a missing netlist fails with one line} -body {
     pin_caps [file join $cases caparray_w1_l1_a2b2.spice] [file join $cases none.spice]
-} -match glob -result {1 {pin_caps: cannot open *none.spice}}
+} -match glob -result {1 {pin_caps: cannot read the netlist *none.spice}}
 
 test pin-caps-shapes {no VSUB port, two subcircuits or no capacitor fail} -body {
     lmap name {pins_no_vsub pins_two_cells pins_no_caps} {
@@ -166,9 +166,8 @@ test wiring-lowest-hot {at 125 C no element falls below the unit of res_ends, an
     set unit [lindex [dict get $::oshmatch::res_ends 125] 0]
     set ratios [lmap key [dict keys $typical] {expr {[dict get $lowest_hot $key] / [dict get $typical $key]}}]
     set least [tcl::mathfunc::min {*}$ratios]
-    list [llength $ratios] [expr {$least >= $unit}] [expr {$least - $unit < 0.005}] \
-        [expr {[lindex [dict get $::oshmatch::res_ends -40] 0] == $::oshmatch::res_low}]
-} -result {8 1 1 1}
+    list [llength $ratios] [expr {$least >= $unit}] [expr {$least - $unit < 0.005}]
+} -result {8 1 1}
 
 source extract/tc.tcl
 

@@ -52,11 +52,9 @@ if {![llength $argv]} {
 }
 set lines {}
 foreach path $argv {
-    if {[catch {open $path} channel]} {
-        fail "cannot open $path"
+    if {[catch {oshmatch::read_text $path netlist} text]} {
+        fail $text
     }
-    set text [read $channel]
-    close $channel
     if {[catch {pin_caps $text $path} result]} {
         fail $result
     }

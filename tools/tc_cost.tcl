@@ -28,17 +28,24 @@ proc with_temper {text tc1 tc2} {
     return [join $out \n]
 }
 
-# 10 mV at 100 kHz on gate A over 40 us, the tail at 20 uA
-proc deck {cell netlist type} {
+# 10 mV at 100 kHz on gate A over 40 us, the tail at 20 uA; a ring pin
+# goes to the rail of the pair's body
+proc deck {cell netlist o} {
+    set type [dict get $o type]
+    set rail [expr {$type eq "p" ? "vdd" : "0"}]
+    set pins [lmap port [oshmatch::pair_ports $o] {
+        expr {$port in {DA DB GA GB S} ? [string tolower $port] : $rail}
+    }]
     set text "* transient cost of $cell, written by tools/tc_cost.tcl\n"
     append text ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt\n"
     append text ".include \"$netlist\"\n.temp 125\n"
     append text ".global vsubs\nvsubs vsubs 0 0\nvdd vdd 0 3.3\n"
     if {$type eq "p"} {
-        append text "itail vdd s 20u\nrda da 0 20k\nrdb db 0 20k\nx1 da db ga gb s vdd $cell\n"
+        append text "itail vdd s 20u\nrda da 0 20k\nrdb db 0 20k\n"
     } else {
-        append text "itail s 0 20u\nrda vdd da 20k\nrdb vdd db 20k\nx1 da db ga gb s 0 $cell\n"
+        append text "itail s 0 20u\nrda vdd da 20k\nrdb vdd db 20k\n"
     }
+    append text "x1 [join $pins] $cell\n"
     append text "vga ga 0 dc 1.5 sin(1.5 10m 100k)\nvgb gb 0 1.5\n"
     append text ".option reltol=1e-4\n.control\nset num_threads=1\ntran 50n 40u\nrusage time\n.endc\n.end\n"
     return $text
@@ -85,7 +92,7 @@ dict set forms temper [with_temper $text $tc1 $tc2]
 set seconds [dict create]
 dict for {form netlist} $forms {
     oshmatch::write_text [file join $folder $form.spice] $netlist
-    oshmatch::write_text [file join $folder $form.sp] [deck $cell [file join $folder $form.spice] [dict get $o type]]
+    oshmatch::write_text [file join $folder $form.sp] [deck $cell [file join $folder $form.spice] $o]
     set best ""
     foreach run {1 2} {
         if {[catch {exec ngspice -b [file join $folder $form.sp] 2>@1} output]} {
