@@ -5,6 +5,7 @@ PAIRS = $(shell tclsh tools/cells.tcl pair)
 MIRRORS = $(shell tclsh tools/cells.tcl mirror)
 MOS = $(PAIRS) $(MIRRORS)
 RINGS = $(shell tclsh tools/cells.tcl ring)
+ARRAYS = $(shell tclsh tools/cells.tcl resarray) $(shell tclsh tools/cells.tcl caparray)
 PYTHON = build/venv/bin/python
 JOBS ?= $(shell nproc)
 MODELS = $(PDK_ROOT)/sky130A/libs.tech/combined/continuous
@@ -15,7 +16,7 @@ SIZED_RATIO = 1
 
 # build/cells.txt stands for every drawn cell
 .PHONY: all cells stress check unit pytest generated selftest rings signoff nets \
-	mismatch mismatch-check venv test clean FORCE
+	check-geometry mismatch mismatch-check venv test clean FORCE
 
 all: cells
 
@@ -53,7 +54,7 @@ build/stress.txt: build/cells.txt FORCE
 	  failed=$$(( $(words $(MOS)) - passed )); tools/count stress $$passed $$failed; \
 	  if [ $$status -eq 0 ] && [ $$failed -eq 0 ]; then mv $@.new $@; else rm -f $@.new; exit 1; fi
 
-check: unit pytest generated selftest rings
+check: unit pytest generated selftest rings check-geometry
 
 unit:
 	tclsh tests/all.tcl
@@ -155,6 +156,20 @@ rings: cells
 	  if tclsh check/ports.tcl build/extracted/$$cell.spice build/spice/$$cell.spice; \
 	  then passed=$$((passed + 1)); else failed=$$((failed + 1)); status=1; fi; \
 	done; tools/count rings $$passed $$failed; exit $$status
+
+# centroid, end dummies, guard ring and {sa, sb} of every cell, read from
+# magic's flat copy of its GDS (check/geometry.tcl)
+check-geometry: stress
+	rm -rf build/geometry
+	mkdir -p build/geometry/work
+	echo $(MOS) $(ARRAYS) $(RINGS) \
+	  | tr ' ' '\n' | xargs -P $(JOBS) -I{} sh -c \
+	  'tclsh check/geometry.tcl -role build/roles/{}.tcl -gds build/gds/{}.gds -work build/geometry/work/{} \
+	    -stress build/stress/{}.spice {} > build/geometry/{}.txt 2>&1; echo $$? > build/geometry/{}.status'
+	status=0; for cell in $(MOS) $(ARRAYS) $(RINGS); do \
+	  cat build/geometry/$$cell.txt; test "$$(cat build/geometry/$$cell.status)" = 0 || status=1; \
+	done > build/geometry.txt; cat build/geometry.txt; \
+	  tools/count geometry $$(grep -c '^PASS' build/geometry.txt) $$(grep -vc '^PASS' build/geometry.txt); exit $$status
 
 signoff: stress
 	signoff run signoff/primitives.toml | tee build/signoff-primitives.txt; \

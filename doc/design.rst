@@ -604,6 +604,162 @@ The extraction is ``parasitics = "rc"``, as for every other cell. Magic's
 resistance extraction runs on the arrays, which hold no MOS, and the
 signed-off netlist of ``caparray_w1_l1_a2b2`` holds 56 wiring resistors.
 
+Geometric checker
+-----------------
+
+``check/geometry.tcl`` judges what was drawn, so it serves a layout edited
+by hand as well as a generated one. It reads no generator parameter. Its
+inputs are the role file of the cell, Magic's flat copy of the cell's GDS and,
+for a MOS cell, the annotated netlist of ``make stress``. ``check/inputs.tcl``
+makes the flat copy: Magic reads the GDS, flattens the cell, saves it and
+extracts it, which gives the rectangles by layer (``CELL_flat.mag``) and the
+device records with model, position and terminal nets (``CELL_flat.ext``).
+
+::
+
+    tclsh check/geometry.tcl -role build/roles/CELL.tcl -gds build/gds/CELL.gds \
+        -work DIR -stress build/stress/CELL.spice CELL
+
+``-mag`` and ``-ext`` take the two files directly instead of ``-gds``, and
+``-checks`` names a subset of the four checks. The role file is written by the
+generator and holds three ``set`` lines:
+
+=========== =================================================================
+name        value
+=========== =================================================================
+matched     each group with its net: ``{A GA B GB}``
+terminal    how a device finds its group: ``gate`` (pair), ``drain``
+            (mirror), ``top`` (capacitor plate) or ``pins`` (resistor array,
+            each group a pair of pins)
+dummy       the net that holds a dummy off (VSUB, the well, or S of a pfet
+            mirror with ``-body source``)
+=========== =================================================================
+
+The body of a device is its gate (``mvnmos``, ``mvpmos``), its resistor body
+(``ppolyres``) or its top plate (``mimcap`` with ``mimcapcontact``). Every
+device record must lie on exactly one body and every body must carry one record.
+A device of the ``gate`` rule belongs to the group of its gate net, and one of
+the ``drain`` rule to the group of its source or drain net, unless its gate
+is on the dummy net. Under the ``pins`` rule the resistors joined through nets
+that are not pins form a chain, and the two pins at its ends name the group.
+A string of series units is then split at its taps into segments.
+
+The checker prints one line for each check, ``PASS`` or ``FAIL`` with the
+cell, the reason and a coordinate in um. It exits with 1 on a failure and
+with 2, after one line, when an input is missing or cannot be read: a missing
+GDS, role file, extraction or netlist, a garbled rectangle, device record,
+role line or device line, a body with no record, a record on no body, or a
+model with no known body.
+
+=========== ====================================================================
+check       rule
+=========== ====================================================================
+centroid    The area-weighted centroids of the bodies of every two groups lie
+            within 0.01 um of each other in x and in y. A failure names the
+            two groups that lie furthest apart and gives the offset of the one
+            further from the mean of all groups.
+dummies     The devices whose bodies overlap in y form a row. The leftmost and
+            the rightmost device of every row is a dummy, and in a capacitor
+            array also the lowest and highest of every column. A MOS dummy has
+            its gate on the dummy net, and its source and drain join at most
+            one net besides the dummy net, so it may share a diffusion with a
+            signal device (finding R4). A resistor or capacitor dummy has
+            every terminal on the dummy net.
+guard_ring  The tap layers of a device's ring (p-tap for an nfet, n-tap for a
+            pfet, either for a resistor or capacitor) are merged into disjoint
+            rectangles. A fill from the border of the cell, over a grid made of
+            their edges, must not reach the centroid of any body without
+            crossing tap. The fill also moves diagonally, so two sides that
+            touch only at a corner leave the ring open. A lone ring is filled
+            from the middle of its box. A failure gives the first cell of the
+            way out, seen from outside, that lies within the box of the ring.
+stress      Every matched finger of a MOS cell has the same {sa, sb} in the
+            annotated netlist, in either order (finding F1). A failure names
+            the first finger that differs from the value most fingers share.
+=========== ====================================================================
+
+Rows run along x, as every generator draws them, so a cell turned by 90
+degrees has its row ends read as column ends, which are checked only in
+capacitor arrays. The ring check asks for a closed loop of tap. It does not
+check the tap's contacts, the metal over it or its net.
+
+``make check-geometry`` runs the checker on every cell of the sweep, ``JOBS``
+at a time, and ``make check`` runs it. On this tree it printed 139 lines, all
+``PASS``, in 7 s on 8 cores (``build/geometry.txt``). The groups of every cell
+share one centroid to the last digit printed, and the table gives the common
+value. The rows column counts the device rows and, for the capacitor arrays,
+the columns.
+
+=============================================== ====== =============== =========== ================ ========== ============= ============
+cell                                            groups centroid (um)   spread (nm) rows (+ columns) dummy ends ring, devices sa, sb (um)
+=============================================== ====== =============== =========== ================ ========== ============= ============
+``pair_abba_n_w1_l0p5_f2``                      2      3.370, 0.500    0, 0        1                2          closed, 6     0.285, 1.065
+``pair_abba_n_w4_l2_f4``                        2      13.020, 2.000   0, 0        1                2          closed, 10    0.285, 2.565
+``pair_abba_p_w1_l0p5_f2``                      2      3.370, 0.500    0, 0        1                2          closed, 6     0.285, 1.065
+``pair_abba_p_w4_l2_f4_bs``                     2      13.020, 2.000   0, 0        1                2          closed, 10    0.285, 2.565
+``pair_abba_n_w0p42_l0p5_f2_d2``                2      4.150, 0.210    0, 0        1                2          closed, 8     0.285, 1.065
+``pair_abba_p_w5_l1_f6``                        2      11.170, 2.500   0, 0        1                2          closed, 14    0.285, 1.565
+``pair_abba_p_w0p955_l3p345_f2``                2      11.905, 0.478   0, 0        1                2          closed, 6     0.285, 3.910
+``pair_cc2d_n_w0p42_l0p5_f2``                   2      2.295, 2.670    0, 0        2                4          closed, 8     0.285, 1.065
+``pair_cc2d_n_w1_l0p5_f4_d2``                   2      4.150, 3.250    0, 0        2                4          closed, 16    0.285, 1.065
+``pair_cc2d_p_w2_l1_f4_bs``                     2      4.870, 4.250    0, 0        2                4          closed, 12    0.285, 1.565
+``pair_cc2d_n_w10_l1_f10``                      2      9.595, 12.250   0, 0        2                4          closed, 24    0.285, 1.565
+``pair_cc2d_p_w10_l1_f20``                      2      17.470, 12.250  0, 0        2                4          closed, 44    0.285, 1.565
+``mirror_n_w2_l1_r1x1_half``                    2      4.870, 1.985    0, 0        1                2          closed, 6     0.285, 1.565
+``mirror_n_w2_l2_r1x4_half``                    2      15.595, 1.985   0, 0        1                2          closed, 12    0.285, 2.565
+``mirror_p_w2_l1_r1x3_half``                    2      8.020, 1.985    0, 0        1                2          closed, 10    0.285, 1.565
+``mirror_p_w4_l1_r1x2x8_half_bs``               3      19.045, 2.485   0, 0        1                2          closed, 24    0.285, 1.565
+``mirror_n_w1_l0p5_r4x4_rows2_d2``              2      4.150, 3.685    0, 0        2                4          closed, 16    0.285, 1.065
+``mirror_p_w2_l0p5_r2x4``                       2      4.445, 2.485    0, 0        1                2          closed, 8     0.285, 1.065
+``mirror_p_w1p5_l3_r4x8_rows4_d2_half``         2      17.725, 6.370   0, 0        4                8          closed, 40    0.285, 3.565
+``resarray_w1p41_l7p5_a8b8``                    2      17.790, 10.530  0, 0        1                2          closed, 18    --
+``resarray_w0p69_l3p5_a1b4``                    2      4.215, 7.730    0, 0        1                2          closed, 7     --
+``resarray_w1p41_l6p26_a8b4c2d1e1_chain_half``  5      33.870, 35.645  0, 0        1                2          closed, 34    --
+``resarray_w5p73_l10_a1b2``                     2      15.525, 10.180  0, 0        1                2          closed, 5     --
+``resarray_w2p85_l5_a4b4_rows2``                2      10.050, 16.510  0, 0        2                4          closed, 12    --
+``resarray_w5p73_l2p81_a2b1c8d1_half``          4      81.990, 22.383  0, 0        1                2          closed, 26    --
+``resarray_w2p85_l17p17_a8b6c3d8e8_chain_half`` 5      117.000, 33.572 0, 0        1                2          closed, 68    --
+``caparray_w1_l1_a2b2``                         2      4.220, 4.220    0, 0        4 + 4            16         closed, 16    --
+``caparray_w10_l10_a4b4``                       2      33.700, 22.220  0, 0        4 + 6            20         closed, 24    --
+``caparray_w4_l4_a1b2c4d8_half``                4      45.840, 6.220   0, 0        4 + 17           42         closed, 68    --
+``caparray_w6_l6_a8b8``                         2      36.660, 14.220  0, 0        4 + 10           28         closed, 40    --
+``caparray_w3_l7_a1b3_half``                    2      12.700, 9.220   0, 0        4 + 6            20         closed, 24    --
+``caparray_w5_l5_a2b3c2_half_d2``               3      34.900, 11.200  0, 0        6 + 11           34         closed, 66    --
+``ring_ptap_2x2``                               --     --              --          --               --         closed        --
+``ring_ptap_6x3``                               --     --              --          --               --         closed        --
+``ring_ptap_20x12``                             --     --              --          --               --         closed        --
+``ring_ptap_12x40_c0p5``                        --     --              --          --               --         closed        --
+``ring_nwell_2x2``                              --     --              --          --               --         closed        --
+``ring_nwell_8x4``                              --     --              --          --               --         closed        --
+``ring_nwell_20x12``                            --     --              --          --               --         closed        --
+``ring_nwell_30x6_t0p6``                        --     --              --          --               --         closed        --
+=============================================== ====== =============== =========== ================ ========== ============= ============
+
+The centroids agree with those worked out from the letter maps above. With
+islands 0.30 um apart, end strips of 0.285 um and inner strips of 0.28 um,
+A and B of ``pair_abba_n_w1_l0p5_f2`` lie at x = (1.905 + 4.835) / 2 =
+(2.685 + 4.055) / 2 = 3.370 um, and its row starts at y = 0, so y = W/2 =
+0.5 um. The row of ``mirror_n_w2_l1_r1x1_half`` (d AB BA d, fingers of 1 by
+1 um) gives x = (2.655 + 7.085) / 2 = (3.935 + 5.805) / 2 = 4.870 um. Its
+diffusion starts above one gate band of 0.3 + 0.7 um and the gate head
+(licon.9 + licon.1 + licon.8a = 0.485 um), so y = 1.485 + 0.5 = 1.985 um.
+``tests/geometry.test`` (``drawn-hand-pair``, ``drawn-hand-mirror``) repeats
+both calculations from the letter maps and compares them with the printed
+centroids within 0.005 um.
+
+Hand-made inputs in ``tests/cases/geometry/`` (device records in
+``.records`` files, since ``.ext`` is ignored by git) hold a two-row nfet pair with
+its annotated netlist, a row of three pfet groups whose left dummy shares
+the drain of A, a chain of two resistor segments, 4 by 4 plates in a ring
+of dummies, and a lone n-well ring. ``tests/geometry.test`` moves single gates
+so that two centroids lie 0.009 and 0.011 um apart in x and in y, and moves
+each of three groups in turn. It puts a dummy's gate on GA, joins a dummy's
+channel from DA to S, removes a row-end dummy, and cuts each side of the ring
+and one corner by one tile. It also changes one finger's {sa, sb} in B and
+then in A, and garbles or removes each input. Six drawn cells pass (an abba
+and a cc2d pair, the three-group mirror, the string, the binary capacitor
+array and an n-well ring).
+
 Diffusion-edge stress
 ---------------------
 
@@ -650,7 +806,8 @@ at 1 and 0.2 um from its ends, and a p finger with its channel along y, and
 each refusal above. On the drawn ``pair_abba_n_w1_l0p5_f2`` the dummies read
 0.285 um on both sides and every finger 0.285 and 1.065 um, the values that
 follow from licon.5c + licon.1 + licon.11 and licon.1 + 2 licon.11. Every pair
-of the sweep has one {sa, sb} for all fingers of A and B. For the second
+and mirror of the sweep has one {sa, sb} for all its matched fingers, by the
+stress rule of the geometric checker (``stress-drawn-sweep``). For the second
 simulation the test applies ``tests/faults/shared_diffusion.patch`` to a copy
 of the tree, draws and annotates the old row, and simulates it with the bias
 of the hand deck. The annotation reads 0.285 and 4.185, 1.065 and 3.405, 1.845
@@ -809,8 +966,8 @@ What the row cannot see
 
 The models of the kit carry no spatial gradient and no mismatch in this row,
 so a centroid error alone gives no offset here. The common centroid of every
-pair is a property of the drawing (``tests/gen.test``, ``plan-every-finger``)
-and waits for the geometric checker. The row is a DC measurement at equal drain
+pair is a property of the drawing (``tests/gen.test``, ``plan-every-finger``),
+which the geometric checker reads back from the GDS. The row is a DC measurement at equal drain
 voltages, so unequal capacitance of DA and DB (table below) changes nothing in
 it, and an AC imbalance (CMRR, PSRR and the settling of each side) is not
 measured. Stress from structures outside the cell (wells, other diffusion) is
@@ -864,6 +1021,25 @@ On the first drawing it was caught on one cell, 13 % over the limit
 (-0.113 mV for ``pair_abba_p_w4_l2_f4_bs`` in ``make signoff`` of the
 previous landing). The fault
 stays listed in ``signoff/pending`` as ``primitives:faults:grouped_fingers``.
+
+Two faults are planted for the geometric checker, each a ``[[fault]]`` whose
+command is ``make check-geometry``. ``tests/faults/open_guard_ring.patch``
+erases the p-tap and its contacts along the bottom side of the ring of
+``pair_abba_n_w1_l0p5_f2`` and keeps its li and metal1, so VSUB stays one
+net. ``tests/faults/missing_mirror_dummy.patch`` drops the left dummy island
+of ``mirror_n_w2_l1_r1x1_half`` from its layout and its netlist alike. Both
+patched cells stay clean in DRC and LVS (``signoff run --only drc,lvs`` on a
+copy of the tree with both patches and those two cells). In ``make signoff``
+on this tree both were caught, with these lines in
+``build/signoff/primitives/faults/*/command.log``::
+
+    FAIL guard_ring pair_abba_n_w1_l0p5_f2: guard ring open at (3.370, -2.600): ...
+    FAIL dummies mirror_n_w2_l1_r1x1_half: end dummy missing at the left of row 1:
+        the device at (0.785, 1.985) has its gate on G
+
+The ring's bottom side ran from y = -3.010 to -2.600 um, so the open side is
+named at the inner edge of the side that remains, the lower end of the
+vertical sides.
 
 Extracted nets
 --------------

@@ -30,9 +30,10 @@ Every bench gives the wiring resistors of its netlist the kit's interconnect
 temperature coefficients before simulating (``extract/tc.tcl``, G10 below).
 ``.ci/run`` prints the minutes of each stage. Steps 2 and 3,
 the mismatch constants of the two MOS types and of ``res_high_po`` with the
-sizing procs, are in ``mismatch/`` with ``doc/mismatch.rst``. The PGA and the
-geometric checker do not exist yet, so most entries name the step that will
-cover them.
+sizing procs, are in ``mismatch/`` with ``doc/mismatch.rst``. The geometric
+checker of step 8 is ``check/geometry.tcl``, run on every cell by ``make
+check-geometry``. The PGA does not exist yet, so most entries name the step
+that will cover it.
 
 Findings
 --------
@@ -95,14 +96,21 @@ Findings
      - A dummy has its gate on the dummy net, which holds it off, and its
        channel joins no two different signal nets. Shared diffusion is
        allowed.
-     - In part now. The role file ``build/roles/CELL.tcl`` of every pair
-       and mirror names the dummy net and the net of each matched group
-       (the gate of a pair side, the drain of a mirror group). The dummies of
-       both generators are islands of their own, with gates and strips on the
-       ring net, which holds them off (``tests/mirror.test``,
-       ``rows-one-four`` and ``rows-body-source``). The checker is step 8,
-       where tcltest cases must pass a healthy abba pair and fail a removed
-       mirror dummy and a dummy gate on a signal net.
+     - Fixed in the checker. The role file ``build/roles/CELL.tcl`` of
+       every cell names the dummy net and the net of each matched group, and
+       ``check/geometry.tcl`` applies the rule above to both ends of every
+       row (and every column of a capacitor array). ``tests/geometry.test``:
+       the hand-made pair and a row whose left dummy shares the drain of A
+       pass (``healthy-pair``, ``dummy-shared-drain``), and a dummy gate on
+       GA, a dummy channel from DA to S, a removed row-end dummy, a ring
+       plate and an end resistor on a signal net fail
+       (``dummy-signal-gate``, ``dummy-joins``, ``dummy-missing-right``,
+       ``dummy-plate``, ``dummy-resistor``). Every sweep cell passes in
+       ``make check-geometry``, and the ``[[fault]]``
+       ``missing_mirror_dummy`` removes the left dummy island of
+       ``mirror_n_w2_l1_r1x1_half`` from its layout and netlist, which stay
+       clean in DRC and LVS, and is caught by the dummies line in ``make
+       signoff``.
    * - R5
      - medium
      - A group with an odd unit count cannot share a centroid with another
@@ -124,7 +132,9 @@ Findings
        halves about its middle (``tests/resarray.test``,
        ``centres-sweep``), where ``res_ratio_err`` reads at most 0.116 %
        (0.118 % before G10).
-       In step 8 the checker runs on the 1:3 mirror and the string cell. In
+       The checker's centroid line passes both, with every group of
+       ``mirror_p_w2_l1_r1x3_half`` at (8.020, 1.985) um and every segment
+       of the string at (33.870, 35.645) um (``make check-geometry``). In
        steps 13 and 14 the gain-step rows follow.
    * - R6
      - medium
@@ -283,7 +293,11 @@ review reproduced F1 and F2 with simulations and F4 from the extraction. The run
        (-1.416 mV) within 10 %. The mirror uses the same islands, and
        ``tests/stress.test`` (``stress-drawn-mirrors``) finds one {sa, sb}
        for every matched finger of every sweep mirror in the annotated
-       netlists.
+       netlists. That comparison is now the stress line of
+       ``check/geometry.tcl`` (``tests/stress.test``, ``stress-drawn-sweep``),
+       which ``make check-geometry`` prints for every pair and mirror, and
+       ``tests/geometry.test`` fails a finger of B and then of A with another
+       {sa, sb} (``stress-finger-b``, ``stress-finger-a``).
    * - F2
      - high
      - ``pair_abba_p_w0p955_l3p345_f2`` read -0.78 mV at ss_hi, -40 C,
@@ -751,3 +765,60 @@ P7 was raised against the plan of their repair, before it was written.
        largest pair's stress netlist: 2.91 s annotated against 2.89 s
        plain, 17.35 s with ``temper`` (``doc/design.rst``, "Wiring over
        temperature").
+
+Findings of the geometric checker step
+--------------------------------------
+
+These were found while the checker was built (step 8): K1 and K2 by its
+hand-made cases, K3 by its first run on the planted ring fault, and K4 by a
+throw-away random draw of 40 parameter sets (seed 20261226) of the four
+generators in a copy of the build folder. The generators refused 13 of them
+with one line, and the other 27 were drawn clean in Magic's DRC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - id
+     - severity
+     - case
+     - fix
+     - covered by
+   * - K1
+     - high
+     - A fill that moves only across edges finds no way through two sides of
+       a ring that touch at a corner alone, so a ring with a corner cut away
+       would pass.
+     - The fill over the free cells also moves diagonally, so the tap must
+       form a loop joined along edges.
+     - ``tests/geometry.test``, ``ring-open-corner``.
+   * - K2
+     - medium
+     - Magic stores a tap with a hole under every contact, and the plate of
+       a capacitor with holes under its contacts. Taken layer by layer, a
+       plate splits into several bodies, and the tap's grid grows with every
+       cut.
+     - The body of a capacitor is ``mimcap`` with ``mimcapcontact``, and the
+       tap layers are merged into disjoint rectangles before the grid is
+       made. A hole that does not cross a side leaves the ring closed.
+     - ``healthy-caps`` (a plate with a contact is one body) and
+       ``ring-contact-hole``.
+   * - K3
+     - low
+     - The first gap coordinate was the middle of the first grid cell inside
+       the ring's box. With a whole side erased, that cell spans the inside
+       of the ring, and the planted ring fault read ``open at (3.370,
+       0.393)``, in the middle of the pair rather than at its bottom side.
+     - The middle of that cell is moved onto the side of the ring's box that
+       the way out crosses. The fault now reads ``open at (3.370,
+       -2.600)``.
+     - ``ring-open-*`` give the gap's middle on the ring's outer edge, and
+       ``ring-open-corner`` the corner cell on the bottom edge.
+   * - K4
+     - none
+     - The checker had run only on the sweep.
+     - None needed. The 27 drawn sets (12 pairs, 7 mirrors, 4 resistor
+       arrays and 4 capacitor arrays) passed the centroid, dummy and ring
+       checks, and the 19 MOS cells, annotated by ``extract/rc.tcl``,
+       passed the stress rule.
+     - The draw is a score, not a gate, and is not part of CI.

@@ -96,19 +96,26 @@ proc stress::groups {rects} {
     }
     set result {}
     foreach members [dict values $found] {
-        lassign [lindex $members 0] x0 y0 x1 y1
         set area 0
         foreach r $members {
-            lassign $r a0 b0 a1 b1
-            set x0 [expr {min($x0, $a0)}]
-            set y0 [expr {min($y0, $b0)}]
-            set x1 [expr {max($x1, $a1)}]
-            set y1 [expr {max($y1, $b1)}]
-            incr area [expr {($a1 - $a0) * ($b1 - $b0)}]
+            lassign $r x0 y0 x1 y1
+            incr area [expr {($x1 - $x0) * ($y1 - $y0)}]
         }
-        lappend result [list [list $x0 $y0 $x1 $y1] $area $members]
+        lappend result [list [bbox $members] $area $members]
     }
     return $result
+}
+
+proc stress::bbox {rects} {
+    lassign [lindex $rects 0] X0 Y0 X1 Y1
+    foreach r $rects {
+        lassign $r x0 y0 x1 y1
+        set X0 [expr {min($X0, $x0)}]
+        set Y0 [expr {min($Y0, $y0)}]
+        set X1 [expr {max($X1, $x1)}]
+        set Y1 [expr {max($Y1, $y1)}]
+    }
+    return [list $X0 $Y0 $X1 $Y1]
 }
 
 proc stress::root {parent k} {
@@ -130,7 +137,7 @@ proc stress::inside {x y box} {
 }
 
 # device records of a .ext or .res.ext: model, lower-left corner and the
-# quoted terminal names (substrate, gate, then the others)
+# quoted terminal names (substrate, gate, then the others), sorted and in order
 proc stress::ext_devices {text path} {
     set devices {}
     set number 0
@@ -146,10 +153,23 @@ proc stress::ext_devices {text path} {
         if {[llength $names] < 3} {
             fail "$path:$number: device record with [llength $names] terminals"
         }
+        set terminals [lmap n $names {string trim $n \"}]
         lappend devices [dict create model $model x $x y $y \
-            gate [string trim [lindex $names 1] \"] names [lsort [lmap n $names {string trim $n \"}]]]
+            gate [lindex $terminals 1] names [lsort $terminals] terminals $terminals]
     }
     return $devices
+}
+
+# name=value settings of a device line as a dict; every value a number
+proc stress::settings {words garbled} {
+    set size [dict create]
+    foreach setting $words {
+        if {![regexp {^(\w+)=(.*)$} $setting - key value] || ![oshmatch::number $value]} {
+            fail $garbled
+        }
+        dict set size $key $value
+    }
+    return $size
 }
 
 # netlist lines with continuations joined, each {number text}
@@ -274,13 +294,7 @@ proc stress::annotate {spice_path ext_path mag_path scale {reference ""}} {
         }
         set name [lindex $fields 0]
         set nodes [lrange $fields 1 4]
-        set size [dict create]
-        foreach setting [lrange $fields 6 end] {
-            if {![regexp {^(\w+)=(.*)$} $setting - key value] || ![oshmatch::number $value]} {
-                fail "$where: garbled device line '$line'"
-            }
-            dict set size $key $value
-        }
+        set size [settings [lrange $fields 6 end] "$where: garbled device line '$line'"]
         if {![dict exists $size w] || ![dict exists $size l]} {
             fail "$where: device $name has no w or l"
         }

@@ -85,6 +85,22 @@ name = \"long_string_unit_layout\"
 patch = \"tests/faults/long_string_unit_layout.patch\"
 build = \"make cells\"
 fails = \"lvs\"
+
+# the tap erased along one side of a pair's ring: DRC and LVS stay clean
+\[\[fault\]\]
+name = \"open_guard_ring\"
+patch = \"tests/faults/open_guard_ring.patch\"
+build = \"make stress\"
+command = \"make check-geometry\"
+says = \"FAIL guard_ring pair_abba_n_w1_l0p5_f2: guard ring open at\"
+
+# a mirror row without its left dummy, in the layout and the netlist alike
+\[\[fault\]\]
+name = \"missing_mirror_dummy\"
+patch = \"tests/faults/missing_mirror_dummy.patch\"
+build = \"make stress\"
+command = \"make check-geometry\"
+says = \"FAIL dummies mirror_n_w2_l1_r1x1_half: end dummy missing at the left of row 1\"
 "
 set root [file dirname [file dirname [file normalize [info script]]]]
 oshmatch::write_text [file join $root signoff primitives.toml] $text

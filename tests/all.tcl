@@ -21,6 +21,7 @@ set suites [list \
     caparray.test [list [info nameofexecutable] tests/caparray.test] \
     checks.test [list [info nameofexecutable] tests/checks.test] \
     stress.test [list [info nameofexecutable] tests/stress.test] \
+    geometry.test [list [info nameofexecutable] tests/geometry.test] \
     nets.test [list [info nameofexecutable] tests/nets.test] \
     bench.test [list [info nameofexecutable] tests/bench.test] \
     tc.test [list [info nameofexecutable] tests/tc.test] \

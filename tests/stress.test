@@ -165,39 +165,23 @@ test stress-drawn-small "the annotation of $small equals its drawing" -setup {
 } -result {1.065 1}
 
 # the netlists that are signed off, from make stress (the large cc2d pairs take
-# minutes in extresist, so they are not extracted a second time here)
-test stress-drawn-sweep {every finger of A has the {sa, sb} of every finger of B, for every pair of the sweep} -setup {
-    set cells [oshmatch::sweep_cells pair]
+# minutes in extresist, so they are not extracted a second time here), judged
+# by the stress rule of check/geometry.tcl
+test stress-drawn-sweep {every matched finger of every pair and mirror of the sweep has one {sa, sb}} -setup {
+    set cells [concat [oshmatch::sweep_cells pair] [oshmatch::sweep_cells mirror]]
     exec make -s -C $root stress 2>@1
 } -body {
     set wrong {}
     foreach cell $cells {
-        set sides [lsort -unique [lmap finger [fingers [file join $root build stress $cell.spice]] {
-            expr {[lindex $finger 0] in {GA GB} ? [lindex $finger 1] : [continue]}
-        }]]
-        if {[llength $sides] != 1} {
-            lappend wrong "$cell: $sides"
+        set build [file join $root build]
+        if {[catch {exec tclsh [file join $root check geometry.tcl] -role [file join $build roles $cell.tcl] \
+                -gds [file join $build gds $cell.gds] -work [file join $work geometry $cell] \
+                -stress [file join $build stress $cell.spice] -checks stress $cell} output]
+                || ![string match "PASS stress $cell: *" $output]} {
+            lappend wrong $output
         }
     }
-    set wrong
-} -result {}
-
-test stress-drawn-mirrors {every finger of every group has one {sa, sb}, for every mirror of the sweep} -setup {
-    set cells [oshmatch::sweep_cells mirror]
-    exec make -s -C $root stress 2>@1
-} -body {
-    set wrong {}
-    foreach cell $cells {
-        set fingers [fingers [file join $root build stress $cell.spice]]
-        set sides [lsort -unique [lmap finger $fingers {
-            expr {[lindex $finger 0] eq "G" ? [lindex $finger 1] : [continue]}
-        }]]
-        set dummies [llength [lmap finger $fingers {expr {[lindex $finger 0] eq "G" ? [continue] : 1}}]]
-        if {[llength $sides] != 1 || $dummies == 0} {
-            lappend wrong "$cell: $sides, $dummies dummies"
-        }
-    }
-    set wrong
+    join $wrong \n
 } -result {}
 
 test stress-drawn-no-layout {a cell with no layout fails with one line} -body {

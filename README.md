@@ -13,8 +13,9 @@ the primitive generators, a programmable-gain amplifier built from them, and
 its hand-over views. This tree holds the drawing library, the two guard rings,
 the `abba` and `cc2d` differential pairs, the ratioed current mirror, the
 `res_high_po` unit-resistor array, the `cap_mim_m3_1` unit-capacitor array,
-the mismatch constants of the two MOS types and of `res_high_po`, and the
-sizing procs. The amplifier and the geometric checker are not built yet.
+the mismatch constants of the two MOS types and of `res_high_po`, the
+sizing procs, and a geometric checker that reads every drawn cell back from
+its GDS. The amplifier is not built yet.
 
 ## Commands
 
@@ -33,8 +34,10 @@ files, the resolved `PDK_ROOT` or Magic's version changes), `make stress` (the
 annotated rc netlists of the pairs and mirrors in `build/stress/`, one Magic a
 cell, `JOBS` at a time, for the cells whose GDS apart from its dates,
 reference netlist, extraction scripts, kit Magic files, `PDK_ROOT` or Magic
-version changed since their last netlist), `make check`
-(unit tests, generated files, self-tests, ring ports, `make pytest`), `make
+version changed since their last netlist), `make check-geometry` (the
+geometric checker on every cell of the sweep, into `build/geometry.txt`),
+`make check` (unit tests, generated files, self-tests, ring ports, `make
+pytest`, `make check-geometry`), `make
 mismatch-check` (the mismatch study at N = 500, as `make test` runs it) and
 `make signoff`. `make nets` writes `build/nets.rst`
 from the netlists of `make stress`: the junction area and wiring capacitance of
@@ -314,7 +317,17 @@ caught. The planted `grouped_fingers` fault reads at most
 0.0153 mV on the island pair, is no longer caught, and stays on
 `signoff/pending`. The eight rings stay open under `lvs` (a lone ring holds no
 device, which the command refuses), and `make rings` checks their extracted
-ports instead. Details in `doc/design.rst`.
+ports instead. The planted `open_guard_ring` fault (the tap erased along one
+side of a pair's ring) and `missing_mirror_dummy` fault (a mirror row without
+its left dummy, in layout and netlist) stay clean in DRC and LVS, and both fail
+the geometric checker in `make signoff`.
+
+From `make check-geometry` on this tree, every cell of the sweep passes the
+geometric checker: the groups of every matched set share one centroid within
+0.0001 um, both ends of every row (and of every column of a capacitor array)
+are dummies, every device lies inside a closed ring of tap, and every
+matched finger of a MOS cell has the same `sa` and `sb`. Details in
+`doc/design.rst`.
 
 ## Mismatch constants
 
