@@ -671,8 +671,9 @@ guard_ring  The tap layers of a device's ring (p-tap for an nfet, n-tap for a
             their edges, must not reach the centroid of any body without
             crossing tap. The fill also moves diagonally, so two sides that
             touch only at a corner leave the ring open. A lone ring is filled
-            from the middle of its box. A failure gives the first cell of the
-            way out, seen from outside, that lies within the box of the ring.
+            from the middle of its box. A failure gives the point where the
+            way out crosses the box of the ring: the middle of the first grid
+            cell inside, moved onto the side of the box that the way crosses.
 stress      Every matched finger of a MOS cell has the same {sa, sb} in the
             annotated netlist, in either order (finding F1). A failure names
             the first finger that differs from the value most fingers share.
