@@ -36,14 +36,14 @@ proc geometry::offset {value} {
     return [format %.4f [expr {abs($value) < 5e-5 ? 0.0 : $value}]]
 }
 
-proc geometry::model {name} {
+proc geometry::model {name where} {
     variable models
     dict for {pattern entry} $models {
         if {[string match $pattern $name]} {
             return $entry
         }
     }
-    fail "no body layer is known for $name"
+    fail "$where: no body layer is known for $name"
 }
 
 # role file: three set lines, nothing else
@@ -61,6 +61,9 @@ proc geometry::roles {path} {
                 || [lindex $line 1] ni {matched terminal dummy}} {
             fail "$path:$number: garbled role line '$line'"
         }
+        if {[dict exists $roles [lindex $line 1]]} {
+            fail "$path:$number: [lindex $line 1] is set twice"
+        }
         dict set roles [lindex $line 1] [lindex $line 2]
     }
     foreach key {matched terminal dummy} {
@@ -76,13 +79,25 @@ proc geometry::roles {path} {
     if {[llength $matched] % 2 || [llength $matched] == 2} {
         fail "$path: matched holds [llength $matched] words, a group and its nets each, two groups or more"
     }
+    if {[llength $matched] && [llength [dict get $roles dummy]] != 1} {
+        fail "$path: a matched set needs one dummy net"
+    }
+    set seen {}
     foreach {group nets} $matched {
         if {[llength $nets] != ($terminal eq "pins" ? 2 : 1)} {
             fail "$path: group $group has nets {$nets}"
         }
-    }
-    if {[llength $matched] && [llength [dict get $roles dummy]] != 1} {
-        fail "$path: a matched set needs one dummy net"
+        if {[dict exists $seen $group]} {
+            fail "$path: group $group is named twice"
+        }
+        if {[dict get $roles dummy] in $nets} {
+            fail "$path: group $group is on the dummy net [dict get $roles dummy]"
+        }
+        set key [lsort $nets]
+        if {$key in [dict values $seen]} {
+            fail "$path: group $group has the nets {$nets} of another group"
+        }
+        dict set seen $group $key
     }
     return $roles
 }
@@ -115,7 +130,7 @@ proc geometry::devices {mag_path ext_path} {
     set claimed [dict create]
     foreach record $records {
         set model [dict get $record model]
-        lassign [model $model] kind layers ring
+        lassign [model $model $ext_path] kind layers ring
         set x [dict get $record x]
         set y [dict get $record y]
         set terminals [dict get $record terminals]
@@ -323,32 +338,53 @@ proc geometry::centroid {devices groups roles unit} {
     return [list PASS [format "%s um, spread %s, %s um" $listed [offset $spread_x] [offset $spread_y]]]
 }
 
-# rows of devices whose bodies overlap in y, each from left to right, or with
-# across x the columns from the bottom up
+# rows of devices, or with across x columns: taken by the middle of their
+# bodies across the row, a device joins the row when it overlaps the row's
+# first device by half the lower of the two, so that a tall device or a row
+# drawn a little into the next does not join two rows
 proc geometry::lines {devices across} {
-    lassign [expr {$across eq "y" ? {1 3 cx} : {0 2 cy}}] low high key
-    set order [lsort -integer -indices [lmap device $devices {lindex [dict get $device box] $low}]]
+    lassign [expr {$across eq "y" ? {1 3} : {0 2}}] low high
+    set order [lsort -real -indices [lmap device $devices {
+        expr {([lindex [dict get $device box] $low] + [lindex [dict get $device box] $high]) / 2.0}
+    }]]
     set lines {}
     set line {}
-    set top ""
     foreach index $order {
         set box [dict get [lindex $devices $index] box]
-        if {$top ne "" && [lindex $box $low] >= $top} {
-            lappend lines $line
-            set line {}
-            set top ""
+        set from [lindex $box $low]
+        set to [lindex $box $high]
+        if {[llength $line]} {
+            set first [dict get [lindex $devices [lindex $line 0]] box]
+            set overlap [expr {min($to, [lindex $first $high]) - max($from, [lindex $first $low])}]
+            set lower [expr {min($to - $from, [lindex $first $high] - [lindex $first $low])}]
+            if {2 * $overlap < $lower} {
+                lappend lines $line
+                set line {}
+            }
         }
         lappend line $index
-        set top [expr {$top eq "" ? [lindex $box $high] : max($top, [lindex $box $high])}]
     }
     if {[llength $line]} {
         lappend lines $line
     }
-    return [lmap line $lines {lsort -command [list geometry::along $devices $key] $line}]
+    return $lines
 }
 
-proc geometry::along {devices key a b} {
-    return [expr {[dict get [lindex $devices $a] $key] < [dict get [lindex $devices $b] $key] ? -1 : 1}]
+# the two devices of a line whose bodies reach furthest to either end
+proc geometry::ends {devices line across} {
+    lassign [expr {$across eq "y" ? {0 2} : {1 3}}] low high
+    set first [lindex $line 0]
+    set last $first
+    foreach index $line {
+        set box [dict get [lindex $devices $index] box]
+        if {[lindex $box $low] < [lindex [dict get [lindex $devices $first] box] $low]} {
+            set first $index
+        }
+        if {[lindex $box $high] > [lindex [dict get [lindex $devices $last] box] $high]} {
+            set last $index
+        }
+    }
+    return [list $first $last]
 }
 
 # "" for a dummy, else why not
@@ -382,17 +418,17 @@ proc geometry::dummies {devices roles unit} {
     set problems {}
     set ends 0
     set rows [lines $devices y]
-    set sets [list row $rows]
+    set sets [list row y $rows]
     set caps [lmap device $devices {expr {[dict get $device kind] eq "cap" ? $device : [continue]}}]
     if {[llength $caps] == [llength $devices]} {
-        lappend sets column [lines $devices x]
+        lappend sets column x [lines $devices x]
     }
-    foreach {what found} $sets {
+    foreach {what across found} $sets {
         set number 0
         foreach line $found {
             incr number
             set sides [expr {$what eq "row" ? {left right} : {bottom top}}]
-            foreach side $sides index [list [lindex $line 0] [lindex $line end]] {
+            foreach side $sides index [ends $devices $line $across] {
                 set device [lindex $devices $index]
                 set why [not_dummy $device $dummy]
                 incr ends
@@ -407,8 +443,8 @@ proc geometry::dummies {devices roles unit} {
         return [list FAIL [join $problems "; "]]
     }
     set text "[llength $rows] [expr {[llength $rows] == 1 ? "row" : "rows"}]"
-    if {[llength $sets] > 2} {
-        append text " and [llength [lindex $sets 3]] columns"
+    if {[llength $sets] > 3} {
+        append text " and [llength [lindex $sets 5]] columns"
     }
     return [list PASS "$text, a dummy at each of $ends ends"]
 }
@@ -453,28 +489,73 @@ proc geometry::merge {rects} {
     return $result
 }
 
-# ring check of one tap kind: devices {name x y} in units, cell box; returns
-# {} or {name gap_x gap_y count}
+# free cells of the grid that are tap on two separate sides, so that tap
+# there would join two pieces of the ring: an edge neighbour on tap starts a
+# run of tap around the cell, and a corner neighbour does only when an edge
+# neighbour beside it is tap too
+proc geometry::bridge {wall i j} {
+    upvar 1 $wall tap
+    set around {0 1 1 1 1 0 1 -1 0 -1 -1 -1 -1 0 -1 1}
+    set ring {}
+    foreach {di dj} $around {
+        lappend ring [info exists tap([expr {$i + $di}],[expr {$j + $dj}])]
+    }
+    for {set k 1} {$k < 8} {incr k 2} {
+        if {[lindex $ring $k] && ![lindex $ring [expr {$k - 1}]] && ![lindex $ring [expr {($k + 1) % 8}]]} {
+            lset ring $k 0
+        }
+    }
+    set runs 0
+    for {set k 0} {$k < 8} {incr k} {
+        if {[lindex $ring $k] && ![lindex $ring [expr {($k + 7) % 8}]]} {
+            incr runs
+        }
+    }
+    return [expr {$runs >= 2}]
+}
+
+# the extent between from and to of the free cells in line with cell a b,
+# along x with step 1 0 or along y with step 0 1
+proc geometry::free_run {wall edges a b di dj from to} {
+    upvar 1 $wall tap
+    set k [expr {$di ? $a : $b}]
+    set low $k
+    set high $k
+    while {$low > 0 && [lindex $edges [expr {$low - 1}]] >= $from
+            && ![info exists tap([expr {$di ? $low - 1 : $a}],[expr {$di ? $b : $low - 1}])]} {
+        incr low -1
+    }
+    while {$high < [llength $edges] - 2 && [lindex $edges [expr {$high + 2}]] <= $to
+            && ![info exists tap([expr {$di ? $high + 1 : $a}],[expr {$di ? $b : $high + 1}])]} {
+        incr high
+    }
+    return [list [lindex $edges $low] [lindex $edges [expr {$high + 1}]]]
+}
+
+# ring check of one tap kind over the cell box; starts holds {name box} in
+# units, a box of no area being a point. Returns {name gap} for every start
+# that reaches the outside, gap "" where no gap lies on the way, or {name tap}
+# for a start that lies wholly on tap
 proc geometry::enclosed {ring cell starts} {
     lassign $cell X0 Y0 X1 Y1
     set xs [list [expr {$X0 - 1}] [expr {$X1 + 1}]]
     set ys [list [expr {$Y0 - 1}] [expr {$Y1 + 1}]]
-    foreach r $ring {
+    foreach r [concat $ring [lmap {name box} $starts {set box}]] {
         lassign $r x0 y0 x1 y1
         lappend xs $x0 $x1
         lappend ys $y0 $y1
     }
-    set xs [lsort -integer -unique $xs]
-    set ys [lsort -integer -unique $ys]
+    set xs [lsort -real -unique $xs]
+    set ys [lsort -real -unique $ys]
     set nx [expr {[llength $xs] - 1}]
     set ny [expr {[llength $ys] - 1}]
     array set wall {}
     foreach r $ring {
         lassign $r x0 y0 x1 y1
-        set i1 [lsearch -sorted -integer -exact $xs $x1]
-        set j1 [lsearch -sorted -integer -exact $ys $y1]
-        for {set i [lsearch -sorted -integer -exact $xs $x0]} {$i < $i1} {incr i} {
-            for {set j [lsearch -sorted -integer -exact $ys $y0]} {$j < $j1} {incr j} {
+        set i1 [lsearch -sorted -real -exact $xs $x1]
+        set j1 [lsearch -sorted -real -exact $ys $y1]
+        for {set i [lsearch -sorted -real -exact $xs $x0]} {$i < $i1} {incr i} {
+            for {set j [lsearch -sorted -real -exact $ys $y0]} {$j < $j1} {incr j} {
                 set wall($i,$j) 1
             }
         }
@@ -483,17 +564,15 @@ proc geometry::enclosed {ring cell starts} {
     # fill from the border, eight ways, so that two sides touching at a
     # corner leave a way through
     array set from {}
+    array set steps {}
     set queue {}
     for {set i 0} {$i < $nx} {incr i} {
-        foreach j [list 0 [expr {$ny - 1}]] {
-            lappend queue [list $i $j]
-            set from($i,$j) ""
-        }
-    }
-    for {set j 1} {$j < $ny - 1} {incr j} {
-        foreach i [list 0 [expr {$nx - 1}]] {
-            lappend queue [list $i $j]
-            set from($i,$j) ""
+        for {set j 0} {$j < $ny} {incr j} {
+            if {$i == 0 || $j == 0 || $i == $nx - 1 || $j == $ny - 1} {
+                lappend queue [list $i $j]
+                set from($i,$j) ""
+                set steps($i,$j) 0
+            }
         }
     }
     for {set k 0} {$k < [llength $queue]} {incr k} {
@@ -505,49 +584,89 @@ proc geometry::enclosed {ring cell starts} {
                 continue
             }
             set from($a,$b) [list $i $j]
+            set steps($a,$b) [expr {$steps($i,$j) + 1}]
             lappend queue [list $a $b]
         }
     }
 
-    # where the way out, seen from outside, enters the box of the ring: the
-    # middle of the first cell inside, moved onto the nearest side of the box
-    # that the step into it crosses
     lassign [stress::bbox $ring] RX0 RY0 RX1 RY1
     set open {}
-    foreach {name x y} $starts {
-        set i [lsearch -sorted -real -bisect $xs $x]
-        set j [lsearch -sorted -real -bisect $ys $y]
-        if {![info exists from($i,$j)]} {
+    foreach {name box} $starts {
+        lassign $box x0 y0 x1 y1
+        set i0 [lsearch -sorted -real -bisect $xs $x0]
+        set j0 [lsearch -sorted -real -bisect $ys $y0]
+        set i1 [expr {$x1 > $x0 ? [lsearch -sorted -real -exact $xs $x1] - 1 : $i0}]
+        set j1 [expr {$y1 > $y0 ? [lsearch -sorted -real -exact $ys $y1] - 1 : $j0}]
+        set free 0
+        set start ""
+        for {set i $i0} {$i <= $i1} {incr i} {
+            for {set j $j0} {$j <= $j1} {incr j} {
+                if {[info exists wall($i,$j)]} {
+                    continue
+                }
+                incr free
+                if {[info exists from($i,$j)] && ($start eq "" || $steps($i,$j) < $steps([join $start ,]))} {
+                    set start [list $i $j]
+                }
+            }
+        }
+        if {!$free} {
+            lappend open [list $name tap]
+            continue
+        }
+        if {$start eq ""} {
             continue
         }
         set path {}
-        set cell [list $i $j]
+        set cell $start
         while {$cell ne ""} {
             lappend path $cell
             set cell $from([join $cell ,])
         }
+
+        # the gap: the outermost cell of the way that bridges two pieces of
+        # tap, at its side that the way leaves by
         set gap ""
-        set before ""
-        foreach cell [lreverse $path] {
-            lassign $cell a b
-            lassign [list [lindex $xs $a] [lindex $ys $b] [lindex $xs [expr {$a + 1}]] [lindex $ys [expr {$b + 1}]]] x0 y0 x1 y1
-            if {$x0 >= $RX0 && $x1 <= $RX1 && $y0 >= $RY0 && $y1 <= $RY1} {
-                lassign $before pa pb
-                set cx [expr {($x0 + $x1) / 2.0}]
-                set cy [expr {($y0 + $y1) / 2.0}]
-                set sides {}
-                if {$b != $pb} {
-                    set y [expr {$b > $pb ? $RY0 : $RY1}]
-                    lappend sides [list [expr {abs($cy - $y)}] $cx $y]
-                }
-                if {$a != $pa} {
-                    set x [expr {$a > $pa ? $RX0 : $RX1}]
-                    lappend sides [list [expr {abs($cx - $x)}] $x $cy]
-                }
-                set gap [lrange [lindex [lsort -real -index 0 $sides] 0] 1 2]
-                break
+        for {set k [expr {[llength $path] - 1}]} {$k >= 0} {incr k -1} {
+            lassign [lindex $path $k] a b
+            if {[info exists wall($a,$b)] || ![bridge wall $a $b]} {
+                continue
             }
-            set before $cell
+            lassign [lindex $path [expr {$k + 1}]] na nb
+            lassign [list [lindex $xs $a] [lindex $ys $b] [lindex $xs [expr {$a + 1}]] [lindex $ys [expr {$b + 1}]]] x0 y0 x1 y1
+            set x [expr {($x0 + $x1) / 2.0}]
+            set y [expr {($y0 + $y1) / 2.0}]
+            set across [expr {[info exists wall([expr {$a - 1}],$b)] || [info exists wall([expr {$a + 1}],$b)]}]
+            set along [expr {[info exists wall($a,[expr {$b - 1}])] || [info exists wall($a,[expr {$b + 1}])]}]
+            if {$nb != $b && ($across || !$along || $na == $a)} {
+                set y [expr {$nb < $b ? $y0 : $y1}]
+            } elseif {$na != $a} {
+                set x [expr {$na < $a ? $x0 : $x1}]
+            }
+            set gap [list $x $y]
+            break
+        }
+
+        # no such cell, as where a whole side is gone: the middle of the free
+        # cells along the side of the ring's box where the way enters it
+        if {$gap eq ""} {
+            set before ""
+            foreach cell [lreverse $path] {
+                lassign $cell a b
+                if {[lindex $xs $a] >= $RX0 && [lindex $xs [expr {$a + 1}]] <= $RX1
+                        && [lindex $ys $b] >= $RY0 && [lindex $ys [expr {$b + 1}]] <= $RY1} {
+                    lassign $before pa pb
+                    if {$pb != $b} {
+                        lassign [free_run wall $xs $a $b 1 0 $RX0 $RX1] low high
+                        set gap [list [expr {($low + $high) / 2.0}] [expr {$pb < $b ? $RY0 : $RY1}]]
+                    } else {
+                        lassign [free_run wall $ys $a $b 0 1 $RY0 $RY1] low high
+                        set gap [list [expr {$pa < $a ? $RX0 : $RX1}] [expr {($low + $high) / 2.0}]]
+                    }
+                    break
+                }
+                set before $cell
+            }
         }
         lappend open [list $name $gap]
     }
@@ -566,7 +685,7 @@ proc geometry::guard_ring {devices rects unit} {
     set starts [dict create]
     foreach device $devices {
         dict lappend starts [dict get $device ring] \
-            "the device at [at [dict get $device cx] [dict get $device cy] $unit]" [dict get $device cx] [dict get $device cy]
+            "the device at [at [dict get $device cx] [dict get $device cy] $unit]" [dict get $device box]
     }
     set lone [expr {![llength $devices]}]
     if {$lone} {
@@ -590,15 +709,16 @@ proc geometry::guard_ring {devices rects unit} {
             lassign [stress::bbox $ring] x0 y0 x1 y1
             set x [expr {($x0 + $x1) / 2.0}]
             set y [expr {($y0 + $y1) / 2.0}]
-            if {[llength [lmap r $ring {expr {[stress::inside $x $y $r] ? 1 : [continue]}}]]} {
-                lappend problems "the ring encloses nothing at its middle [at $x $y $unit]"
-                continue
-            }
-            set found [list "the middle of the ring at [at $x $y $unit]" $x $y]
+            set found [list "the middle of the ring at [at $x $y $unit]" [list $x $y $x $y]]
         }
         set open [enclosed $ring [stress::bbox $all] $found]
-        set starting [expr {[llength $found] / 3}]
+        set starting [expr {[llength $found] / 2}]
         incr count $starting
+        set on [lmap entry $open {expr {[lindex $entry 1] eq "tap" ? [lindex $entry 0] : [continue]}}]
+        set open [lmap entry $open {expr {[lindex $entry 1] eq "tap" ? [continue] : $entry}}]
+        if {[llength $on]} {
+            lappend problems "[lindex $on 0] lies on tap[expr {$lone ? ", so the ring encloses nothing" : " inside no ring"}]"
+        }
         if {[llength $open]} {
             lassign [lindex $open 0] name gap
             set what [expr {$lone ? "the middle reaches" : "[llength $open] of $starting devices reach"}]
@@ -616,9 +736,15 @@ proc geometry::guard_ring {devices rects unit} {
 }
 
 # {sa, sb} of every matched finger of the annotated netlist
-proc geometry::stress_rule {path roles} {
+# {sa, sb} of every matched finger of the annotated netlist; drawn holds the
+# count of each group's fingers in the layout
+proc geometry::stress_rule {path roles drawn} {
     set matched [dict get $roles matched]
     set terminal [dict get $roles terminal]
+    set dummy [string tolower [dict get $roles dummy]]
+    if {![llength $matched]} {
+        return [list PASS "no matched set"]
+    }
     if {$terminal ni {gate drain}} {
         fail "$path: the stress rule needs a gate or drain role, the role file has $terminal"
     }
@@ -626,31 +752,42 @@ proc geometry::stress_rule {path roles} {
     foreach entry [stress::spice_lines [stress::read_text $path "annotated netlist"]] {
         lassign $entry number line
         set fields [regexp -all -inline {\S+} $line]
-        if {![string match -nocase "x*" $line] || ![regexp {^sky130_fd_pr__\w*fet\w*$} [lindex $fields 5]]} {
+        set field [lsearch -nocase -regexp $fields {^sky130_fd_pr__\w*fet\w*$}]
+        if {![string match -nocase "x*" $line] || $field < 0} {
             continue
         }
-        set nodes [lmap node [lrange $fields 1 4] {regsub {\.[a-z]*\d+$} $node {}}]
+        if {$field != 5} {
+            fail "$path:$number: garbled device line '$line'"
+        }
+
+        # spice names are not case sensitive, and magic's rc nodes end in .tN
+        set nodes [lmap node [lrange $fields 1 4] {string tolower [regsub {\.[a-z]*\d+$} $node {}]}]
         set size [stress::settings [lrange $fields 6 end] "$path:$number: garbled device line '$line'"]
         if {![dict exists $size sa] || ![dict exists $size sb]} {
             fail "$path:$number: device [lindex $fields 0] has no sa or sb"
         }
+        if {[lindex $nodes 1] eq $dummy} {
+            continue
+        }
         set nets [expr {$terminal eq "gate" ? [list [lindex $nodes 1]] : [list [lindex $nodes 0] [lindex $nodes 2]]}]
         foreach {group net} $matched {
-            if {$net in $nets} {
+            if {[string tolower $net] in $nets} {
                 lappend fingers [list $group [lindex $fields 0] \
                     [join [lsort -real [list [format %.4f [dict get $size sa]] [format %.4f [dict get $size sb]]]] ", "]]
                 break
             }
         }
     }
+    foreach {group net} $matched {
+        set count [llength [lsearch -all -index 0 -exact $fingers $group]]
+        set expected [expr {[dict exists $drawn $group] ? [dict get $drawn $group] : 0}]
+        if {$count != $expected} {
+            fail "$path holds $count fingers of group $group, the layout $expected"
+        }
+    }
     set counts [dict create]
     foreach finger $fingers {
         dict incr counts [lindex $finger 2]
-    }
-    foreach {group net} $matched {
-        if {[lsearch -index 0 -exact $fingers $group] < 0} {
-            fail "$path holds no finger of group $group"
-        }
     }
 
     # the value most fingers share, the first of them on a tie
@@ -685,6 +822,9 @@ proc geometry::run {arguments} {
     }
     set cell [lindex $arguments end]
     dict with options {}
+    if {![llength ${-checks}]} {
+        fail "no check named, allowed [join $checks {, }]"
+    }
     foreach check ${-checks} {
         if {$check ni $checks} {
             fail "unknown check $check, allowed [join $checks {, }]"
@@ -704,8 +844,8 @@ proc geometry::run {arguments} {
             fail "PDK_ROOT is not set"
         }
         set work [expr {${-work} eq "" ? [file join $root build geometry work $cell] : ${-work}}]
-        file delete -force $work
         file mkdir $work
+        file delete [file join $work ${cell}_flat.mag] [file join $work ${cell}_flat.ext]
         set ::env(GEOMETRY_GDS) [file normalize ${-gds}]
         set ::env(GEOMETRY_CELL) $cell
         set ::env(GEOMETRY_WORK) [file normalize $work]
@@ -721,11 +861,12 @@ proc geometry::run {arguments} {
     }
 
     lassign [devices ${-mag} ${-ext}] devices rects unit
+    set groups [assign $devices $roles $unit]
     set lines {}
     foreach check ${-checks} {
         switch $check {
             centroid {
-                set result [centroid $devices [assign $devices $roles $unit] $roles $unit]
+                set result [centroid $devices $groups $roles $unit]
             }
             dummies {
                 set result [dummies $devices $roles $unit]
@@ -740,10 +881,19 @@ proc geometry::run {arguments} {
                 if {${-stress} eq ""} {
                     fail "a MOS cell needs its annotated netlist (-stress)"
                 }
-                set result [stress_rule ${-stress} $roles]
+                set drawn [dict create]
+                foreach device $devices letter [lindex $groups 0] {
+                    if {$letter ne "" && [dict get $device kind] eq "mos"} {
+                        dict incr drawn $letter
+                    }
+                }
+                set result [stress_rule ${-stress} $roles $drawn]
             }
         }
         lappend lines "[lindex $result 0] $check $cell: [lindex $result 1]"
+    }
+    if {![llength $lines]} {
+        fail "the cell holds no MOS device, so no check of {${-checks}} applies"
     }
     return $lines
 }

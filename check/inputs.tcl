@@ -18,7 +18,7 @@ if {[catch {
     extract do local
     extract all
 } message]} {
-    puts "geometry: $cell: $message"
+    puts "geometry: $message"
     exit 1
 }
 exit 0

@@ -645,11 +645,15 @@ that are not pins form a chain, and the two pins at its ends name the group.
 A string of series units is then split at its taps into segments.
 
 The checker prints one line for each check, ``PASS`` or ``FAIL`` with the
-cell, the reason and a coordinate in um. It exits with 1 on a failure and
-with 2, after one line, when an input is missing or cannot be read: a missing
-GDS, role file, extraction or netlist, a garbled rectangle, device record,
-role line or device line, a body with no record, a record on no body, or a
-model with no known body.
+cell, the reason and a coordinate in um where one applies (a stress failure
+names the finger instead). It exits with 1 on a failure and with 2, after one
+line, when an input is missing or cannot be read: a missing GDS, role file,
+extraction or netlist, a garbled rectangle, device record, role line or
+device line, a body with no record, a record on no body, a model with no
+known body, a role file that names a group twice, puts a group on the dummy
+net or sets a name twice, and a netlist whose finger count differs from the
+layout. In the ``-work`` folder the checker deletes only its own two files,
+which it then writes again.
 
 =========== ====================================================================
 check       rule
@@ -658,9 +662,11 @@ centroid    The area-weighted centroids of the bodies of every two groups lie
             within 0.01 um of each other in x and in y. A failure names the
             two groups that lie furthest apart and gives the offset of the one
             further from the mean of all groups.
-dummies     The devices whose bodies overlap in y form a row. The leftmost and
-            the rightmost device of every row is a dummy, and in a capacitor
-            array also the lowest and highest of every column. A MOS dummy has
+dummies     Taken by the middle of their bodies in y, a device joins a row
+            when its body overlaps the row's first device in y by at least
+            half the lower of the two. The devices that reach furthest left
+            and right in every row are dummies, and in a capacitor array
+            also the lowest and highest of every column. A MOS dummy has
             its gate on the dummy net, and its source and drain join at most
             one net besides the dummy net, so it may share a diffusion with a
             signal device (finding R4). A resistor or capacitor dummy has
@@ -668,25 +674,31 @@ dummies     The devices whose bodies overlap in y form a row. The leftmost and
 guard_ring  The tap layers of a device's ring (p-tap for an nfet, n-tap for a
             pfet, either for a resistor or capacitor) are merged into disjoint
             rectangles. A fill from the border of the cell, over a grid made of
-            their edges, must not reach the centroid of any body without
-            crossing tap. The fill also moves diagonally, so two sides that
-            touch only at a corner leave the ring open. A lone ring is filled
-            from the middle of its box. A failure gives the point where the
-            way out crosses the box of the ring: the middle of the first grid
-            cell inside, moved onto the side of the box that the way crosses.
+            their edges and the body boxes, must not reach any part of a body
+            without crossing tap, and a body wholly on tap fails. The fill
+            also moves diagonally, so two sides that touch only at a corner
+            leave the ring open. A lone ring is filled from the middle of its
+            box. A failure gives the gap on the way out: the outermost cell
+            that has tap on two separate sides, at its edge toward the
+            outside, or, where a whole side is gone, the middle of the open
+            stretch of that side.
 stress      Every matched finger of a MOS cell has the same {sa, sb} in the
-            annotated netlist, in either order (finding F1). A failure names
-            the first finger that differs from the value most fingers share.
+            annotated netlist, in either order (finding F1). A device whose
+            gate is on the dummy net is no finger, names are compared without
+            case, and each group must have as many fingers in the netlist as
+            in the layout. A failure names the first finger that differs from
+            the value most fingers share.
 =========== ====================================================================
 
 Rows run along x, as every generator draws them, so a cell turned by 90
 degrees has its row ends read as column ends, which are checked only in
-capacitor arrays. The ring check asks for a closed loop of tap. It does not
-check the tap's contacts, the metal over it or its net.
+capacitor arrays. A device as tall as two rows joins the lower one only. The
+ring check asks for a closed loop of tap. It does not check the tap's
+contacts, the metal over it or its net.
 
 ``make check-geometry`` runs the checker on every cell of the sweep, ``JOBS``
 at a time, and ``make check`` runs it. On this tree it printed 139 lines, all
-``PASS``, in 7 s on 8 cores (``build/geometry.txt``). The groups of every cell
+``PASS``, in 11 s on 8 cores (``build/geometry.txt``). The groups of every cell
 share one centroid to the last digit printed, and the table gives the common
 value. The rows column counts the device rows and, for the capacitor arrays,
 the columns.
@@ -752,12 +764,16 @@ Hand-made inputs in ``tests/cases/geometry/`` (device records in
 ``.records`` files, since ``.ext`` is ignored by git) hold a two-row nfet pair with
 its annotated netlist, a row of three pfet groups whose left dummy shares
 the drain of A, a chain of two resistor segments, 4 by 4 plates in a ring
-of dummies, and a lone n-well ring. ``tests/geometry.test`` moves single gates
+of dummies, a lone n-well ring, a pair whose upper row is drawn 0.02 um into
+the lower, and a pair with one dummy as tall as both rows. ``tests/geometry.test`` moves single gates
 so that two centroids lie 0.009 and 0.011 um apart in x and in y, and moves
 each of three groups in turn. It puts a dummy's gate on GA, joins a dummy's
 channel from DA to S, removes a row-end dummy, and cuts each side of the ring
-and one corner by one tile. It also changes one finger's {sa, sb} in B and
-then in A, and garbles or removes each input. Six drawn cells pass (an abba
+and one corner by one tile, erases a whole side, steps a side around an
+outward notch, lays the plates on a sheet of tap and puts tap under the
+middle of every plate of an open ring. It also changes one finger's {sa, sb}
+in B and then in A, writes a model and nodes in upper case, and garbles or
+removes each input. Six drawn cells pass (an abba
 and a cc2d pair, the three-group mirror, the string, the binary capacitor
 array and an n-well ring).
 

@@ -773,7 +773,9 @@ These were found while the checker was built (step 8): K1 and K2 by its
 hand-made cases, K3 by its first run on the planted ring fault, and K4 by a
 throw-away random draw of 40 parameter sets (seed 20261226) of the four
 generators in a copy of the build folder. The generators refused 13 of them
-with one line, and the other 27 were drawn clean in Magic's DRC.
+with one line, and the other 27 were drawn clean in Magic's DRC. K5 to K10
+were found by a review of the checker that wrote inputs of its own in a
+folder apart from the project, and K3 was reopened by it.
 
 .. list-table::
    :header-rows: 1
@@ -809,11 +811,15 @@ with one line, and the other 27 were drawn clean in Magic's DRC.
        the ring's box. With a whole side erased, that cell spans the inside
        of the ring, and the planted ring fault read ``open at (3.370,
        0.393)``, in the middle of the pair rather than at its bottom side.
-     - The middle of that cell is moved onto the side of the ring's box that
-       the way out crosses. The fault now reads ``open at (3.370,
-       -2.600)``.
-     - ``ring-open-*`` give the gap's middle on the ring's outer edge, and
-       ``ring-open-corner`` the corner cell on the bottom edge.
+       Moved onto the box's side, it still missed a gap in a stepped side by
+       0.7 um, because the way out entered the box far from the gap.
+     - The gap is the outermost cell of the way out that has tap on two
+       separate sides, given at its edge toward the outside. Where no cell
+       does (a whole side gone, cut by the grid into several cells), it is
+       the middle of the open stretch of the box's side. The fault reads
+       ``open at (3.370, -2.600)``.
+     - ``ring-open-*`` (each side, a corner), ``ring-notch`` and
+       ``ring-side-gone``.
    * - K4
      - none
      - The checker had run only on the sweep.
@@ -822,3 +828,52 @@ with one line, and the other 27 were drawn clean in Magic's DRC.
        checks, and the 19 MOS cells, annotated by ``extract/rc.tcl``,
        passed the stress rule.
      - The draw is a score, not a gate, and is not part of CI.
+   * - K5
+     - high
+     - ``-work`` deleted the folder it was given, with whatever it held.
+     - Only the two files that the checker writes are deleted.
+     - ``input-work-kept``.
+   * - K6
+     - high
+     - A body whose middle lay on tap was never a start of the fill, so
+       plates on a sheet of tap with no ring, and plates with a tap square
+       under each middle in an open ring, passed.
+     - The grid holds the body boxes, the fill must reach no part of a body,
+       and a body wholly on tap fails.
+     - ``ring-sheet``, ``ring-patch``.
+   * - K7
+     - high
+     - Rows were joined wherever two bodies overlapped in y, so an upper row
+       drawn 0.02 um into the lower one merged with it and its missing right
+       dummy passed. A row end was the furthest middle, not the furthest
+       body.
+     - A device joins a row when it overlaps the row's first device by half
+       the lower of the two, and the ends are the bodies that reach furthest.
+     - ``dummy-overlap``, ``dummy-tall`` (a dummy as tall as two rows joins
+       the lower one, so the upper row fails at both ends).
+   * - K8
+     - medium
+     - Under the drain rule the stress line counted a dummy whose strip is
+       the drain of A as a finger of A and failed a healthy row.
+     - A device whose gate is on the dummy net is no finger.
+     - ``stress-drain-dummy``.
+   * - K9
+     - medium
+     - The stress line skipped device lines it did not recognise (a model or
+       nodes in upper case, a line short of a node) and never compared its
+       count with the layout, so a finger with another {sa, sb} could be
+       left out.
+     - Models and nodes are compared without case, a model in another field
+       is a garbled line, and each group must have as many fingers as the
+       layout.
+     - ``stress-upper-model``, ``stress-upper-node``, ``stress-fewer``,
+       ``input-stress-short``.
+   * - K10
+     - medium
+     - A role file could name a group twice, put a group on the dummy net,
+       give two groups the same pins or set a name twice, and the centroid
+       then passed a real offset of 0.011 um.
+     - Each of these exits with 2.
+     - ``input-role-*``. An empty ``-checks`` and ``-checks stress`` on a
+       cell without MOS also exit with 2 (``input-no-checks``,
+       ``input-stress-passive``).

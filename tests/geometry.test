@@ -187,6 +187,14 @@ test dummy-resistor {an end resistor with one end on a pin fails} -body {
     check string {ext {{"a_1700_200#" 0 0 "VSUB"} {"a_1700_200#" 0 0 "BOT"}}} dummies
 } -result {1 {FAIL dummies string: end dummy missing at the right of row 1: the device at (1.750, 0.600) has a terminal on BOT}}
 
+test dummy-overlap {a row drawn 0.02 um into the next is a row of its own} -body {
+    check overlap {} dummies
+} -result {1 {FAIL dummies overlap: end dummy missing at the right of row 2: the device at (1.600, 0.580) has its gate on GB}}
+
+test dummy-tall {a dummy as tall as two rows joins the lower one only} -body {
+    check tall {} dummies
+} -result {1 {FAIL dummies tall: end dummy missing at the left of row 2: the device at (0.550, 0.900) has its gate on GB; end dummy missing at the right of row 2: the device at (1.450, 0.900) has its gate on GB}}
+
 # guard ring, one tile cut from each side in turn and from a corner
 
 test ring-open-bottom {a gap in the bottom side fails at the gap} -body {
@@ -221,6 +229,30 @@ test ring-outside {a device outside the ring fails} -body {
     check three [moved 2300 300 2400 500 400 0] guard_ring
 } -result {1 {FAIL guard_ring three: the device at (2.750, 0.400) lies outside the guard ring}}
 
+test ring-notch {a gap in a stepped side is found at the gap, not at the ring's box} -body {
+    check pair {mag {"rect 0 1400 2000 1500\n" "rect 0 1400 400 1500\nrect 500 1400 1000 1500\nrect 1000 1400 1100 2100\nrect 1000 2000 2000 2100\n"
+        "rect 1900 100 2000 1400\n" "rect 1900 100 2000 2000\n"}} guard_ring
+} -match glob -result {1 {FAIL guard_ring pair: guard ring open at (0.450, 1.500): *}}
+
+test ring-side-gone {a side erased whole is found on that side} -body {
+    check pair {mag {"rect 0 0 500 100\n" "" "rect 600 0 2000 100\n" "" "rect 500 0 600 20\n" "" "rect 500 80 600 100\n" ""
+        "<< mvpsubdiffcont >>\nrect 500 20 600 80\n" ""}} guard_ring
+} -match glob -result {1 {FAIL guard_ring pair: guard ring open at (1.000, 0.100): *}}
+
+test ring-sheet {plates on a sheet of tap with no ring around it fail} -body {
+    check caps {mag {"rect 0 0 1500 100\nrect 0 1400 1500 1500\nrect 0 100 100 1400\nrect 1400 100 1500 1400\n" "rect 150 150 1350 1350\n"}} guard_ring
+} -result {1 {FAIL guard_ring caps: the device at (0.300, 0.300) lies on tap inside no ring}}
+
+test ring-patch {tap under the middle of each plate does not close an open ring} -body {
+    set squares ""
+    foreach x {290 590 890 1190} {
+        foreach y {290 590 890 1190} {
+            append squares "rect $x $y [expr {$x + 20}] [expr {$y + 20}]\n"
+        }
+    }
+    check caps [list mag [list "rect 0 0 1500 100\n" $squares]] guard_ring
+} -match glob -result {1 {FAIL guard_ring caps: guard ring open at (0.750, 0.100): 16 of 16 devices reach the outside, *}}
+
 test ring-lone {a lone ring passes when closed} -body {
     check ring {}
 } -result {0 {PASS centroid ring: no matched set
@@ -233,7 +265,7 @@ test ring-lone-open {a lone ring open by one tile fails at the gap} -body {
 
 test ring-lone-solid {a solid tap encloses nothing} -body {
     check ring {mag {"rect 0 100 100 500\n" "rect 0 100 1000 500\n"}} guard_ring
-} -result {1 {FAIL guard_ring ring: the ring encloses nothing at its middle (0.500, 0.300)}}
+} -result {1 {FAIL guard_ring ring: the middle of the ring at (0.500, 0.300) lies on tap, so the ring encloses nothing}}
 
 # the stress rule (F1), one finger of B and then of A off
 
@@ -255,6 +287,28 @@ test stress-swapped {sa and sb swapped on a finger pass} -body {
 test stress-dummy-free {a dummy with other {sa, sb} is not a matched finger} -body {
     lindex [check pair {spice {{sa=0.05 sb=0.05} {sa=0.05 sb=0.45}}} stress] 0
 } -result 0
+
+test stress-drain-dummy {under the drain rule a dummy on the drain of A is not a finger} -body {
+    check three {tcl {{A GA B GB C GC} {A DA B DB C DC} "terminal gate" "terminal drain"}} stress
+} -result {0 {PASS stress three: 6 fingers of A, B, C share sa, sb 0.0500, 0.2500 um}}
+
+test stress-upper-model {a model name in upper case is still a finger} -body {
+    check pair {spice {{X7 DB.t3 GB.t3 S.t5 VSUB.t17 sky130_fd_pr__nfet_g5v0d10v5 w=0.2 l=0.1 sa=0.05 sb=0.25}
+        {X7 DB.t3 GB.t3 S.t5 VSUB.t17 SKY130_FD_PR__NFET_G5V0D10V5 w=0.2 l=0.1 sa=0.05 sb=0.35}}} stress
+} -match glob -result {1 {FAIL stress pair: finger X7 of B has sa, sb 0.0500, 0.3500 um *}}
+
+test stress-upper-node {a node name in upper and lower case is one net} -body {
+    check pair {spice {{X7 DB.t3 GB.t3 S.t5 VSUB.t17 sky130_fd_pr__nfet_g5v0d10v5 w=0.2 l=0.1 sa=0.05 sb=0.25}
+        {X7 db.t3 gb.t3 s.t5 vsub.t17 sky130_fd_pr__nfet_g5v0d10v5 w=0.2 l=0.1 sa=0.05 sb=0.35}}} stress
+} -match glob -result {1 {FAIL stress pair: finger X7 of B has sa, sb 0.0500, 0.3500 um *}}
+
+test stress-fewer {a netlist with fewer fingers of a group than the layout} -body {
+    check pair {spice {{X7 DB.t3 GB.t3 S.t5 VSUB.t17 sky130_fd_pr__nfet_g5v0d10v5 w=0.2 l=0.1 sa=0.05 sb=0.25} ""}} stress
+} -match glob -result {2 {geometry: pair: *pair.spice holds 3 fingers of group B, the layout 4}}
+
+test stress-no-matched {a cell with no matched set passes the stress rule} -body {
+    check pair {tcl {"set matched {A GA B GB}" "set matched {}"}} stress
+} -result {0 {PASS stress pair: no matched set}}
 
 # inputs missing or garbled: exit 2 with one line
 
@@ -300,11 +354,48 @@ test input-record-off {a record on no gate} -body {
 
 test input-model {a model with no known body} -body {
     check string {ext {{sky130_fd_pr__res_high_po_1p41 200} {sky130_fd_pr__res_generic_nd 200}}}
-} -result {2 {geometry: string: no body layer is known for sky130_fd_pr__res_generic_nd}}
+} -match glob -result {2 {geometry: string: *string.records: no body layer is known for sky130_fd_pr__res_generic_nd}}
 
 test input-stress-garbled {an annotated netlist with a garbled value} -body {
     check pair {spice {{X4 S.t4 GA.t2 DA.t2 VSUB.t8 sky130_fd_pr__nfet_g5v0d10v5 w=0.2 l=0.1 sa=0.25} {X4 S.t4 GA.t2 DA.t2 VSUB.t8 sky130_fd_pr__nfet_g5v0d10v5 w=0.2 l=0.1 sa=0.2x5}}} stress
 } -match glob -result {2 {geometry: pair: *pair.spice:7: garbled device line *}}
+
+test input-stress-short {a device line short of a node} -body {
+    check pair {spice {{X3 DB.t2 GB.t2 S.t3 VSUB.t7 sky130} {X3 DB.t2 GB.t2 S.t3 sky130}}} stress
+} -match glob -result {2 {geometry: pair: *pair.spice:6: garbled device line *}}
+
+test input-role-twice {a group named twice} -body {
+    check pair {tcl {{A GA B GB} {A GA A GB}}}
+} -match glob -result {2 {geometry: pair: *pair.tcl: group A is named twice}}
+
+test input-role-dummy {a group on the dummy net} -body {
+    check pair {tcl {{A GA B GB} {A GA B VSUB}}}
+} -match glob -result {2 {geometry: pair: *pair.tcl: group B is on the dummy net VSUB}}
+
+test input-role-pins {two groups between the same pins} -body {
+    check string {tcl {{B {MID BOT}} {B {MID TOP}}}}
+} -match glob -result {2 {geometry: string: *string.tcl: group B has the nets {MID TOP} of another group}}
+
+test input-role-set-twice {a name set twice} -body {
+    check pair {tcl {"set dummy VSUB" "set dummy VSUB\nset terminal drain"}}
+} -match glob -result {2 {geometry: pair: *pair.tcl:5: terminal is set twice}}
+
+test input-no-checks {an empty list of checks} -body {
+    run -role [file join $cases caps.tcl] -mag [file join $cases caps.mag] -ext [file join $cases caps.records] -checks {} caps
+} -result {2 {geometry: caps: no check named, allowed centroid, dummies, guard_ring, stress}}
+
+test input-stress-passive {the stress rule alone on a capacitor array} -body {
+    run -role [file join $cases caps.tcl] -mag [file join $cases caps.mag] -ext [file join $cases caps.records] -checks stress caps
+} -result {2 {geometry: caps: the cell holds no MOS device, so no check of {stress} applies}}
+
+test input-work-kept {a work folder keeps what it held} -setup {
+    set folder [file join $work kept]
+    file mkdir $folder
+    write_text [file join $folder notes.txt] "kept\n"
+} -body {
+    run -role [file join $cases ring.tcl] -gds [file join $folder none.gds] -work $folder ring
+    file exists [file join $folder notes.txt]
+} -result 1
 
 test input-stress-missing {a MOS cell without its annotated netlist} -body {
     run -role [file join $cases three.tcl] -mag [file join $cases three.mag] -ext [file join $cases three.records] three
