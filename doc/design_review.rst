@@ -774,8 +774,8 @@ hand-made cases, K3 by its first run on the planted ring fault, and K4 by a
 throw-away random draw of 40 parameter sets (seed 20261226) of the four
 generators in a copy of the build folder. The generators refused 13 of them
 with one line, and the other 27 were drawn clean in Magic's DRC. K5 to K10
-were found by a review of the checker that wrote inputs of its own in a
-folder apart from the project, and K3 was reopened by it.
+were found by a probe of the checker with hand-written inputs kept apart
+from the project, which also reopened K3.
 
 .. list-table::
    :header-rows: 1
