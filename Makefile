@@ -161,10 +161,10 @@ rings: cells
 # magic's flat copy of its GDS (check/geometry.tcl)
 check-geometry: stress
 	rm -rf build/geometry
-	mkdir -p build/geometry/work
+	mkdir -p build/geometry/flat
 	echo $(MOS) $(ARRAYS) $(RINGS) \
 	  | tr ' ' '\n' | xargs -P $(JOBS) -I{} sh -c \
-	  'tclsh check/geometry.tcl -role build/roles/{}.tcl -gds build/gds/{}.gds -work build/geometry/work/{} \
+	  'tclsh check/geometry.tcl -role build/roles/{}.tcl -gds build/gds/{}.gds -work build/geometry/flat/{} \
 	    -stress build/stress/{}.spice {} > build/geometry/{}.txt 2>&1; echo $$? > build/geometry/{}.status'
 	status=0; for cell in $(MOS) $(ARRAYS) $(RINGS); do \
 	  cat build/geometry/$$cell.txt; test "$$(cat build/geometry/$$cell.status)" = 0 || status=1; \

@@ -515,18 +515,19 @@ proc geometry::bridge {wall i j} {
 }
 
 # the extent between from and to of the free cells in line with cell a b,
-# along x with step 1 0 or along y with step 0 1
-proc geometry::free_run {wall edges a b di dj from to} {
+# along x or y
+proc geometry::free_run {wall edges a b along from to} {
     upvar 1 $wall tap
-    set k [expr {$di ? $a : $b}]
+    set x [expr {$along eq "x"}]
+    set k [expr {$x ? $a : $b}]
     set low $k
     set high $k
     while {$low > 0 && [lindex $edges [expr {$low - 1}]] >= $from
-            && ![info exists tap([expr {$di ? $low - 1 : $a}],[expr {$di ? $b : $low - 1}])]} {
+            && ![info exists tap([expr {$x ? $low - 1 : $a}],[expr {$x ? $b : $low - 1}])]} {
         incr low -1
     }
     while {$high < [llength $edges] - 2 && [lindex $edges [expr {$high + 2}]] <= $to
-            && ![info exists tap([expr {$di ? $high + 1 : $a}],[expr {$di ? $b : $high + 1}])]} {
+            && ![info exists tap([expr {$x ? $high + 1 : $a}],[expr {$x ? $b : $high + 1}])]} {
         incr high
     }
     return [list [lindex $edges $low] [lindex $edges [expr {$high + 1}]]]
@@ -624,10 +625,10 @@ proc geometry::enclosed {ring cell starts} {
             set cell $from([join $cell ,])
         }
 
-        # the gap: the outermost cell of the way that bridges two pieces of
-        # tap, at its side that the way leaves by
+        # the gap: the outermost cell of the way, short of the border, that
+        # bridges two pieces of tap, at its side that the way leaves by
         set gap ""
-        for {set k [expr {[llength $path] - 1}]} {$k >= 0} {incr k -1} {
+        for {set k [expr {[llength $path] - 2}]} {$k >= 0} {incr k -1} {
             lassign [lindex $path $k] a b
             if {[info exists wall($a,$b)] || ![bridge wall $a $b]} {
                 continue
@@ -657,10 +658,10 @@ proc geometry::enclosed {ring cell starts} {
                         && [lindex $ys $b] >= $RY0 && [lindex $ys [expr {$b + 1}]] <= $RY1} {
                     lassign $before pa pb
                     if {$pb != $b} {
-                        lassign [free_run wall $xs $a $b 1 0 $RX0 $RX1] low high
+                        lassign [free_run wall $xs $a $b x $RX0 $RX1] low high
                         set gap [list [expr {($low + $high) / 2.0}] [expr {$pb < $b ? $RY0 : $RY1}]]
                     } else {
-                        lassign [free_run wall $ys $a $b 0 1 $RY0 $RY1] low high
+                        lassign [free_run wall $ys $a $b y $RY0 $RY1] low high
                         set gap [list [expr {$pa < $a ? $RX0 : $RX1}] [expr {($low + $high) / 2.0}]]
                     }
                     break
@@ -843,7 +844,7 @@ proc geometry::run {arguments} {
         if {![info exists ::env(PDK_ROOT)]} {
             fail "PDK_ROOT is not set"
         }
-        set work [expr {${-work} eq "" ? [file join $root build geometry work $cell] : ${-work}}]
+        set work [expr {${-work} eq "" ? [file join $root build geometry flat $cell] : ${-work}}]
         file mkdir $work
         file delete [file join $work ${cell}_flat.mag] [file join $work ${cell}_flat.ext]
         set ::env(GEOMETRY_GDS) [file normalize ${-gds}]
