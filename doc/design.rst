@@ -698,7 +698,7 @@ contacts, the metal over it or its net.
 
 ``make check-geometry`` runs the checker on every cell of the sweep, ``JOBS``
 at a time, and ``make check`` runs it. On this tree it printed 139 lines, all
-``PASS``, in 11 s on 8 cores (``build/geometry.txt``). The groups of every cell
+``PASS``, in 8 s on 8 cores (``build/geometry.txt``). The groups of every cell
 share one centroid to the last digit printed, and the table gives the common
 value. The rows column counts the device rows and, for the capacitor arrays,
 the columns.
