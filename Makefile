@@ -16,7 +16,7 @@ SIZED_RATIO = 1
 
 # build/cells.txt stands for every drawn cell
 .PHONY: all cells stress check unit pytest generated selftest rings signoff nets \
-	check-geometry mismatch mismatch-check venv test clean FORCE
+	check-geometry mismatch mismatch-check study venv test clean FORCE
 
 all: cells
 
@@ -126,7 +126,8 @@ generated:
 # and head resistance (bench/prim/resarrays.tcl -expected); the first unit
 # of the last group, then of group 1, of every capacitor array at 1.02 times
 # its width, by hand from the kit's area model (bench/prim/caparrays.tcl
-# -expected)
+# -expected); the dc, gain, ac and loop decks of the amplifier on an ideal
+# pga cell, against the closed-form values of bench/selftest/pga.tcl -expected
 selftest: cells
 	mkdir -p build/selftest
 	tclsh bench/prim/pairs.tcl -selftest build/selftest/pairs.sp ../spice
@@ -137,6 +138,11 @@ selftest: cells
 	cd build/selftest && ngspice -b mirrors.sp > mirrors.txt 2>&1 || { cat mirrors.txt; exit 1; }
 	cd build/selftest && ngspice -b resarrays.sp > resarrays.txt 2>&1 || { cat resarrays.txt; exit 1; }
 	cd build/selftest && ngspice -b caparrays.sp > caparrays.txt 2>&1 || { cat caparrays.txt; exit 1; }
+	rm -rf build/selftest/pga
+	tclsh bench/selftest/pga.tcl -decks build/selftest/pga
+	cd build/selftest/pga && for case in $$(cat cases.txt); do \
+	  ngspice -b $$case.sp > $$case.txt 2>&1 || { cat $$case.txt; exit 1; }; \
+	done
 	{ tclsh bench/selftest/expect.tcl build/selftest/pairs.txt offset_sys_mv 0.002 \
 	    $(foreach cell,$(PAIRS),1 -1); s1=$$?; \
 	  tclsh bench/selftest/expect.tcl build/selftest/mirrors.txt ratio_err_pct 0.01 \
@@ -144,7 +150,14 @@ selftest: cells
 	  tclsh bench/selftest/expect.tcl build/selftest/resarrays.txt ratio_err_pct 0.1 \
 	    $$(tclsh bench/prim/resarrays.tcl -expected); s3=$$?; \
 	  tclsh bench/selftest/expect.tcl build/selftest/caparrays.txt ratio_err_pct 0.002 \
-	    $$(tclsh bench/prim/caparrays.tcl -expected); s4=$$?; exit $$((s1 | s2 | s3 | s4)); } | tee build/selftest/expect.txt; \
+	    $$(tclsh bench/prim/caparrays.tcl -expected); s4=$$?; \
+	  s5=0; for case in $$(cat build/selftest/pga/cases.txt); do \
+	    echo "pga $$case"; \
+	    expected=$$(tclsh bench/selftest/pga.tcl -expected $$case) || { echo "FAIL $$case: no hand values"; s5=1; continue; }; \
+	    while read -r figure; do \
+	      tclsh bench/selftest/expect.tcl build/selftest/pga/$$case.txt $$figure || s5=1; \
+	    done <<< "$$expected"; \
+	  done; exit $$((s1 | s2 | s3 | s4 | s5)); } | tee build/selftest/expect.txt; \
 	  status=$${PIPESTATUS[0]}; tools/count selftest $$(grep -c '^PASS' build/selftest/expect.txt) \
 	  $$(grep -c '^FAIL' build/selftest/expect.txt); exit $$status
 
@@ -188,11 +201,28 @@ nets: stress
 	tclsh tools/nets_table.tcl $(foreach cell,$(PAIRS),build/nets/$(cell).txt) > build/nets.rst
 	cat build/nets.rst
 
+# the topology study of the amplifier: both candidates at every corner of the
+# two limits files and ff_36v_cold, one ngspice thread and folder a run, JOBS
+# at a time; the sizes against the sizing procs, the rst tables and the
+# targets of the chosen candidate a
+study:
+	rm -rf build/study
+	tclsh bench/pga/study.tcl build/study
+	xargs -P $(JOBS) -I{} sh -c 'cd {} && ngspice -b run.sp > run.log 2>&1; echo $$? > status' < build/study/runs.txt
+	cat pga/pga.spice pga/study/pga_b.spice > build/study/pga_b.spice
+	{ tclsh pga/size.tcl opamp pga/pga.spice build/study/a/tt/op/run.log; s1=$$?; \
+	  tclsh pga/size.tcl opamp_b build/study/pga_b.spice build/study/b/tt/op/run.log; s2=$$?; \
+	  tclsh bench/pga/table.tcl -check build/study/check.txt build/study a > build/study/table.rst; s3=$$?; \
+	  cat build/study/check.txt; exit $$((s1 | s2 | s3)); } | tee build/study/summary.txt; \
+	  status=$${PIPESTATUS[0]}; tools/count study $$(grep -c '^PASS' build/study/summary.txt) \
+	  $$(grep -vc '^PASS' build/study/summary.txt); exit $$status
+
 test:
 	rm -f build/counts.txt build/stages.txt
 	$(STAGE) cells $(MAKE) cells stress
 	$(STAGE) check $(MAKE) check
 	$(STAGE) mismatch $(MAKE) mismatch-check
+	$(STAGE) study $(MAKE) study
 	$(STAGE) signoff $(MAKE) signoff
 
 clean:

@@ -24,6 +24,9 @@ set suites [list \
     geometry.test [list [info nameofexecutable] tests/geometry.test] \
     nets.test [list [info nameofexecutable] tests/nets.test] \
     bench.test [list [info nameofexecutable] tests/bench.test] \
+    pgabench.test [list [info nameofexecutable] tests/pgabench.test] \
+    table.test [list [info nameofexecutable] tests/table.test] \
+    pga.test [list [info nameofexecutable] tests/pga.test] \
     tc.test [list [info nameofexecutable] tests/tc.test] \
     size.test [list [info nameofexecutable] tests/size.test] \
     wiring.test [list [info nameofexecutable] tests/wiring.test] \
