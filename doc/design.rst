@@ -1599,3 +1599,297 @@ least of the 1 um and 10 um arrays' pins, and ``tests/wiring.test`` checks
 the tool on a hand-written netlist and refuses a garbled capacitor, a
 missing netlist, a netlist of two cells, one without VSUB and one without
 capacitors.
+
+Topology study
+--------------
+
+The amplifier is a two-stage Miller op-amp in a non-inverting loop around a
+16-unit string of ``res_high_po``, drawn only from kit devices. The study
+compares two candidates on the schematic before any layout is drawn:
+
+- a: a pfet input pair with its well on the common source, an nfet mirror
+  load, an nfet common-source second stage with a pfet current-source load
+  (``pga/pga.spice``, subcircuits ``pga``, ``opamp``, ``bias``);
+- b: an nfet input pair on the substrate, a pfet mirror load and a pfet
+  second stage with an nfet current-source load (``pga/study/pga_b.spice``,
+  subcircuits ``pga_b``, ``opamp_b``, ``bias_b``).
+
+Both share the string, the tap switches (``string16``, ``half``, ``tgate``),
+a Miller capacitor of four 14 by 14 um ``cap_mim_m3_1`` plates with an 18 by
+1.41 um ``res_high_po`` nulling resistor (4.43 kOhm at tt), and a constant-gm core whose
+density-setting pair (1 and 4 units, the resistor of five 25 by 1.41 um
+units in the source of the larger) is of the input pair's type and runs at
+the input pair's current density. In a the pair is 362 um at 19 uA a side
+and the core's unit 48 um at 2.6 uA, both 18.6 to 19 um/uA at tt. The core
+feeds a strong-inversion diode line (``PB`` in a, ``BN`` in b), which sets
+the tail (16 units) and the second stage (44 units). Each tap switch is a
+transmission gate (nfet 4/0.5, pfet 8/0.5) with its own inverter, so the
+codes are set by the one-hot pins S0 to S4 until the decoder is built.
+
+The start-up circuit is a 0.42 by 20 um device that pulls a node up (a) or
+down (b) against a sense device on the core's other gate line, and a third
+device that draws current out of the core's diode while that node says the
+core is off. In operation the sense device holds the node within 25 mV of its
+rail, and the pull-up draws 1.0 to 1.8 uA (a at ss_cold and ff_36v_hot, from
+the ``op`` bench).
+
+Sizes from the sizing procs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The random offset budget is split into 0.9 mV for the pair and 0.55 mV for
+the load, 1.05 mV in all against the limit of 1.2 mV. ``pga/size.tcl`` calls
+``oshmatch::size_offset`` for the pair and ``oshmatch::size_ratio`` for the
+load, whose current-ratio budget is the load's offset share times the pair's
+gm/Id, with both gm/Id values from the ``op`` bench at tt. It then compares
+the drawn sizes and prints each contribution. From ``make study`` on this
+tree (``build/study/summary.txt``):
+
+========= ============ ============= ============= ========= ================= =========
+candidate pair, procs  pair, drawn   load, procs   load,     gm ratio load to  total
+          (W at L)     (sigma)       (W at L)      drawn     pair, load sigma  sigma
+========= ============ ============= ============= ========= ================= =========
+a         361.58 at 1  362, 0.899 mV 41.64 at 3.2  42        0.553, 0.548 mV   1.053 mV
+b         163.01 at 1  164, 0.897 mV 59.93 at 3.2  60        0.445, 0.550 mV   1.052 mV
+========= ============ ============= ============= ========= ================= =========
+
+The pair's sigma by hand is A_VT / sqrt(W L): 17.11 / sqrt(362) = 0.899 mV
+for the pfet pair and 11.49 / sqrt(164) = 0.897 mV for the nfet pair. The
+load's is the gm ratio times A_VT / sqrt(W L), 0.553 x 11.49 / sqrt(134.4)
+= 0.548 mV in a. The gm ratio of a ranges from 0.47 (ff_36v_hot) to 0.64
+(ss_cold) over the points, where the load's share is 0.47 to 0.64 mV, so the
+total lies between 1.01 and 1.10 mV. The 40-sample and 300-sample runs of R2
+come with the Monte Carlo step.
+
+The string's half-unit is the narrowest width whose 1 kOhm length is at least
+the length that ``size_ratio -res`` gives for a random 18-to-24 dB step sigma
+of 0.03 dB. A step's ratio between two segments of m units each has a
+log-ratio sigma of half a half-unit's over sqrt(m), so the budget is a pair
+sigma of 0.977 % at 18 to 24 dB. With the body-and-head model:
+
+========== ================= ===================== ====================
+width (um) length for 1 kOhm shortest length from  step sigma at 1 kOhm
+           (um)              the procs (um)        (dB)
+========== ================= ===================== ====================
+0.69       1.01              16.78                 0.148
+1.41       3.13              9.75                  0.061
+2.85       7.51              5.76                  0.025
+5.73       16.34             3.34                  0.011
+========== ================= ===================== ====================
+
+The string is drawn with 2.85 by 7.5 um half-units (999 ohm at tt), 32 in
+all, 32 kOhm between VFB and VREF.
+
+Points and benches
+~~~~~~~~~~~~~~~~~~
+
+``make study`` writes, with ``bench/pga/study.tcl``, one deck for each
+candidate, point and bench, and runs them ``JOBS`` at a time, one ngspice
+thread and one folder each. The points are the five corners of
+``signoff/pga.limits.toml``, the thirteen of ``signoff/pga_crossings.limits.toml``
+and ``ff_36v_cold`` (ff, low R and C, 3.6 V, -40 C), which completes the
+fastest point at both temperatures. Each header holds the kit's files for the
+point with mismatch off. The benches are the decks of ``bench/pga/``, which
+instantiate ``pga`` by name, take the supply from ``{vdd}``, drive VREF from
+``.param vref`` through ``rref`` = 15 ohm and load VOUT with 2 pF. For
+candidate b the writer changes the cell name, VREF (1.6 V) and the polarity
+of the device names that the benches read inside the op-amp and the core.
+
+=========== ==================================== ================================================
+bench       figures                              method
+=========== ==================================== ================================================
+``dc``      ``offset_mv``, ``idd_ua``            operating point at 0 dB, VIN = VREF
+``gain``    ``step_*_err_db``, ``gain_24db_db``  AC at 1 kHz at every code, the codes changed by
+                                                 ``alter`` of the S sources
+``ac``      ``bw_24db_mhz``, ``gbw_mhz``,        closed loop at 24 dB against its 1 kHz gain;
+            ``ugf_mhz``, ``a0_db``               an open-loop copy at 0 dB whose VFB follows
+                                                 VOUT through 1e9 H at DC and takes the AC drive
+                                                 through 1 F; ``gbw_mhz`` is its gain at 1 MHz
+                                                 times 1 MHz
+``loop``    ``pm_code*_deg``, ``fc_code*_mhz``,  Tian's probe between VOUT and VFB, one voltage
+            ``pm_0db_deg``,                      and one current injection at every code
+            ``pm_worst_code_deg``
+``range``   ``tail_margin_mv``,                  the tail's VDS less VDSAT less 50 mV over the
+            ``range_code*_low_v``, ``_high_v``   input peak of 1 Vpp out at 12 dB (VREF ± 0.125
+                                                 V); the VIN interval at every code where the
+                                                 output, divided by the gain, stays within 1 mV
+                                                 of VIN less VREF
+``startup`` ``startup_degenerate_us``,           transients from the core's zero-current state
+            ``startup_ramp_1us_us``,             (``.ic`` with ``uic``, VDD at its value) and
+            ``startup_ramp_1ms_us``              with VDD ramped from 0 V in 1 us and 1 ms; the
+                                                 time after which the supply current and VOUT
+                                                 stay within 1 % of the operating point, or
+                                                 ``off``
+``noise``   ``vn_10k_nv``                        ``.noise`` at 24 dB, input-referred, 10 kHz
+``psrr``    ``psrr_10k_db``                      AC on VDD at 0 dB against the signal gain, 10 kHz
+``op``      gm, gm/Id, currents, input           the operating point that the sizing and the
+            capacitance, switch resistance       hand values read (study only)
+=========== ==================================== ================================================
+
+Each method is first run on an ideal ``pga`` cell of the same pins in
+``make selftest`` (``bench/selftest/pga_ideal.spice``, hand values from
+``bench/selftest/pga.tcl -expected``): a 3 mV source in series with VIN reads
++2.9991 mV and -3 mV reads -3.0009 mV (hand +2.999097 and -3.000897 with the
+finite gain); a bottom unit shortened by rref, so that every tap ratio is
+exact, reads step errors within 0.0001 dB of zero (hand -0.00001 to
+-0.00008 dB, the finite gain), equal units read the rref-only step errors
+(-0.0325 dB at 18 to 24 dB against -0.0325 by hand) and one bottom unit 2 %
+long reads -0.1171 dB (hand -0.1171); a one-pole loop reads a 24 dB bandwidth of 0.627938 MHz
+(hand 0.627938); and a two-pole loop reads 59.44 degrees at 0 dB and 72.07 at
+the worst code (hand 59.443 and 72.075). ``tests/pgabench.test`` checks that
+the same loop with p2 lowered for 5 degrees less fails, and that the 24 dB
+bandwidth read against an ideal gain of 16 instead of the 1 kHz gain
+(``tests/faults/bw_wrong_reference.patch``) fails. An ideal ``sw`` switch reads
+off in ngspice's AC analysis whatever its operating point, so the ideal cell's
+taps are conductances set by S0 to S4.
+
+Results
+~~~~~~~
+
+From ``make study`` on this tree (``build/study/table.rst``; GBW and the 24 dB
+bandwidth in MHz, phase margins in degrees, offset in mV, supply current in
+uA, tail margin in mV, noise in nV/rtHz at 10 kHz and 24 dB, PSRR in dB at 10
+kHz, start-up in us from the zero-current state and for the 1 us ramp):
+
+Candidate a
+
+============== ====== ===== ====== ===== ======= ===== ===== ===== ===== =========
+point          GBW    PM 0  PM 1-4 BW 24 offset  IDD   tail  noise PSRR  start    
+============== ====== ===== ====== ===== ======= ===== ===== ===== ===== =========
+tt             34.9   70.1  69.1   2.17  -0.037  156   1003  26.1  99    0.51/1.18
+ss_cold        24.7   80.3  77.1   1.52  0.041   99    312   26.0  98    0.77/1.46
+ss_hot         24.7   73.1  72.4   1.53  0.073   159   493   30.6  93    0.59/1.36
+ff_cold        46.6   67.8  65.5   2.92  -0.072  160   962   23.3  95    0.45/1.16
+ff_hot         45.1   62.0  60.2   2.87  -0.119  248   1118  27.3  89    0.44/1.28
+tt_27v_cold    32.0   74.1  71.4   1.99  -0.023  115   344   25.1  97    0.59/1.40
+tt_27v_hot     31.7   67.1  66.2   1.99  -0.042  184   515   29.4  91    0.54/1.32
+tt_33v_cold    34.9   72.8  71.6   2.16  -0.029  126   935   24.3  102   0.54/1.22
+tt_33v_hot     33.9   67.4  66.7   2.12  -0.054  196   1104  28.7  95    0.49/1.18
+ss_33v_cold    26.9   78.6  77.6   1.65  0.036   108   905   25.2  103   0.64/1.28
+ss_33v_hot     26.3   72.9  73.0   1.62  0.063   170   1083  29.9  97    0.55/1.20
+ff_27v_cold    42.2   68.1  65.1   2.66  -0.084  140   372   24.1  96    0.54/1.35
+ff_27v_hot     41.8   61.1  59.6   2.67  -0.144  223   531   28.1  88    0.47/1.55
+ss_lowrc_cold  42.3   66.6  64.4   2.66  0.032   135   276   24.1  97    0.54/1.35
+ff_highrc_hot  26.9   72.3  73.8   1.66  -0.093  185   1178  29.6  91    0.55/1.33
+ff_36v_hot     47.1   61.6  60.2   2.99  -0.110  262   1411  26.9  92    0.46/1.19
+ss_36v_cold    27.9   77.2  77.6   1.71  0.034   113   1201  24.9  104   0.60/1.20
+ff_36v_cold    49.0   66.6  65.4   3.07  -0.067  171   1257  22.8  97    0.46/1.08
+============== ====== ===== ====== ===== ======= ===== ===== ===== ===== =========
+
+Candidate b
+
+============== ====== ===== ====== ===== ======= ===== ===== ===== ===== =========
+point          GBW    PM 0  PM 1-4 BW 24 offset  IDD   tail  noise PSRR  start    
+============== ====== ===== ====== ===== ======= ===== ===== ===== ===== =========
+tt             30.9   68.3  65.2   1.95  0.015   131   314   43.6  70    0.38/1.11
+ss_cold        26.3   64.2  65.3   1.66  -0.055  98    272   39.4  69    0.49/1.11
+ss_hot         22.3   70.0  69.2   1.40  0.037   138   331   50.1  67    0.41/1.12
+ff_cold        41.3   61.0  58.2   2.65  -0.002  124   310   38.7  72    0.37/1.09
+ff_hot         36.5   60.6  59.1   2.34  0.104   179   355   49.4  71    0.32/1.10
+tt_27v_cold    31.8   59.4  60.2   2.04  -0.039  105   294   39.2  70    0.43/1.11
+tt_27v_hot     27.6   63.9  63.6   1.75  0.063   152   347   49.8  69    0.36/1.11
+tt_33v_cold    32.9   68.6  64.9   2.07  -0.019  112   292   38.9  70    0.42/1.11
+tt_33v_hot     28.4   68.5  66.0   1.79  0.078   157   344   49.7  69    0.35/1.11
+ss_33v_cold    27.2   74.7  70.7   1.69  -0.034  103   271   39.0  69    0.48/1.11
+ss_33v_hot     23.0   75.2  71.8   1.43  0.053   143   329   50.0  67    0.39/1.12
+ff_27v_cold    39.9   52.8  54.1   2.59  -0.020  117   312   38.9  72    0.38/1.09
+ff_27v_hot     35.3   56.5  57.1   2.28  0.091   172   358   49.3  71    0.32/1.09
+ss_lowrc_cold  43.6   46.1  49.9   2.89  -0.053  126   251   38.4  73    0.40/1.09
+ff_highrc_hot  21.8   76.7  72.7   1.36  0.109   137   395   50.9  67    0.38/1.12
+ff_36v_hot     37.0   61.5  59.5   2.36  0.109   182   353   49.4  72    0.32/1.10
+ss_36v_cold    28.4   75.8  71.3   1.76  -0.028  109   267   38.9  69    0.47/1.08
+ff_36v_cold    44.1   62.1  58.3   2.82  0.005   134   305   38.6  73    0.35/1.06
+============== ====== ===== ====== ===== ======= ===== ===== ===== ===== =========
+
+With the 1 ms ramp the supply current and VOUT settle between 968 and 987 us
+in a (941 and 996 us in b), before the ramp ends, once the supply is within
+1.3 to 3.2 % of its value. The 24 dB bandwidth of a is 1.53 MHz at the
+slowest point. With the real bias core, ss_hot (24.67 MHz) and ss_cold (24.70 MHz) are equally slow. The
+weak-inversion core makes gm1 follow 1/R, and the high R and C corner at
+125 C is slowest by 0.1 %. ``ss_lowrc_cold`` has 1.71 times the GBW of
+``ss_cold`` in a, as P4 expects. Its phase margin in a is 64.4 degrees, and
+the least lies at ``ff_27v_hot``.
+
+========================================== ======== ============= ===========================
+target (from the plan)                     limit    a (worst)     b (worst)
+========================================== ======== ============= ===========================
+GBW, slowest point                         20 MHz   24.7 ss_hot   21.8 ff_highrc_hot
+GBW, tt                                    28 MHz   34.9          30.9
+phase margin, every code and point         55 deg   59.6          46.1 ss_lowrc_cold (fails)
+                                                    ff_27v_hot
+24 dB bandwidth, slowest point             1 MHz    1.53          1.36
+systematic offset                          0.3 mV   -0.144        0.109
+                                                    ff_27v_hot
+random offset sigma (procs)                1.2 mV   1.053         1.052
+supply current, tt                         190 uA   156           131
+supply current, every point                400 uA   262           182
+                                                    ff_36v_hot
+start-up, every point, both ramps          settles  settles       settles
+tail margin at 2.7 V                       0 mV     276           251
+                                                    ss_lowrc_cold
+noise at 10 kHz, 24 dB (stretch 30)        nV/rtHz  22.8 to 30.6  38.4 to 50.9
+PSRR at 10 kHz (stretch 60)                dB       88 to 104     67 to 73
+========================================== ======== ============= ===========================
+
+Hand values beside the figures, all at tt unless named:
+
+- GBW = gm1 / (2 pi Cc). The op bench gives gm1 = 364.1 uS, and Cc is four
+  plates of 2.0 fF/um² over (14 + 0.15)², 1.602 pF, so 36.2 MHz against
+  34.9 MHz simulated (``gbw_mhz``). At ss_hot, 290.8 uS and 1.810 pF give
+  25.6 MHz against 24.7.
+- The second pole is gm6 / (2 pi C_L) with gm6 = 1.245 mS and 2 pF, 99 MHz,
+  before the nulling resistor. Rz is 325 (18 + 0.247) / 1.409 + 345.8 /
+  1.565 = 4.43 kOhm against 1/gm6 = 0.80 kOhm, so the zero lies in the left
+  half plane at 1 / (2 pi Cc (Rz - 1/gm6)) = 27 MHz and lifts the crossover above the GBW
+  (``fc_code0_mhz`` 45.1 MHz at tt).
+- The feedback pole at the 6 dB tap: the tap sees 16 || 16 kOhm from VOUT and
+  VREF plus the switch's 0.73 kOhm, and the inverting gate about
+  (Cgs + Cgb) / 2 = (312 + 132) / 2 = 222 fF (half, because the common
+  source follows the input by half in differential mode). That puts it at
+  1 / (2 pi 8.73 kOhm 222 fF) = 82 MHz, 12 degrees of phase at the 6 dB
+  crossover of 17.1 MHz. The loop bench gives 69.1 degrees at 6 dB against
+  70.1 at 0 dB, whose crossover is higher.
+- Offset sigma from A_VT: above. The systematic offset is the mismatch of the
+  load's diode voltage and the second stage's gate voltage over the first
+  stage's gain, and it is set by the width of the second-stage device. With
+  72 um it spans -0.144 to +0.073 mV over the points, and with 60 um it
+  reached +0.256 mV at ss_hot (``make study`` before the change).
+- Step error at 18 to 24 dB: the 15 ohm of rref add to the bottom unit, 20
+  log10((4000 + 15) / (2000 + 15) / 2) = -0.0324 dB at tt. The same bench with
+  rref = 1 mOhm reads -0.0156 dB, the finite loop gain, since the string on
+  the output lowers the DC loop gain to 73 dB (24 dB gain 24.0516 dB against
+  24.0824). The sum, -0.0480 dB, equals the simulated -0.0479 dB. ``a0_db``
+  (86.3 dB) is the op-amp without the string, because the open-loop copy
+  drives the string from its test source.
+- Noise: the string and switch seen from the inverting input at 24 dB are
+  2.015 || 30 kOhm plus 0.73 kOhm, 2.62 kOhm, or sqrt(4 k T 2.62 kOhm) =
+  6.6 nV/rtHz at 27 C. The ``.noise`` figure of 26.1 nV/rtHz is mostly the
+  op-amp's flicker noise at 10 kHz. The kit gives a fully-on nfet negative
+  thermal noise, so the switch's share of the ``.noise`` figure is not to be
+  trusted; the hand value stands beside it.
+- PSRR: a second simulation, the ``dc`` bench at 3.3 and 3.31 V (VIN = VREF),
+  moves the offset by 0.11 uV, 99 dB at DC, against 99 dB at 10 kHz.
+- Step errors with mismatch at ss_hot, nominal plus 3 sigma by the procs:
+  18 to 24 dB -0.048 - 0.076 = -0.124 dB, 12 to 18 dB -0.024 - 0.054 =
+  -0.078 dB, 6 to 12 dB -0.012 - 0.038 = -0.050 dB, 0 to 6 dB -0.006 -
+  0.027 = -0.033 dB, all within 0.2 dB (the row's limit is 0.25 dB).
+
+An area estimate from the cell-to-gate ratios of the generators' tables
+(cc2d pairs 3.2, mirrors 5 to 7.4, capacitor arrays 5.1, resistor arrays 6.8
+from ``resarray_w2p85_l5_a4b4_rows2``) is about 20,000 um² for a and
+18,000 um² for b before routing, well under the stretch row's 50,000 um².
+The input pair of a is 724 um² of gate against 328 um² in b.
+
+Choice
+~~~~~~
+
+Candidate a is chosen and is ``pga/pga.spice``. It meets every target of the
+plan at every point of the study, with 4.6 degrees of phase margin left at
+the worst point (ff_27v_hot, 6 dB code) and 4.7 MHz of GBW at the slowest.
+Candidate b fails the phase margin at the crossing ``ss_lowrc_cold``
+(46.1 degrees), the point that P4 names, and at ``ff_27v_cold`` (52.8
+degrees). At the same points it has 1.5 to 1.8 times the noise of a and 17 to
+35 dB less PSRR. Where its noise comes from was not analysed. Its advantages,
+less than half the input gate area and 25 uA less supply current at tt, do
+not make up for these. The pfet pair of a needs
+VREF near 0.9 V: its tail keeps 276 mV above VDSAT + 50 mV over the 12 dB
+swing at the worst 2.7 V point.

@@ -72,9 +72,14 @@ Findings
      - The sizing proc exists (``mismatch/size.tcl``, step 3), and its
        end-to-end check in ``make mismatch-check`` sizes one pair of each
        MOS type for 5 mV at 3 sigma and reads 5.06 and 5.28 mV from 500
-       simulated pairs on the check run's own seeds (finding G5). The PGA is not built yet. In step 14, outside CI,
-       the offset row at ``ss_hot`` must pass with three separate 40-seed
-       lists and with 300 samples (``signoff sim ... --samples 300``).
+       simulated pairs on the check run's own seeds (finding G5). On the
+       chosen schematic ``pga/size.tcl`` sizes the pair for 0.9 mV and the
+       load for 0.55 mV and gives 1.053 mV in all with the simulated gm
+       ratio at tt, 1.01 to 1.10 mV over the study's points; the systematic
+       offset spans -0.144 to +0.073 mV (``make study`` on this tree, ``doc/design.rst``,
+       "Topology study"). The 40-sample row and the three 40-seed lists and
+       300 samples at ``ss_hot`` (``signoff sim ... --samples 300``) are not
+       run yet; they come with the Monte Carlo step and after extraction.
    * - R3
      - high
      - With a PMOS input and VREF = 1.2 V, the THD peak input of 1.326 V at
@@ -84,9 +89,12 @@ Findings
      - The input type and VREF come from a common-mode study that includes
        the THD swing. A PMOS pair takes VREF near 0.95 V with its well on
        its common source, and an NMOS pair is the alternative.
-     - Not built yet. In step 9 a DC sweep of VIN at ``ss_cold`` prints the
-       tail headroom, which must be at least VDSAT + 50 mV at the THD peak.
-       In step 11 the ``thd`` testbench runs at that point.
+     - In part. The ``range`` bench sweeps VIN over the THD peak of the
+       12 dB code (VREF ± 0.125 V) at every point of the study and prints the
+       tail's VDS less VDSAT + 50 mV. With the pfet pair of the chosen
+       design and VREF = 0.9 V the least margin at 2.7 V is 276 mV at
+       ``ss_lowrc_cold`` (312 mV at ``ss_cold``), ``make study`` on this tree. The ``thd``
+       testbench at that point is not built yet (step 11).
    * - R4
      - high
      - A dummy rule that allows no terminal on a signal net rejects every
@@ -145,9 +153,13 @@ Findings
      - The core runs at the current density of the pair (weak inversion) and
        the typical GBW is at least 28 MHz. The slowest point is ss, high R
        and C, 2.7 V, -40 C, and p2 is checked at the fastest point.
-     - Not built yet. In steps 9 and 10 the schematic ``ac`` and ``loop``
-       testbenches run at every CI corner before layout, and GBW is
-       tabulated in ``doc/design.rst``.
+     - The core of the chosen design runs its pfet pair at the input
+       pair's density (18.6 against 19.0 um/uA at tt). The ``ac`` and
+       ``loop`` benches run at every point of the study, and
+       ``doc/design.rst`` tabulates the GBW: 34.9 MHz at tt, 24.7 MHz at
+       the slowest point (``ss_hot``, with ``ss_cold`` 0.1 % faster), 49.0
+       MHz at ``ff_36v_cold``, a spread of 0.71 to 1.40 times typical
+       (``make study`` on this tree).
    * - R7
      - high
      - String resistance at the tap and the input capacitance form a pole in
@@ -159,8 +171,13 @@ Findings
        the codes 1 to 4. The unit resistance and the input capacitance are
        sized together (lower unit resistance, smaller pair or lead
        compensation).
-     - Not built yet. In step 10 the ``loop`` testbench prints the phase
-       margin of every code at every corner.
+     - The ``loop`` bench prints the phase margin of every code at every
+       point of the study, first checked on an ideal two-pole loop against
+       its analytic margin at every code (``make selftest``). On the chosen
+       schematic the least is 59.6 degrees (6 dB code, ``ff_27v_hot``); the
+       feedback pole at the 6 dB tap lies near 82 MHz at tt by hand
+       (``make study`` on this tree). Candidate b reached 46.1 degrees and was not
+       chosen. After extraction: step 14.
    * - R8
      - high
      - The mismatch study alone takes 18 minutes at N = 1000 (one deck of
@@ -185,8 +202,10 @@ Findings
      - The typical current is at most 190 uA with the start-up, or the
        reference is cascoded. The spread at the fastest point is measured
        before the second stage is sized.
-     - Not built yet. In step 10 the ``dc`` testbench runs on the schematic
-       at every corner and at 3.6 V, and in step 15 with the crossings.
+     - The ``dc`` bench runs on the schematic at every corner of both limits
+       files and at ``ff_36v_cold``. The chosen design draws 156 uA at tt
+       with the start-up and its core, and at most 262 uA at ``ff_36v_hot``
+       (``make study`` on this tree). After extraction: steps 14 and 15.
    * - R10
      - medium
      - The first plan fitted about 17 units of three hours into 7 steps, and
@@ -221,9 +240,13 @@ them applies to the plan as it stood.
      - A transient start-up testbench on the extracted netlist starts with
        every node at 0 V and ramps VDD fast and slow at every corner. It
        fails unless the bias current and VOUT settle to the operating point.
-     - Not built yet, because the PGA does not exist. It is carried by the
-       ``pga:spec`` row of ``signoff/pending`` and is to be run with the
-       rows after extraction in step 14.
+     - On the schematic. The ``startup`` bench runs from the core's
+       zero-current state and with 1 us and 1 ms ramps from a discharged
+       circuit at every point of the study, and prints ``off`` when the
+       supply current or VOUT is not within 1 % of the operating point at
+       the end. The chosen design settles within 0.44 to 0.77 us from the
+       zero-current state and 1.08 to 1.55 us on the 1 us ramp (``make study`` on this tree).
+       After extraction it stays under the ``pga:spec`` row (step 14).
    * - C2
      - medium
      - VREF drives the bottom of the gain string, so its source resistance
@@ -232,8 +255,11 @@ them applies to the plan as it stood.
      - The pin table and the datasheet state the largest source resistance
        of VREF and the current it must source and sink. The ``gain``
        testbench runs with that resistance in series with VREF.
-     - Not built yet. It is carried by the ``pga:spec`` row, for the
-       ``gain`` testbench in steps 10 and 14 and the datasheet in step 17.
+     - The README's pin table states 15 ohm in all for source, pin and
+       route, sourcing and sinking up to 16 uA, and every bench drives VREF
+       through ``rref`` = 15 ohm. On the schematic the 18 to 24 dB step
+       reads -0.048 dB at ``ss_hot``, of which -0.032 dB is the 15 ohm by
+       hand (``make study`` on this tree). The datasheet comes in step 17.
    * - C3
      - medium
      - With extraction of capacitance only, the DC rows of the primitives
@@ -372,9 +398,12 @@ entries name the steps that will cover them.
        about 1.6 mV against the budget of 1.2 mV.
      - The load mirror is sized together with the pair by the sizing proc,
        and the study prints each contribution.
-     - Not built yet. The sizing procs exist (``mismatch/size.tcl``). The
-       study's offset table in step 9, then the 40-sample row and the
-       300-sample run of R2.
+     - ``pga/size.tcl`` sizes the pair with ``size_offset`` and the load with
+       ``size_ratio`` at the simulated gm/Id, fails when a drawn size is
+       short, and prints each contribution: pair 0.899 mV, load 0.548 mV
+       with the gm ratio 0.553, 1.053 mV in all at tt (``make study`` on this tree,
+       ``tests/pga.test``). The 40-sample row and the 300-sample run of R2
+       are not run yet.
    * - S2
      - high
      - A 40 kohm string costs 6 degrees of phase margin at the 6 dB code, and
@@ -385,15 +414,20 @@ entries name the steps that will cover them.
        has units of 2000 ohm at tt and 30 C by hand from the kit's model
        (``tests/resarray.test``, ``sweep-resarray-sets``), and 1976 and
        2116 ohm at tt, -40 and 125 C, after extraction (1711 to 2382 ohm over
-       the corners, ``make signoff``), so 16 units make about 32 kohm. ``pm_worst_code_deg`` on the schematic and
-       after extraction is not built yet (steps 10 and 14).
+       the corners, ``make signoff``), so 16 units make about 32 kohm. The
+       chosen schematic has 32 half-units of 2.85 by 7.5 um (32 kohm), and
+       ``pm_worst_code_deg`` is at least 59.6 degrees at every point of the
+       study against 61.1 degrees at 0 dB at the same point (``make study`` on this tree).
+       After extraction: step 14.
    * - S3
      - medium
      - With ideal bias the slowest point is 125 C (22 MHz at ss, high R and
        C, 2.7 V), not -40 C as the budget first said.
      - The study finds the slowest point with the real bias core at both
        temperatures.
-     - Not built yet. The study's GBW table at both temperatures, step 9.
+     - The study's GBW table: with the real core ``ss_hot`` gives 24.67 MHz
+       and ``ss_cold`` 24.70 MHz, so both ends are equally slow and 125 C is
+       the slowest by 0.1 % (``make study`` on this tree).
 
 Review of the mirror, array and mismatch steps
 ----------------------------------------------
@@ -556,8 +590,12 @@ issues were filed, and the plan took them in. None of the parts exists yet.
      - The string is sized with ``size_ratio -res`` on the body-and-head
        model, every half-unit of one shape (2.85 by 7.5 um gives about
        0.024 dB). The long-unit fault's expected value comes from the model.
-     - Not built yet. The study's step table at ss_hot in step 9, and the
-       fault's reading.
+     - ``pga/size.tcl`` takes the half-unit from ``size_ratio -res``: 2.85
+       um is the narrowest width whose 1 kohm length (7.51 um) is at least
+       the 5.76 um the procs need, and it gives a step sigma of 0.025 dB.
+       At ``ss_hot`` the 18 to 24 dB step is -0.048 dB nominal and -0.124
+       dB with 3 sigma added (``make study`` on this tree, ``doc/design.rst``). The
+       long-unit fault comes with the layout.
    * - P2
      - high
      - Resistance in series with VREF adds to the bottom unit, about
@@ -565,7 +603,10 @@ issues were filed, and the plan took them in. None of the parts exists yet.
      - The allowance comes from the step budget, of the order of 15 ohm in
        all for source, pin and route, or VREF is buffered on chip. The
        ``gain`` testbench drives VREF through exactly the stated value.
-     - Not built yet. The study's step table and the ``gain`` testbench.
+     - 15 ohm in all is stated in the README, and the ``gain`` bench drives
+       VREF through exactly that. By hand it moves the 18 to 24 dB step by
+       -0.032 dB, and the bench reads -0.048 dB, of which -0.016 dB is the
+       finite loop gain (the same bench with 1 mohm, ``make study`` on this tree).
    * - P3
      - none
      - The resistor row was thought to run on a netlist without wiring
@@ -580,8 +621,12 @@ issues were filed, and the plan took them in. None of the parts exists yet.
        the worst tail VDSAT and phase margin lie at a locked crossing.
      - The study and the schematic step run the locked crossings too, and
        VREF, Cc and Rz are chosen against the worst point.
-     - Not built yet. The study's tables at every crossing, and ``make
-       crossings`` on the schematic.
+     - The study runs every corner of both limits files. ``ss_lowrc_cold``
+       gives 1.71 times the GBW of ``ss_cold`` in the chosen design, with a
+       phase margin of 64.4 degrees and the least tail margin, 276 mV; it
+       is the point where candidate b failed (46.1 degrees). VREF, Cc and Rz
+       were chosen against all points (``make study`` on this tree). ``make crossings``
+       comes with step 15.
    * - P5
      - high
      - A beta multiplier of g5v0d10v5 devices with no start-up circuit comes
@@ -589,8 +634,15 @@ issues were filed, and the plan took them in. None of the parts exists yet.
      - The start-up bench also starts from the degenerate state (``.ic``
        with ``uic``), and a test removes the start-up circuit from a copy,
        which must fail at every point.
-     - Not built yet. The start-up bench and its removal test in ``make
-       test``.
+     - The ``startup`` bench starts from the zero-current state as well as
+       from both ramps. ``tests/pga.test`` applies
+       ``tests/faults/no_startup.patch`` (the three start-up devices removed)
+       to a copy and runs the bench at all 18 points: every point reads
+       ``off`` from the zero-current state. Both ramps still come up by
+       themselves at 11 of the 18 points (every 125 C point, tt,
+       ``ff_cold`` and ``ff_36v_cold``), as the finding says, the 1 ms ramp
+       alone at ``ss_36v_cold``, and neither at the other six. It runs in
+       ``make test``.
 
 Findings of the capacitor array step
 ------------------------------------
@@ -877,3 +929,64 @@ from the project, which also reopened K3.
      - ``input-role-*``. An empty ``-checks`` and ``-checks stress`` on a
        cell without MOS also exit with 2 (``input-no-checks``,
        ``input-stress-passive``).
+
+Findings of the topology study step
+-----------------------------------
+
+These were found while the amplifier's benches and the study were built
+(step 9), by the self-tests on the ideal cell and by the study's own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - id
+     - severity
+     - case
+     - fix
+     - covered by
+   * - T1
+     - medium
+     - In ngspice 45 an ``sw`` switch reads off in AC analysis even when its
+       operating point has it on, so an ideal cell with ``sw`` taps gave
+       the same gain at every code.
+     - The ideal cell's taps are conductances set by the select voltages.
+       The amplifier's own switches are kit devices and are not affected.
+     - ``make selftest`` (every code's gain and phase margin against its
+       hand value).
+   * - T2
+     - medium
+     - ``a0_db`` was read at the first point of the sweep, 1 kHz, where the
+       open-loop gain already falls: 79.9996 dB against 120 dB on the ideal
+       cell, 1.1 to 1.3 dB low on candidate a.
+     - A second AC run at 0.1 Hz.
+     - ``make selftest``, ``one_pole`` case (120 dB against 120).
+   * - T3
+     - low
+     - The open-loop copy of the ``ac`` bench drives VFB, and with it the
+       string, from its test source, so ``a0_db`` (86.3 dB at tt) is the
+       op-amp without the 32 kOhm load. The closed loop sees about 73 dB.
+     - None in the bench. The design note states it, and the step errors
+       are read from the ``gain`` bench, which sees the load.
+     - The hand sum of the 18 to 24 dB step in ``doc/design.rst``.
+   * - T4
+     - low
+     - The start-up time from the zero-current state read 1.0001 us at
+       seven points of a and two of b, the corner of the constant supply's
+       PWL at 1 us. With the corner moved to 10 ns the same run at tt read
+       0.497 us, so the settling test had caught a disturbance at the
+       corner, not the core.
+     - The constant supply of that run has its corner at 10 ns.
+     - ``make study`` (0.44 to 0.77 us from the zero-current state).
+   * - T5
+     - low
+     - Tcl's ``string is double`` takes ``nan``, so the sizing check read a
+       gm/Id of nan as a number.
+     - The project's plain-number pattern (``bench/pga/files.tcl``).
+     - ``size-garbled-log``.
+   * - T6
+     - low
+     - The polarity swap for candidate b turned the tap switches' device
+       names too, and the ``op`` deck of b failed on a missing device.
+     - Only devices inside the op-amp and the core change polarity.
+     - ``study-decks``.

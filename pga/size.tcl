@@ -15,19 +15,8 @@ set load_sigma 0.55
 # half-unit's, and the procs take the sigma of a pair's difference
 set step_sigma 0.03
 
-proc fail {message} {
-    puts "size: $message"
-    exit 2
-}
-
-proc contents {path} {
-    if {[catch {open $path} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
+set caller size
+source [file join $root bench pga files.tcl]
 
 # w, l and type of instance NAME inside subcircuit CELL
 proc device {text cell name} {
@@ -46,7 +35,7 @@ proc figure {text name} {
         fail "the op log holds no single $name"
     }
     regexp "(?:^|\n)$name = (\[^\n\]*)" $text - value
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] || $value <= 0} {
+    if {![number $value] || $value <= 0} {
         fail "$name is '$value'"
     }
     return $value
@@ -57,8 +46,8 @@ if {[llength $argv] != 3} {
     exit 2
 }
 lassign $argv cell netlist oplog
-set text [contents $netlist]
-set log [contents $oplog]
+set text [read_text $netlist]
+set log [read_text $oplog]
 
 lassign [device $text $cell xm1] pair_type pair_w pair_l
 lassign [device $text $cell xm3] load_type load_w load_l

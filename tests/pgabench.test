@@ -89,6 +89,10 @@ test pgabench-nominal {every case reads its hand values within the tolerances} -
 test pgabench-tolerances {every tolerance is under half the hand value it judges, so a factor of 2 or a swapped sign fails} -body {
     set loose {}
     foreach name $names {
+        # zero_step's hand values are zero; the next test gives it its catch
+        if {$name eq "zero_step"} {
+            continue
+        }
         foreach figure [expected $name] {
             lassign $figure figure_name tolerance
             foreach value [lrange $figure 2 end] {
@@ -100,6 +104,10 @@ test pgabench-tolerances {every tolerance is under half the hand value it judges
     }
     set loose
 } -result {}
+
+test pgabench-zero-step {exact ratios read zero, and the equal units with 15 ohm under the string fail against them} -body {
+    list [failures [log zero_step] zero_step] [failures [log equal_units] zero_step]
+} -result {{} {step_0to6_err_db step_6to12_err_db step_12to18_err_db step_18to24_err_db gain_24db_db}}
 
 test pgabench-swapped-sign {+3 mV in series with the input fails against the hand value of -3 mV} -body {
     failures [log offset_plus] offset_minus

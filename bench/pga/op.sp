@@ -50,5 +50,11 @@ echo "cgs_ff = $&cgs_ff"
 echo "cgg_ff = $&cgg_ff"
 echo "cgb_ff = $&cgb_ff"
 echo "ron_kohm = $&ron_kohm"
+
+* the start-up's sense node and the current of its pull-up
+let startup_node_mv = 1000 * v(xdut.xbias.x)
+let pullup_ua = 1e6 * abs(@m.xdut.xbias.xs3.msky130_fd_pr__pfet_g5v0d10v5[id])
+echo "startup_node_mv = $&startup_node_mv"
+echo "pullup_ua = $&pullup_ua"
 .endc
 .end

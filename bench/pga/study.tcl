@@ -16,19 +16,14 @@ set extra_points {
     ff_36v_cold {process ff res low cap low vdd 3.6 temp -40}
 }
 
-proc fail {message} {
-    puts stderr "study: $message"
-    exit 2
-}
+set caller study
+source [file join $root bench pga files.tcl]
 
 # [[corner]] tables of a limits file, in order, as name {key value ...}
 proc read_corners {path} {
-    if {[catch {open $path} channel]} {
-        fail "cannot read $path"
-    }
     set corners {}
     set inside 0
-    foreach line [split [read $channel] \n] {
+    foreach line [split [read_text $path] \n] {
         set line [string trim [regsub {#.*$} $line ""]]
         if {$line eq ""} {
             continue
@@ -44,14 +39,12 @@ proc read_corners {path} {
             continue
         }
         if {![regexp {^(\w+)\s*=\s*(.+)$} $line - key value]} {
-            close $channel
             fail "$path: cannot read '$line'"
         }
         set corner [lindex $corners end]
         dict set corner $key [string trim $value \"]
         lset corners end $corner
     }
-    close $channel
     set named {}
     foreach corner $corners {
         foreach key {name process vdd temp} {
@@ -104,12 +97,7 @@ proc swap {line} {
 # the deck with the candidate's netlists, cell name, VREF and tail device
 proc deck {bench candidate} {
     global root
-    set path $root/bench/pga/$bench.sp
-    if {[catch {open $path} channel]} {
-        fail "cannot read $path"
-    }
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [read_text $root/bench/pga/$bench.sp] \n]
     set text "[lindex $lines 0]\n.include header.spice\n"
     foreach netlist [dict get $candidate netlists] {
         append text ".include $root/$netlist\n"

@@ -19,24 +19,8 @@ foreach code {0 1 2 3 4} {
 set steps {step_0to6_err_db step_6to12_err_db step_12to18_err_db step_18to24_err_db}
 set startups {startup_degenerate_us startup_ramp_1us_us startup_ramp_1ms_us}
 
-proc fail {message} {
-    puts stderr "table: $message"
-    exit 2
-}
-
-proc read_text {path} {
-    if {[catch {open $path} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# a plain decimal number (not nan or inf)
-proc number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
-}
+set caller table
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 # the figures of one run as a dict, each figure of its bench exactly once
 proc read_run {run bench} {

@@ -7,12 +7,14 @@ set cell [file join $root bench selftest pga_ideal.spice]
 set pi 3.141592653589793
 
 # bench and overrides of the cell's parameters. low_margin takes the p2 that
-# puts the phase margin at the 0 dB code 5 degrees below that of two_pole
+# puts the phase margin at the 0 dB code 5 degrees below that of two_pole, and
+# zero_step a bottom unit short by rref, so every tap ratio is exact
 set cases {
     offset_plus {bench dc parameters {offset 3e-3}}
     offset_minus {bench dc parameters {offset -3e-3}}
     equal_units {bench gain parameters {}}
     long_unit {bench gain parameters {long_unit 1}}
+    zero_step {bench gain parameters {long_unit 1}}
     one_pole {bench ac parameters {p2 1e12}}
     two_pole {bench loop parameters {}}
     low_margin {bench loop parameters {}}
@@ -36,19 +38,8 @@ set tolerances {
 # taps in units above VREF, codes 0 to 4
 set taps {16 8 4 2 1}
 
-proc fail {message} {
-    puts stderr "pga.tcl: $message"
-    exit 2
-}
-
-proc read_text {path} {
-    if {[catch {open $path} channel]} {
-        fail "cannot read $path"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
+set caller pga.tcl
+source [file join $root bench pga files.tcl]
 
 proc spice_number {text} {
     set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
@@ -226,6 +217,9 @@ proc overrides {name d} {
     set changes [dict get $::cases $name parameters]
     if {$name eq "low_margin"} {
         dict set changes p2 [low_margin_p2 [cell_parameters] [dict get $d loop]]
+    }
+    if {$name eq "zero_step"} {
+        dict set changes long_scale [expr {1 - [dict get $d gain rref] / [dict get [cell_parameters] runit]}]
     }
     return $changes
 }

@@ -14,15 +14,17 @@ its hand-over views. This tree holds the drawing library, the two guard rings,
 the `abba` and `cc2d` differential pairs, the ratioed current mirror, the
 `res_high_po` unit-resistor array, the `cap_mim_m3_1` unit-capacitor array,
 the mismatch constants of the two MOS types and of `res_high_po`, the
-sizing procs, and a geometric checker that reads every drawn cell back from
-its GDS. The amplifier is not built yet.
+sizing procs, a geometric checker that reads every drawn cell back from
+its GDS, and the schematic of the amplifier (`pga/pga.spice`) with the
+topology study that chose it. The amplifier is not drawn yet.
 
 ## Commands
 
 ```
 make          # draws every cell of the sweep into build/
-make test     # unit tests, self-tests, the mismatch check, and the sign-off of every cell
+make test     # unit tests, self-tests, the mismatch check, the amplifier study, and the sign-off of every cell
 make mismatch # the mismatch study at N = 1000, writes mismatch/*.tsv
+make study    # the amplifier's topology study on the schematic, into build/study/
 ```
 
 Both run on a fresh machine with the tools below. `.ci/run` is what CI runs: it
@@ -328,6 +330,54 @@ geometric checker: the groups of every matched set share one centroid within
 are dummies, every device lies inside a closed ring of tap, and every
 matched finger of a MOS cell has the same `sa` and `sb`. Details in
 `doc/design.rst`.
+
+## Amplifier
+
+`pga/pga.spice` is the schematic of the programmable-gain amplifier: a
+two-stage Miller op-amp with a pfet input pair, an nfet mirror load and an
+nfet second stage, a constant-gm bias core on `res_high_po` with a start-up
+circuit, and a string of 16 units of `res_high_po` (32 half-units of 2.85 by
+7.5 um, 32 kOhm) whose taps reach the inverting input through transmission
+gates. Every device is a kit device. The gain is 16/k for the tap k of 16, 8,
+4, 2 and 1 units above VREF (0, 6.02, 12.04, 18.06 and 24.08 dB). Until the
+decoder is built, the pins S0 to S4 select the taps, one high at a time.
+
+| pin | function |
+|---|---|
+| VDD, VSS | supply, 2.7 to 3.6 V |
+| VIN | non-inverting input |
+| VREF | bottom of the string, 0.9 V; its source, pin and route together at most 15 ohm, sourcing and sinking up to 16 uA (1 Vpp at VOUT across the 32 kOhm string) |
+| VOUT | output, 2 pF load |
+| VFB | feedback sense, joined to VOUT outside the cell |
+| S0 to S4 | tap select, CMOS levels, one high: S0 0 dB, S1 6 dB, S2 12 dB, S3 18 dB, S4 24 dB |
+
+The input range of every code at 2.7 V, where the output divided by the gain
+stays within 1 mV of VIN - VREF at every 2.7 V point of `make study` (the
+`range` bench):
+
+| code | gain (dB) | VIN (V) |
+|---|---|---|
+| S0 | 0 | 0.27 to 1.73 |
+| S1 | 6 | 0.55 to 1.70 |
+| S2 | 12 | 0.73 to 1.24 |
+| S3 | 18 | 0.82 to 1.04 |
+| S4 | 24 | 0.86 to 0.97 |
+
+From `make study` on this tree, the schematic meets every target of the plan
+at all 18 points: GBW 34.9 MHz at tt and 24.7 MHz at the slowest point
+(ss_hot), phase margin at least 59.6 degrees at every code, 24 dB bandwidth
+1.53 MHz at the slowest point, systematic offset within -0.144 and +0.073 mV,
+random offset sigma 1.053 mV by the sizing procs, supply current 156 uA at tt
+and at most 262 uA (ff, 3.6 V, 125 C), and a start-up from the zero-current
+state and from 1 us and 1 ms supply ramps at every point.
+
+`make study` runs the benches of `bench/pga/` on both candidates of the
+topology study (`pga/pga.spice` and `pga/study/pga_b.spice`) at every corner
+of the two limits files and at ff, low R and C, 3.6 V, -40 C, checks the
+drawn sizes against the sizing procs (`pga/size.tcl`) and writes the tables
+and the targets of the plan (`bench/pga/table.tcl`) into `build/study/`. The
+study, its tables, the hand values and the choice are in `doc/design.rst`
+(section "Topology study").
 
 ## Mismatch constants
 
