@@ -1629,9 +1629,9 @@ codes are set by the one-hot pins S0 to S4 until the decoder is built.
 The start-up circuit is a 0.42 by 20 um device that pulls a node up (a) or
 down (b) against a sense device on the core's other gate line, and a third
 device that draws current out of the core's diode while that node says the
-core is off. In operation the sense device holds the node within 25 mV of its
-rail, and the pull-up draws 1.0 to 1.8 uA (a at ss_cold and ff_36v_hot, from
-the ``op`` bench).
+core is off. In operation the sense device holds the node within 37 mV of its
+rail, and the pull-up draws 0.69 uA (ss_hot) to 2.76 uA (ff_36v_cold) in a,
+from the ``op`` bench of ``make study`` on this tree.
 
 Sizes from the sizing procs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1725,9 +1725,10 @@ bench       figures                              method
             capacitance, switch resistance       hand values read (study only)
 =========== ==================================== ================================================
 
-Each method is first run on an ideal ``pga`` cell of the same pins in
-``make selftest`` (``bench/selftest/pga_ideal.spice``, hand values from
-``bench/selftest/pga.tcl -expected``): a 3 mV source in series with VIN reads
+Each method is first run on an ideal ``pga`` cell of the same pins
+(``bench/selftest/pga_ideal.spice``) in ``make selftest``, against hand values
+from ``bench/selftest/pga.tcl -expected``. Its run in CI on this tree
+(``build/selftest/expect.txt``) gave the following: a 3 mV source in series with VIN reads
 +2.9991 mV and -3 mV reads -3.0009 mV (hand +2.999097 and -3.000897 with the
 finite gain); a bottom unit shortened by rref, so that every tap ratio is
 exact, reads step errors within 0.0001 dB of zero (hand -0.00001 to

@@ -982,7 +982,8 @@ These were found while the amplifier's benches and the study were built
      - low
      - Tcl's ``string is double`` takes ``nan``, so the sizing check read a
        gm/Id of nan as a number.
-     - The project's plain-number pattern (``bench/pga/files.tcl``).
+     - The project's ``oshmatch::number`` (``gen/draw.tcl``), which the
+       study's scripts share through ``bench/pga/files.tcl``.
      - ``size-garbled-log``.
    * - T6
      - low

@@ -1,8 +1,9 @@
 # tclsh pga/size.tcl OPAMP NETLIST OPLOG
 # sizes of the input pair, the load mirror and the string half-unit from the
-# sizing procs, against the drawn ones of subcircuit OPAMP in NETLIST; OPLOG is the op bench's log
-# at tt. exit 1 when a drawn size is short of its proc size or the random
-# offset sigma is over its limit, 2 on a missing or garbled input
+# sizing procs, against the drawn ones of subcircuit OPAMP in NETLIST; OPLOG
+# is the op bench's log at tt. exit 1 when a drawn size is short of its proc
+# size or the random offset sigma is over its limit, 2 on a missing or
+# garbled input
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root mismatch size.tcl]

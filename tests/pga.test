@@ -10,18 +10,13 @@ file delete -force $work
 file mkdir $work
 set jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 2}]
 
+source [file join $root gen load.tcl]
+
 proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [oshmatch::read_text $path file]
 }
 
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+interp alias {} write_text {} oshmatch::write_text
 
 # exit code and output of a tclsh script
 proc run {args} {
@@ -41,7 +36,7 @@ proc run {args} {
 proc copy_tree {name {edits {}}} {
     set folder [file join $::work $name]
     foreach path {bench/pga pga signoff/pga.limits.toml signoff/pga_crossings.limits.toml
-            mismatch/size.tcl mismatch/constants.tsv gen/load.tcl gen/rules.tcl} {
+            mismatch/size.tcl mismatch/constants.tsv gen} {
         file mkdir [file dirname [file join $folder $path]]
         file copy $path [file join $folder $path]
     }

@@ -10,11 +10,10 @@ file delete -force $folder
 file mkdir $folder
 set cases [file join $root tests cases pgabench]
 
+source [file join $root gen load.tcl]
+
 proc contents {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [oshmatch::read_text $path file]
 }
 
 proc status {options} {

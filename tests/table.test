@@ -11,18 +11,13 @@ file mkdir $work
 
 testConstraint docutils [expr {![catch {exec python3 -c "import docutils"}]}]
 
+source [file join $root gen load.tcl]
+
 proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    return [oshmatch::read_text $path file]
 }
 
-proc write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+interp alias {} write_text {} oshmatch::write_text
 
 proc rows {name} {
     set rows {}

@@ -1,4 +1,5 @@
 # set caller before sourcing: the word that starts every refusal
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] gen load.tcl]
 
 proc fail {message} {
     puts stderr "$::caller: $message"
@@ -6,15 +7,12 @@ proc fail {message} {
 }
 
 proc read_text {path} {
-    if {[catch {open $path} channel]} {
-        fail "cannot read $path"
+    if {[catch {oshmatch::read_text $path file} text]} {
+        fail $text
     }
-    set text [read $channel]
-    close $channel
     return $text
 }
 
-# a plain decimal number (not nan or inf)
 proc number {text} {
-    return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+    return [oshmatch::number $text]
 }

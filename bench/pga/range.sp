@@ -1,5 +1,5 @@
 * pga range: tail headroom over the thd swing at the 12 dB code, and the input range of every code
-.param vref = 0.9 rref = 15 swing = 0.125
+.param vref = 0.9 rref = 15
 vdd vdd 0 {vdd}
 vss vss 0 0
 vrefsrc vrefs 0 {vref}

@@ -94,7 +94,7 @@ proc swap {line} {
     return $result[string range $line $start end]
 }
 
-# the deck with the candidate's netlists, cell name, VREF and tail device
+# the deck with the candidate's netlists, cell name, VREF and device polarity
 proc deck {bench candidate} {
     global root
     set lines [split [read_text $root/bench/pga/$bench.sp] \n]
