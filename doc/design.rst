@@ -1688,7 +1688,9 @@ thread and one folder each. The points are the five corners of
 ``signoff/pga.limits.toml``, the thirteen of ``signoff/pga_crossings.limits.toml``
 and ``ff_36v_cold`` (ff, low R and C, 3.6 V, -40 C), which completes the
 fastest point at both temperatures. Each header holds the kit's files for the
-point with mismatch off. The benches are the decks of ``bench/pga/``, which
+point with mismatch off. The decks run without the kit's ``set
+ngbehavior=hsa``, which the sign-off command sets, so its figures for the same
+benches differ from these. The benches are the decks of ``bench/pga/``, which
 instantiate ``pga`` by name, take the supply from ``{vdd}``, drive VREF from
 ``.param vref`` through ``rref`` = 15 ohm and load VOUT with 2 pF. For
 candidate b the writer changes the cell name, VREF (1.6 V) and the polarity
@@ -1705,9 +1707,9 @@ bench       figures                              method
                                                  VOUT through 1e9 H at DC and takes the AC drive
                                                  through 1 F; ``gbw_mhz`` is its gain at 1 MHz
                                                  times 1 MHz
-``loop``    ``pm_code*_deg``, ``fc_code*_mhz``,  Tian's probe between VOUT and VFB, one voltage
-            ``pm_0db_deg``,                      and one current injection at every code
-            ``pm_worst_code_deg``
+``loop``    ``pm_code*_deg``, ``fc_code*_mhz``,  Tian's probe between VOUT and VFB at VIN = VREF,
+            ``pm_0db_deg``,                      one voltage and one current injection at every
+            ``pm_worst_code_deg``                code
 ``range``   ``tail_margin_mv``,                  the tail's VDS less VDSAT less 50 mV over the
             ``range_code*_low_v``, ``_high_v``   input peak of 1 Vpp out at 12 dB (VREF ± 0.125
                                                  V); the VIN interval at every code where the
@@ -1810,26 +1812,26 @@ weak-inversion core makes gm1 follow 1/R, and the high R and C corner at
 ``ss_cold`` in a, as P4 expects. Its phase margin in a is 64.4 degrees, and
 the least lies at ``ff_27v_hot``.
 
-========================================== ======== ============= ===========================
-target (from the plan)                     limit    a (worst)     b (worst)
-========================================== ======== ============= ===========================
-GBW, slowest point                         20 MHz   24.7 ss_hot   21.8 ff_highrc_hot
-GBW, tt                                    28 MHz   34.9          30.9
-phase margin, every code and point         55 deg   59.6          46.1 ss_lowrc_cold (fails)
-                                                    ff_27v_hot
-24 dB bandwidth, slowest point             1 MHz    1.53          1.36
-systematic offset                          0.3 mV   -0.144        0.109
-                                                    ff_27v_hot
-random offset sigma (procs)                1.2 mV   1.053         1.052
-supply current, tt                         190 uA   156           131
-supply current, every point                400 uA   262           182
-                                                    ff_36v_hot
-start-up, every point, both ramps          settles  settles       settles
-tail margin at 2.7 V                       0 mV     276           251
-                                                    ss_lowrc_cold
-noise at 10 kHz, 24 dB (stretch 30)        nV/rtHz  22.8 to 30.6  38.4 to 50.9
-PSRR at 10 kHz (stretch 60)                dB       88 to 104     67 to 73
-========================================== ======== ============= ===========================
+=============================================== ======== ============= ===========================
+target (from the plan)                          limit    a (worst)     b (worst)
+=============================================== ======== ============= ===========================
+GBW, slowest point                              20 MHz   24.7 ss_hot   21.8 ff_highrc_hot
+GBW, tt                                         28 MHz   34.9          30.9
+phase margin, every code and point, VIN at VREF 55 deg   59.6          46.1 ss_lowrc_cold (fails)
+                                                         ff_27v_hot
+24 dB bandwidth, slowest point                  1 MHz    1.53          1.36
+systematic offset                               0.3 mV   -0.144        0.109
+                                                         ff_27v_hot
+random offset sigma (procs)                     1.2 mV   1.053         1.052
+supply current, tt                              190 uA   156           131
+supply current, every point                     400 uA   262           182
+                                                         ff_36v_hot
+start-up, every point, both ramps               settles  settles       settles
+tail margin at 2.7 V                            0 mV     276           251
+                                                         ss_lowrc_cold
+noise at 10 kHz, 24 dB (stretch 30)             nV/rtHz  22.8 to 30.6  38.4 to 50.9
+PSRR at 10 kHz (stretch 60)                     dB       88 to 104     67 to 73
+=============================================== ======== ============= ===========================
 
 Hand values beside the figures, all at tt unless named:
 
@@ -1885,7 +1887,8 @@ Choice
 
 Candidate a is chosen and is ``pga/pga.spice``. It meets every target of the
 plan at every point of the study, with 4.6 degrees of phase margin left at
-the worst point (ff_27v_hot, 6 dB code) and 4.7 MHz of GBW at the slowest.
+the worst point with VIN at VREF (ff_27v_hot, 6 dB code) and 4.7 MHz of GBW
+at the slowest.
 Candidate b fails the phase margin at the crossing ``ss_lowrc_cold``
 (46.1 degrees), the point that P4 names, and at ``ff_27v_cold`` (52.8
 degrees). At the same points it has 1.5 to 1.8 times the noise of a and 17 to

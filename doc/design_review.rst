@@ -174,9 +174,9 @@ Findings
      - The ``loop`` bench prints the phase margin of every code at every
        point of the study, first checked on an ideal two-pole loop against
        its analytic margin at every code (``make selftest``). On the chosen
-       schematic the least is 59.6 degrees (6 dB code, ``ff_27v_hot``); the
-       feedback pole at the 6 dB tap lies near 82 MHz at tt by hand
-       (``make study`` on this tree). Candidate b reached 46.1 degrees and was not
+       schematic the least is 59.6 degrees with VIN at VREF (6 dB code,
+       ``ff_27v_hot``); the feedback pole at the 6 dB tap lies near 82 MHz
+       at tt by hand (``make study`` on this tree). Candidate b reached 46.1 degrees and was not
        chosen. After extraction: step 14.
    * - R8
      - high
@@ -416,8 +416,9 @@ entries name the steps that will cover them.
        2116 ohm at tt, -40 and 125 C, after extraction (1711 to 2382 ohm over
        the corners, ``make signoff``), so 16 units make about 32 kohm. The
        chosen schematic has 32 half-units of 2.85 by 7.5 um (32 kohm), and
-       ``pm_worst_code_deg`` is at least 59.6 degrees at every point of the
-       study against 61.1 degrees at 0 dB at the same point (``make study`` on this tree).
+       ``pm_worst_code_deg`` is at least 59.6 degrees with VIN at VREF at
+       every point of the study against 61.1 degrees at 0 dB at the same
+       point (``make study`` on this tree).
        After extraction: step 14.
    * - S3
      - medium
@@ -934,7 +935,8 @@ Findings of the topology study step
 -----------------------------------
 
 These were found while the amplifier's benches and the study were built
-(step 9), by the self-tests on the ideal cell and by the study's own runs.
+(step 9), by the self-tests on the ideal cell and by the study's own runs,
+and T7 by runs of the loop bench with other sources and input levels.
 
 .. list-table::
    :header-rows: 1
@@ -991,3 +993,10 @@ These were found while the amplifier's benches and the study were built
        names too, and the ``op`` deck of b failed on a missing device.
      - Only devices inside the op-amp and the core change polarity.
      - ``study-decks``.
+   * - T7
+     - medium
+     - The documents gave phase margins without their conditions: VIN driven
+       directly, VIN at VREF, and decks without the kit's ``ngbehavior=hsa``.
+     - The pin table, the margin figures and the note on the study's decks
+       state them.
+     - README, ``doc/design.rst``.

@@ -345,7 +345,7 @@ decoder is built, the pins S0 to S4 select the taps, one high at a time.
 | pin | function |
 |---|---|
 | VDD, VSS | supply, 2.7 to 3.6 V |
-| VIN | non-inverting input |
+| VIN | non-inverting input, driven from a low-impedance source; a resistance in series with VIN lowers the phase margin, and the margins given here are for VIN driven directly |
 | VREF | bottom of the string, 0.9 V; its source, pin and route together at most 15 ohm, sourcing and sinking up to 16 uA (1 Vpp at VOUT across the 32 kOhm string) |
 | VOUT | output, 2 pF load |
 | VFB | feedback sense, joined to VOUT outside the cell |
@@ -363,13 +363,17 @@ stays within 1 mV of VIN - VREF at every 2.7 V point of `make study` (the
 | S3 | 18 | 0.82 to 1.04 |
 | S4 | 24 | 0.86 to 0.97 |
 
-From `make study` on this tree, the schematic meets every target of the plan
-at all 18 points: GBW 34.9 MHz at tt and 24.7 MHz at the slowest point
-(ss_hot), phase margin at least 59.6 degrees at every code, 24 dB bandwidth
-1.53 MHz at the slowest point, systematic offset within -0.144 and +0.073 mV,
-random offset sigma 1.053 mV by the sizing procs, supply current 156 uA at tt
-and at most 262 uA (ff, 3.6 V, 125 C), and a start-up from the zero-current
-state and from 1 us and 1 ms supply ramps at every point.
+From `make study` on this tree (run without the kit's `ngbehavior=hsa`), the
+schematic meets every target of the plan at all 18 points: GBW 34.9 MHz at tt
+and 24.7 MHz at the slowest point (ss_hot), phase margin at least 59.6 degrees
+at every code with VIN at VREF, 24 dB bandwidth 1.53 MHz at the slowest point,
+systematic offset within -0.144 and +0.073 mV, random offset sigma 1.053 mV by
+the sizing procs, supply current 156 uA at tt and at most 262 uA (ff, 3.6 V,
+125 C), and a start-up from the zero-current state and from 1 us and 1 ms
+supply ramps at every point. Toward the top of the input range of the 0 and
+6 dB codes the margin is lower. It falls below 55 degrees at the 6 dB code at
+the ff points, and at the 0 dB code at ss, low R and C, 2.7 V, -40 C
+(ss_lowrc_cold).
 
 `make study` runs the benches of `bench/pga/` on both candidates of the
 topology study (`pga/pga.spice` and `pga/study/pga_b.spice`) at every corner
