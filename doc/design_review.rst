@@ -176,8 +176,8 @@ Findings
        its analytic margin at every code (``make selftest``). On the chosen
        schematic the least is 59.6 degrees with VIN at VREF (6 dB code,
        ``ff_27v_hot``); the feedback pole at the 6 dB tap lies near 82 MHz
-       at tt by hand (``make study`` on this tree). Candidate b reached 46.1 degrees and was not
-       chosen. After extraction: step 14.
+       at tt by hand (``make study`` on this tree). Candidate b reached 46.1
+       degrees and was not chosen. After extraction: step 14.
    * - R8
      - high
      - The mismatch study alone takes 18 minutes at N = 1000 (one deck of
